@@ -59,7 +59,18 @@ class Device:
 class Cell:
     name: str
     ports: list[str]
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
     devices: list[Device] = field(default_factory=list)
+
+    def direction(self, port: str) -> str:
+        if port in self.inputs:
+            return "input"
+        if port in self.outputs:
+            return "output"
+        if port in ("VDD", "VSS"):
+            return "inout"
+        raise KeyError(f"{self.name} has no port {port}")
 
     def nets(self) -> set[str]:
         found = set()
@@ -103,7 +114,8 @@ def gglatch_name(depth: int) -> str:
 def gglatch(depth) -> Cell:
     """Guard-gate latch bit with a delay chain of the given depth."""
     depth = parse_depth(depth)
-    cell = Cell(gglatch_name(depth), ["D", "W", "W_N", "Q_N", "VDD", "VSS"])
+    cell = Cell(gglatch_name(depth), ["D", "W", "W_N", "Q_N", "VDD", "VSS"],
+                inputs=["D", "W", "W_N"], outputs=["Q_N"])
     add = cell.devices.append
 
     # write gate
@@ -134,7 +146,7 @@ def gglatch(depth) -> Cell:
 
 def celem2() -> Cell:
     """Inverting two-input C-element with a conditional keeper."""
-    cell = Cell("exl_celem2_1", ["A", "B", "Y", "VDD", "VSS"])
+    cell = Cell("exl_celem2_1", ["A", "B", "Y", "VDD", "VSS"], inputs=["A", "B"], outputs=["Y"])
     add = cell.devices.append
 
     # main stacks
