@@ -1,0 +1,48 @@
+# exlatch build and test
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/exlatch.toml
+
+export PYTHONPATH := $(CURDIR)
+
+# time each stage and keep its exit status
+timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all spice gds lef verilog views unit signoff test clean
+
+all: spice gds lef verilog
+
+spice:
+	$(PYTHON) -m exlatch.netlists --out build/spice
+
+gds: spice
+	@$(call timed,$(PYTHON) -m exlatch.layout --all --spice build/spice --out build/gds,layout)
+
+lef: gds
+	$(PYTHON) -m exlatch.abstract --all --gds build/gds --out build/lef
+
+verilog:
+	$(PYTHON) -m exlatch.verilog --out build/verilog
+
+# copy the built views over the committed ones
+views: all
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+	cp build/verilog/*.v views/verilog/
+
+unit:
+	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)
+
+signoff:
+	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)
+
+# rebuild from source, then every check; signoff's verdict decides
+test:
+	rm -rf build
+	$(MAKE) all
+	$(MAKE) unit
+	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)
+
+clean:
+	rm -rf build

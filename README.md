@@ -1,0 +1,42 @@
+# exlatch
+
+exlatch generates upset-hardened latch storage cells for the IHP SG13G2 process at 1.2 V. The bit cell is a guard-gate latch: a clocked C-element restores the storage node from the output and from a delayed copy of it, so a single-event transient shorter than the delay chain cannot flip the bit. The delay depth is a parameter. The cells sit in 3.78 um rows on the kit's CoreSite and abut sg13g2_stdcell cells.
+
+## Setting up
+
+You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands set up a fresh clone and check it:
+
+```
+make                 # builds every cell and its views into build/
+make test            # rebuilds from source, runs the unit tests and signoff
+```
+
+Both expect the project's Python environment in `.venv`. `.ci/run` creates it (`python3 -m venv .venv` and `pip install -e ".[test]"`), installs any missing system package, and then runs `make test`. It is what CI runs, and it passes with an empty `HOME`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
+| Python 3.11 | the generator |
+| lclayout 0.0.18 (LibreCell) | transistor placement and routing of the cells |
+| klayout 0.29 (Python module) | GDS post-processing, LEF abstracts and the drawn layout path |
+| ngspice, Magic, netgen, KLayout | called by `signoff` |
+
+lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. The project's environment therefore pins `klayout>=0.29,<0.30`. The kit's own KLayout scripts keep running on the system's KLayout.
+
+## Sign-off
+
+Sign-off is the `signoff` command, installed on the machine. `make test` runs `signoff run signoff/exlatch.toml` on what it has just built and fails when signoff fails. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints. That file is the one list of what the library does not meet yet, together with every cell, specification row and planted fault that is not built yet.
+
+`signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
+
+## What is built
+
+| Cell | Function | Layout path |
+|---|---|---|
+| exl_celem2_1 | inverting two-input C-element with a conditional keeper | see doc/cells.rst |
+| exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | see doc/cells.rst |
+| exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | see doc/cells.rst |
+
+Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
+
+A bit of another depth is generated with `python -m exlatch.netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
