@@ -1,0 +1,789 @@
+"""Drawn cells with klayout.db."""
+
+from __future__ import annotations
+
+import argparse
+import itertools
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from exlatch import netlists
+from exlatch.layout import route
+from exlatch.layout.route import METAL1, METAL2, FixedTerminal, GateTerminal, box
+
+# kit layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+METAL1_LAYER = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2_LAYER = (10, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
+
+# row and site in nm
+SITE_WIDTH = 480
+ROW_HEIGHT = 3780
+RAIL_HALF = 220
+GATE_PITCHES = (520, 540)
+
+# device rows in nm, set by pSD.d, pSD.i, pSD.j, NW.c and NW.d around the kit's well and implant edges
+NMOS_BOTTOM = 480
+NMOS_TOP_LIMIT = 1440
+PMOS_TOP = 3300
+PMOS_BOTTOM_LIMIT = 2060
+
+# wells, implants and ties follow the kit cells, which reach past the side edges
+NWELL_BOTTOM = 1750
+NWELL_OVER_TOP = 390
+NWELL_OVER_SIDE = 240
+PSD_OVER_SIDE = 70
+PSD_PMOS = (1760, 3600)
+PSD_TIE_HALF = 180
+TIE_HALF = 150
+TIE_OFFSET = 240
+
+# front-end sizes in nm
+GATE_LENGTH = 130
+GATE_END_CAP = 180
+CONTACT = 160
+CONTACT_PITCH = 340
+ACTIV_OVER_CONTACT = 70
+ACTIV_END = 150
+ACTIV_STEP = 35
+CONTACT_TO_ACTIV = 140
+POLY_PAD = 300
+POLY_SPACE = 180
+POLY_TO_ACTIV = 70
+POLY_TO_CONTACT = 110
+METAL1_END = 50
+PAD_OFFSETS = (0, -80, 80)
+EDGE_MARGIN = 255
+
+# router grid in nm
+TRACK_LOW = 520
+TRACK_HIGH = 3260
+TRACK_STEP = 85
+
+METAL1_AREA = 90000
+METAL2_AREA = 144000
+RAILS = ("VDD", "VSS")
+
+
+class DrawError(RuntimeError):
+    """A cell that this generator cannot draw."""
+
+
+@dataclass(frozen=True)
+class Half:
+    device: netlists.Device
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class Column:
+    nmos: Half | None
+    pmos: Half | None
+
+    def half(self, kind: str) -> Half | None:
+        return self.nmos if kind == "n" else self.pmos
+
+    @property
+    def split(self) -> bool:
+        return bool(self.nmos and self.pmos and self.nmos.device.gate != self.pmos.device.gate)
+
+
+@dataclass
+class Plan:
+    slots: list[Column | None]
+    left: str | None
+    right: str | None
+
+    @property
+    def breaks(self) -> int:
+        return sum(1 for slot in self.slots if slot is None)
+
+
+@dataclass
+class DrawResult:
+    cell: netlists.Cell
+    layout: db.Layout
+    width: int
+    plan: Plan
+    pitch: int
+    vias: int
+    metal2_length: int
+    sites: dict = field(default_factory=dict)
+
+    @property
+    def area_um2(self) -> float:
+        return self.width * ROW_HEIGHT / 1e6
+
+
+# cells by name
+def cell_by_name(name: str) -> netlists.Cell:
+    if name == "exl_celem2_1":
+        return netlists.celem2()
+    match = re.fullmatch(r"exl_gglatch_d(\d+)_1", name)
+    if match:
+        return netlists.gglatch(int(match.group(1)))
+    known = ", ".join(["exl_celem2_1"] + [netlists.gglatch_name(d) for d in netlists.RELEASED_DEPTHS])
+    raise DrawError(f"no drawing for cell {name!r}; known cells are {known} and exl_gglatch_dN_1 for even N")
+
+
+# device order from roles
+def role_blocks(cell: netlists.Cell):
+    """Alternative block orders by role, and the nets wanted at the left and right ends."""
+    roles = {device.role for device in cell.devices}
+    chain = sorted((role for role in roles if re.fullmatch(r"chain\d+", role)), key=lambda r: int(r[5:]))
+    if chain:
+        expected = {"write", "forward", "celem"} | set(chain)
+        if roles != expected:
+            raise DrawError(f"{cell.name}: unexpected roles {sorted(roles - expected)}")
+        forward = next(d for d in cell.devices if d.role == "forward")
+        last = next(d for d in cell.devices if d.role == chain[-1])
+        # the chain keeps its stage order, so that YD ends up at the far end
+        return [[(("forward",), False), (("celem", "write"), False), (tuple(chain), True)]], \
+            forward.drain, last.drain
+    if roles == {"stack", "inverter", "keeper"}:
+        return [[(("inverter",), False), (("stack",), False), (("keeper",), False)],
+                [(("stack",), False), (("keeper",), False), (("inverter",), False)],
+                [(("inverter",), False), (("stack", "keeper"), False)]], None, None
+    raise DrawError(f"{cell.name}: no device order for roles {sorted(roles)}")
+
+
+def oriented(device) -> list[Half]:
+    options = [Half(device, device.source, device.drain)]
+    if device.source != device.drain:
+        options.append(Half(device, device.drain, device.source))
+    return options
+
+
+def row_breaks(sequence: list[Half]) -> int:
+    return sum(1 for a, b in zip(sequence, sequence[1:]) if a.right != b.left)
+
+
+def block_trails(devices: list, keep_order: bool, limit: int = 64) -> list[list[Half]]:
+    """Orders and orientations of one block's devices in one row with the fewest breaks."""
+    orders = [devices] if keep_order else itertools.permutations(devices)
+    found = []
+    least = None
+    for order in orders:
+        for halves in itertools.product(*(oriented(d) for d in order)):
+            breaks = row_breaks(list(halves))
+            if least is None or breaks < least:
+                least, found = breaks, []
+            if breaks == least and len(found) < limit:
+                found.append(list(halves))
+    return found
+
+
+def row_sequences(cell, blocks, kind: str, left, right, limit: int = 32) -> list[list[Half]]:
+    trails = []
+    for roles, keep_order in blocks:
+        members = [d for d in cell.devices if d.role in roles and d.kind == kind]
+        if not members:
+            raise DrawError(f"{cell.name}: no {kind}MOS device has role {' or '.join(roles)}")
+        members.sort(key=lambda d: (roles.index(d.role), cell.devices.index(d)))
+        trails.append(block_trails(members, keep_order))
+    found = []
+    for combination in itertools.product(*trails):
+        sequence = [half for trail in combination for half in trail]
+        if left is not None and sequence[0].left != left:
+            continue
+        if right is not None and sequence[-1].right != right:
+            continue
+        found.append((row_breaks(sequence), sequence))
+    # a break can cost nothing where the other row leaves a column empty, so keep a few more
+    if not found:
+        return []
+    least = min(breaks for breaks, _ in found)
+    kept = [sequence for breaks, sequence in found if breaks <= least + 2]
+    return kept[:limit]
+
+
+def align(nmos: list[Half], pmos: list[Half], ends: bool, limit: int = 8):
+    """Column alignments of the two rows with the fewest columns.
+
+    A column holds an nMOS, a pMOS or both, and both only on a shared gate. Two neighbours
+    in a row that share no diffusion need a column that is empty in that row between them.
+    """
+    count_n, count_p = len(nmos), len(pmos)
+    gap_n = [i + 1 < count_n and nmos[i].right != nmos[i + 1].left for i in range(count_n)]
+    gap_p = [j + 1 < count_p and pmos[j].right != pmos[j + 1].left for j in range(count_p)]
+
+    def moves(state):
+        i, j, need_n, need_p = state
+        both_ok = i < count_n and j < count_p and not need_n and not need_p \
+            and nmos[i].device.gate == pmos[j].device.gate
+        if both_ok:
+            yield "both", (i + 1, j + 1, gap_n[i], gap_p[j])
+        first = (i, j) == (0, 0)
+        if ends and first:
+            return
+        if i < count_n and not need_n:
+            yield "n", (i + 1, j, gap_n[i], False)
+        if j < count_p and not need_p:
+            yield "p", (i, j + 1, False, gap_p[j])
+        if need_n or need_p:
+            yield "none", (i, j, False, False)
+
+    # least columns to finish from each state
+    memo: dict = {}
+
+    def to_go(state, last):
+        key = (state, last)
+        if key in memo:
+            return memo[key]
+        i, j, _, _ = state
+        if i == count_n and j == count_p:
+            result = 0 if (not ends or last == "both") else None
+        else:
+            result = None
+            for move, following in moves(state):
+                rest = to_go(following, move)
+                if rest is not None and (result is None or rest + 1 < result):
+                    result = rest + 1
+        memo[key] = result
+        return result
+
+    start = (0, 0, False, False)
+    least = to_go(start, None)
+    if least is None:
+        return []
+    found = []
+
+    def walk(state, last, columns):
+        if len(found) >= limit:
+            return
+        i, j, _, _ = state
+        if i == count_n and j == count_p:
+            found.append(columns)
+            return
+        for move, following in moves(state):
+            rest = to_go(following, move)
+            if rest is None or len(columns) + 1 + rest != least:
+                continue
+            if move == "both":
+                column = Column(nmos[i], pmos[j])
+            elif move == "n":
+                column = Column(nmos[i], None)
+            elif move == "p":
+                column = Column(None, pmos[j])
+            else:
+                column = None
+            walk(following, move, columns + [column])
+
+    walk(start, None, [])
+    return found
+
+
+def plans(cell: netlists.Cell, limit: int = 24) -> list[Plan]:
+    """Device orders from the roles with the fewest columns, up to a count."""
+    orders, left, right = role_blocks(cell)
+    candidates = []
+    for blocks in orders:
+        n_rows = row_sequences(cell, blocks, "n", left, right)
+        p_rows = row_sequences(cell, blocks, "p", left, right)
+        for nmos in n_rows:
+            for pmos in p_rows:
+                for columns in align(nmos, pmos, left is not None or right is not None):
+                    candidates.append(Plan(columns, left, right))
+    if not candidates:
+        raise DrawError(f"{cell.name}: no device order puts {left} and {right} at the ends")
+    least = min(len(plan.slots) for plan in candidates)
+    best = [plan for plan in candidates if len(plan.slots) == least]
+    best.sort(key=lambda plan: (sum(1 for slot in plan.slots if slot is None or not (slot.nmos and slot.pmos)),
+                                plan_key(plan)))
+    unique, seen = [], set()
+    for plan in best:
+        key = plan_key(plan)
+        if key not in seen:
+            seen.add(key)
+            unique.append(plan)
+    return unique[:limit]
+
+
+def plan_key(plan: Plan) -> str:
+    parts = []
+    for slot in plan.slots:
+        if slot is None:
+            parts.append("-")
+            continue
+        parts.append("/".join(f"{h.device.name}:{h.left}>{h.right}" if h else "." for h in (slot.nmos, slot.pmos)))
+    return " ".join(parts)
+
+
+# device geometry
+def nm(value_um: float) -> int:
+    value = round(value_um * 1000)
+    if value % 5:
+        raise DrawError(f"{value_um} um is off the 5 nm grid")
+    return value
+
+
+def device_rows(device: netlists.Device) -> tuple[int, int]:
+    width = nm(device.width_um)
+    if nm(device.length_um) != GATE_LENGTH:
+        raise DrawError(f"{device.name}: only {GATE_LENGTH / 1000} um gates are drawn")
+    if device.kind == "n":
+        top = NMOS_BOTTOM + width
+        if top > NMOS_TOP_LIMIT:
+            raise DrawError(f"{device.name}: nMOS width {device.width_um} um exceeds the "
+                            f"{(NMOS_TOP_LIMIT - NMOS_BOTTOM) / 1000} um that fits the row")
+        return NMOS_BOTTOM, top
+    bottom = PMOS_TOP - width
+    if bottom < PMOS_BOTTOM_LIMIT:
+        raise DrawError(f"{device.name}: pMOS width {device.width_um} um exceeds the "
+                        f"{(PMOS_TOP - PMOS_BOTTOM_LIMIT) / 1000} um that fits the row")
+    if width < CONTACT + 2 * ACTIV_OVER_CONTACT:
+        raise DrawError(f"{device.name}: width {device.width_um} um is too narrow to contact")
+    return bottom, PMOS_TOP
+
+
+def rect_distance(a, b) -> float:
+    return math.sqrt(route.distance_squared(a, b))
+
+
+class CellDrawing:
+    """Shapes of one cell, by layer, with the net of each conducting shape."""
+
+    def __init__(self, cell: netlists.Cell, plan: Plan, pitch: int, extra_slots: int = 0):
+        self.cell = cell
+        self.plan = plan
+        self.pitch = pitch
+        self.slots = list(plan.slots)
+        count = len(self.slots)
+        self.width = math.ceil((count * pitch + 2 * EDGE_MARGIN) / SITE_WIDTH) * SITE_WIDTH
+        self.width += extra_slots * SITE_WIDTH
+        self.origin = (self.width - count * pitch) // 2
+        self.shapes: dict[tuple, list] = {}
+        self.poly: list[tuple] = []
+        self.activ: list[tuple] = []
+        self.diffusion_contacts: list[tuple] = []
+        self.strips: dict[str, list] = {}
+        self.gates: dict[str, list] = {}
+        self.site_nets: dict[tuple, str] = {}
+
+    def site_x(self, index: int) -> int:
+        return self.origin + index * self.pitch
+
+    def gate_x(self, index: int) -> int:
+        return self.origin + index * self.pitch + self.pitch // 2
+
+    def add(self, layer, rect, net=None):
+        self.shapes.setdefault(layer, []).append((rect, net))
+
+    # frame
+    def draw_frame(self):
+        width = self.width
+        self.add(BOUNDARY, (0, 0, width, ROW_HEIGHT))
+        self.add(NWELL, (-NWELL_OVER_SIDE, NWELL_BOTTOM, width + NWELL_OVER_SIDE, ROW_HEIGHT + NWELL_OVER_TOP))
+        self.add(PSD, (-PSD_OVER_SIDE, PSD_PMOS[0], width + PSD_OVER_SIDE, PSD_PMOS[1]))
+        self.add(PSD, (-PSD_OVER_SIDE, -PSD_TIE_HALF, width + PSD_OVER_SIDE, PSD_TIE_HALF))
+        for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT)):
+            self.add(ACTIV, (0, y - TIE_HALF, width, y + TIE_HALF), net)
+            self.add(METAL1_LAYER, (0, y - RAIL_HALF, width, y + RAIL_HALF), net)
+            for x in range(TIE_OFFSET, width, SITE_WIDTH):
+                self.add(CONT, box(x, y, CONTACT, CONTACT), net)
+
+    # devices
+    def draw_devices(self):
+        for kind in "np":
+            for index, slot in enumerate(self.slots):
+                half = slot.half(kind) if slot else None
+                if not half:
+                    continue
+                low, high = device_rows(half.device)
+                left_shared = self.neighbour(index - 1, kind) is not None
+                right_shared = self.neighbour(index + 1, kind) is not None
+                x1 = self.site_x(index) - (ACTIV_STEP if left_shared else ACTIV_END)
+                x2 = self.site_x(index + 1) + (ACTIV_STEP if right_shared else ACTIV_END)
+                rect = (x1, low, x2, high)
+                self.activ.append(rect)
+                self.add(ACTIV, rect, None)
+                self.site_nets[(kind, index)] = half.left
+                self.site_nets[(kind, index + 1)] = half.right
+
+        for index, slot in enumerate(self.slots):
+            if slot:
+                self.draw_gate(index, slot)
+
+        usage = self.net_usage()
+        for (kind, index), net in sorted(self.site_nets.items()):
+            if net in RAILS or net in self.cell.ports or usage[net] > 1:
+                self.draw_site(kind, index, net)
+
+    def neighbour(self, index: int, kind: str):
+        if 0 <= index < len(self.slots) and self.slots[index]:
+            return self.slots[index].half(kind)
+        return None
+
+    def net_usage(self) -> dict:
+        usage: dict[str, int] = {}
+        for net in self.site_nets.values():
+            usage[net] = usage.get(net, 0) + 1
+        for slot in self.slots:
+            if slot:
+                for half in (slot.nmos, slot.pmos):
+                    if half:
+                        usage[half.device.gate] = usage.get(half.device.gate, 0) + 1
+        return usage
+
+    def site_range(self, kind: str, index: int) -> tuple[int, int]:
+        ranges = []
+        for slot_index in (index - 1, index):
+            half = self.neighbour(slot_index, kind)
+            if half:
+                ranges.append(device_rows(half.device))
+        return max(r[0] for r in ranges), min(r[1] for r in ranges)
+
+    def draw_site(self, kind: str, index: int, net: str):
+        low, high = self.site_range(kind, index)
+        room = high - low - 2 * ACTIV_OVER_CONTACT
+        count = (room - CONTACT) // CONTACT_PITCH + 1
+        if count < 1:
+            raise DrawError(f"{self.cell.name}: site {index} on {net} is too narrow to contact")
+        span = count * CONTACT + (count - 1) * (CONTACT_PITCH - CONTACT)
+        start = low + ACTIV_OVER_CONTACT + (room - span) // 2 // 5 * 5
+        x = self.site_x(index)
+        contacts = []
+        for number in range(count):
+            y = start + number * CONTACT_PITCH
+            contact = (x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+            contacts.append(contact)
+            self.add(CONT, contact, net)
+            self.diffusion_contacts.append(contact)
+        bottom = contacts[0][1] - METAL1_END
+        top = contacts[-1][3] + METAL1_END
+        if net == "VSS":
+            bottom = 0
+        if net == "VDD":
+            top = ROW_HEIGHT
+        strip = (x - route.METAL1_WIDTH // 2, bottom, x + route.METAL1_WIDTH // 2, top)
+        self.strips.setdefault(net, []).append(strip)
+
+    def draw_gate(self, index: int, slot: Column):
+        x = self.gate_x(index)
+        half_length = GATE_LENGTH // 2
+        if slot.split or not (slot.nmos and slot.pmos):
+            for half in (slot.nmos, slot.pmos):
+                if not half:
+                    continue
+                low, high = device_rows(half.device)
+                rect = (x - half_length, low - GATE_END_CAP, x + half_length, high + GATE_END_CAP)
+                self.poly.append((rect, half.device.gate))
+                self.gates.setdefault(half.device.gate, []).append((index, half.device.kind))
+            return
+        low = device_rows(slot.nmos.device)[0]
+        high = device_rows(slot.pmos.device)[1]
+        rect = (x - half_length, low - GATE_END_CAP, x + half_length, high + GATE_END_CAP)
+        self.poly.append((rect, slot.nmos.device.gate))
+        self.gates.setdefault(slot.nmos.device.gate, []).append((index, "np"))
+
+    # gate contacts
+    def gate_terminal(self, index: int, part: str, net: str) -> GateTerminal:
+        gate = self.gate_x(index)
+        slot = self.slots[index]
+        n_top = device_rows(slot.nmos.device)[1] if slot.nmos else None
+        p_bottom = device_rows(slot.pmos.device)[0] if slot.pmos else None
+
+        def stub(y):
+            if part == "n":
+                return (gate - GATE_LENGTH // 2, n_top, gate + GATE_LENGTH // 2, y)
+            if part == "p":
+                return (gate - GATE_LENGTH // 2, y, gate + GATE_LENGTH // 2, p_bottom)
+            return None
+
+        def fits(x, y):
+            if n_top is not None and y - POLY_PAD // 2 < n_top:
+                return False
+            if p_bottom is not None and y + POLY_PAD // 2 > p_bottom:
+                return False
+            contact = box(x, y, CONTACT, CONTACT)
+            pad = box(x, y, POLY_PAD, POLY_PAD)
+            if any(rect_distance(contact, a) < CONTACT_TO_ACTIV for a in self.activ):
+                return False
+            if any(rect_distance(pad, a) < POLY_TO_ACTIV for a in self.activ):
+                return False
+            if any(rect_distance(pad, c) < POLY_TO_CONTACT for c in self.diffusion_contacts):
+                return False
+            shapes = [pad] + ([stub(y)] if stub(y) else [])
+            return not any(owner != net and rect_distance(shape, other) < POLY_SPACE
+                           for shape in shapes for other, owner in self.poly)
+
+        found = [(gate + offset, y) for y in self.track_ys() for offset in PAD_OFFSETS
+                 if fits(gate + offset, y)]
+        # keep the two pads of a split gate apart by pinning each to its own row's side
+        if slot.split and found:
+            row = min(y for _, y in found) if part == "n" else max(y for _, y in found)
+            found = [(x, y) for x, y in found if y == row]
+
+        def commit(x, y):
+            self.poly.append((box(x, y, POLY_PAD, POLY_PAD), net))
+            if stub(y):
+                self.poly.append((stub(y), net))
+            self.add(CONT, box(x, y, CONTACT, CONTACT), net)
+
+        return GateTerminal(lambda: found, commit, name=f"{net}@{index}{part}")
+
+    def track_ys(self) -> list[int]:
+        return list(range(TRACK_LOW, TRACK_HIGH + 1, TRACK_STEP))
+
+    def track_xs(self) -> list[int]:
+        xs = {self.site_x(i) for i in range(len(self.slots) + 1)}
+        for index in range(len(self.slots)):
+            xs.update(self.gate_x(index) + offset for offset in PAD_OFFSETS)
+        return sorted(xs)
+
+    def terminals(self) -> dict:
+        nets: dict[str, list] = {}
+        for net, strips in self.strips.items():
+            for strip in sorted(strips):
+                nets.setdefault(net, []).append(FixedTerminal([strip], name=f"{net}@{strip[0]}"))
+        for net, gates in self.gates.items():
+            for index, part in sorted(gates):
+                nets.setdefault(net, []).append(self.gate_terminal(index, part, net))
+        for rail in RAILS:
+            extra = [t for t in nets.pop(rail, []) if isinstance(t, GateTerminal)]
+            if extra:
+                raise DrawError(f"{self.cell.name}: a gate on {rail} is not drawn")
+        for port in self.cell.ports:
+            if port not in RAILS and port not in nets:
+                raise DrawError(f"{self.cell.name}: port {port} reaches no device")
+        return nets
+
+
+# routing
+def route_cell(drawing: CellDrawing, iterations: int) -> route.Router | None:
+    """Route every net with negotiated congestion, for a fixed number of passes."""
+    trial = fresh(drawing)
+    nets = trial.terminals()
+    order = sorted(nets, key=lambda net: (-len(nets[net]), net_span(nets[net]), net))
+    router = route.Router(trial.track_xs(), trial.track_ys())
+    for rect, net in trial.shapes.get(METAL1_LAYER, []):
+        router.add_fixed(METAL1, rect, net, wide=True)
+    for net, strips in trial.strips.items():
+        for strip in strips:
+            router.add_fixed(METAL1, strip, net)
+    if not router.route_all({net: ordered_terminals(nets[net]) for net in nets}, order, iterations):
+        return None
+    router.commit_gates()
+    drawing.__dict__.update(trial.__dict__)
+    return router
+
+
+def fresh(drawing: CellDrawing) -> CellDrawing:
+    trial = CellDrawing(drawing.cell, drawing.plan, drawing.pitch)
+    trial.width, trial.origin = drawing.width, drawing.origin
+    trial.draw_frame()
+    trial.draw_devices()
+    return trial
+
+
+def net_span(terminals: list) -> int:
+    xs = []
+    for terminal in terminals:
+        xs.append(terminal.candidates()[0][0] if isinstance(terminal, GateTerminal) else terminal.rects[0][0])
+    return max(xs) - min(xs)
+
+
+def ordered_terminals(terminals: list) -> list:
+    fixed = [t for t in terminals if isinstance(t, FixedTerminal)]
+    gates = [t for t in terminals if isinstance(t, GateTerminal)]
+    return fixed + gates
+
+
+# clean-up after routing
+def metal_regions(router: route.Router, layer: int) -> dict:
+    index = router.metal1 if layer == METAL1 else router.metal2
+    regions: dict[str, db.Region] = {}
+    for rect, net, _, _ in index.items():
+        regions.setdefault(net, db.Region()).insert(db.Box(*rect))
+    return regions
+
+
+def close_notches(router: route.Router, layer: int) -> dict:
+    """Fill same-net gaps below the spacing rule, which the deck reports as notches."""
+    space = route.METAL1_SPACE if layer == METAL1 else route.METAL2_SPACE
+    half = space // 2
+    closed = {}
+    for net, region in metal_regions(router, layer).items():
+        region.merge()
+        closed[net] = region.sized(half).sized(-half) | region
+    return closed
+
+
+def fill_area(router: route.Router, layer: int, regions: dict, cell_name: str):
+    """Grow islands below the minimum area into a legal rectangle around them."""
+    minimum = METAL1_AREA if layer == METAL1 else METAL2_AREA
+    for net, region in regions.items():
+        additions = db.Region()
+        for polygon in region.each_merged():
+            if polygon.area() >= minimum:
+                continue
+            grown = grow_rectangle(router, layer, net, polygon.bbox(), minimum)
+            if grown is None:
+                raise DrawError(f"{cell_name}: cannot grow a small {net} island at {polygon.bbox()}")
+            additions.insert(db.Box(*grown))
+            router.add_fixed(layer, grown, net)
+        regions[net] = (region | additions).merged()
+
+
+def grow_rectangle(router: route.Router, layer: int, net: str, bbox, minimum: int):
+    """The smallest legal rectangle that holds bbox and has the minimum area."""
+    options = []
+    for width in range(bbox.width(), 1001, 10):
+        height = max(bbox.height(), math.ceil(minimum / width / 5) * 5)
+        for dx in range(0, width - bbox.width() + 1, 10):
+            for dy in range(0, height - bbox.height() + 1, 10):
+                rect = (bbox.left - dx, bbox.bottom - dy, bbox.left - dx + width, bbox.bottom - dy + height)
+                options.append((width * height, abs(2 * dx - (width - bbox.width())) +
+                                abs(2 * dy - (height - bbox.height())), rect))
+    for _, _, rect in sorted(options):
+        if inside_tracks(layer, rect) and router.legal(layer, rect, net):
+            return rect
+    return None
+
+
+def inside_tracks(layer: int, rect) -> bool:
+    if layer == METAL1:
+        return rect[1] >= TRACK_LOW - 80 or rect[3] <= RAIL_HALF
+    return rect[1] >= 100 and rect[3] <= ROW_HEIGHT - 100
+
+
+# whole cell
+def draw_cell(cell: netlists.Cell, iterations: int = 30, tries: int = 6) -> DrawResult:
+    """Route the first few device orders and keep the one with the fewest vias."""
+    best = None
+    tried = 0
+    for pitch in GATE_PITCHES:
+        for plan in plans(cell)[:tries]:
+            tried += 1
+            drawing = CellDrawing(cell, plan, pitch)
+            router = route_cell(drawing, iterations)
+            if router is None:
+                continue
+            score = (drawing.width, router.result.vias, router.result.metal2_length,
+                     router.result.metal1_length)
+            if best is None or score < best[0]:
+                best = (score, drawing, router)
+            if router.result.vias == 0:
+                break
+        if best is not None:
+            break
+    if best is None:
+        raise DrawError(f"{cell.name}: none of {tried} device orders could be routed")
+    _, drawing, router = best
+    layout = build_layout(drawing, router)
+    return DrawResult(cell, layout, drawing.width, drawing.plan, drawing.pitch,
+                      router.result.vias, router.result.metal2_length, dict(drawing.site_nets))
+
+
+def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(drawing.cell.name)
+
+    def layer(spec):
+        return layout.layer(*spec)
+
+    for spec, shapes in drawing.shapes.items():
+        if spec == METAL1_LAYER:
+            continue
+        region = db.Region()
+        for rect, _ in shapes:
+            region.insert(db.Box(*rect))
+        top.shapes(layer(spec)).insert(region.merged() if spec in (ACTIV, NWELL, PSD) else region)
+    poly = db.Region()
+    for rect, _ in drawing.poly:
+        poly.insert(db.Box(*rect))
+    top.shapes(layer(GATPOLY)).insert(poly.merged())
+
+    metal1 = close_notches(router, METAL1)
+    fill_area(router, METAL1, metal1, drawing.cell.name)
+    metal2 = close_notches(router, METAL2)
+    fill_area(router, METAL2, metal2, drawing.cell.name)
+    for net, region in metal1.items():
+        top.shapes(layer(METAL1_LAYER)).insert(region)
+    for net, region in metal2.items():
+        top.shapes(layer(METAL2_LAYER)).insert(region)
+    for rect, _, _, _ in router.via1.items():
+        top.shapes(layer(VIA1)).insert(db.Box(*rect))
+
+    # pins and labels
+    for port in drawing.cell.ports:
+        region = metal1.get(port)
+        if region is None or region.is_empty():
+            raise DrawError(f"{drawing.cell.name}: port {port} has no Metal1")
+        if port in RAILS:
+            y = 0 if port == "VSS" else ROW_HEIGHT
+            pin = db.Region(db.Box(0, y - RAIL_HALF, drawing.width, y + RAIL_HALF))
+        else:
+            pin = region.merged()
+        top.shapes(layer(METAL1_PIN)).insert(pin)
+        spot = label_point(pin)
+        top.shapes(layer(METAL1_TEXT)).insert(db.Text(port, db.Trans(spot.x, spot.y)))
+    return layout
+
+
+def label_point(region: db.Region) -> db.Point:
+    """A point well inside the largest rectangle of a region."""
+    best = None
+    for polygon in region.decompose_trapezoids_to_region().each():
+        bbox = polygon.bbox()
+        if best is None or bbox.area() > best.area():
+            best = bbox
+    return best.center()
+
+
+def write_cell(name: str, folder: Path) -> DrawResult:
+    result = draw_cell(cell_by_name(name))
+    folder.mkdir(parents=True, exist_ok=True)
+    result.layout.write(str(folder / f"{name}.gds"))
+    return result
+
+
+def library_names() -> list[str]:
+    return [cell.name for cell in netlists.library_cells()]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="exlatch.layout.draw", description=__doc__)
+    parser.add_argument("--cell", action="append", default=[], help="cell name (repeatable)")
+    parser.add_argument("--all", action="store_true", help="every library cell")
+    parser.add_argument("--out", default="build/gds", help="output folder")
+    arguments = parser.parse_args(argv)
+
+    names = list(arguments.cell)
+    if arguments.all:
+        names += [name for name in library_names() if name not in names]
+    if not names:
+        print("exlatch.layout.draw: give --cell NAME or --all", file=sys.stderr)
+        return 2
+
+    status = 0
+    for name in names:
+        try:
+            result = write_cell(name, Path(arguments.out))
+        except (DrawError, netlists.DepthError) as error:
+            print(f"exlatch.layout.draw: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"wrote {arguments.out}/{name}.gds: {result.width / 1000:.2f} x {ROW_HEIGHT / 1000:.2f} um, "
+              f"{result.area_um2:.2f} um2, pitch {result.pitch / 1000:.2f} um, "
+              f"{result.plan.breaks} breaks, {result.vias} vias")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

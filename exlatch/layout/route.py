@@ -1,0 +1,470 @@
+"""Gridded Metal1 and Metal2 router for drawn cells."""
+
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+from typing import Callable
+
+METAL1 = 1
+METAL2 = 2
+
+# sizes in nm
+METAL1_WIDTH = 160
+METAL1_SPACE = 180
+METAL1_WIDE_SPACE = 220
+METAL2_WIDTH = 200
+METAL2_SPACE = 210
+VIA1_SIZE = 190
+VIA1_SPACE = 220
+METAL1_VIA_PAD = (210, 290)
+METAL2_VIA_PAD = (290, 200)
+GATE_PAD = (160, 260)
+POLY_PAD = 300
+POLY_SPACE = 180
+
+# costs in nm of wire
+METAL2_WEIGHT = 1.5
+VIA_COST = 6000
+BEND_COST = 150
+CONFLICT_COST = 2000
+
+BIN = 500
+VIA_LAYER = 3
+POLY_LAYER = 4
+
+
+def box(x: int, y: int, width: int, height: int) -> tuple[int, int, int, int]:
+    return (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def gate_pad(x: int, y: int):
+    """Metal1 over a gate contact, with its end caps above and below."""
+    return box(x, y, *GATE_PAD)
+
+
+def distance_squared(a, b) -> int:
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return dx * dx + dy * dy
+
+
+def spacing(layer: int, wide: bool) -> int:
+    if layer == METAL1:
+        return METAL1_WIDE_SPACE if wide else METAL1_SPACE
+    if layer == METAL2:
+        return METAL2_SPACE
+    if layer == POLY_LAYER:
+        return POLY_SPACE
+    return VIA1_SPACE
+
+
+class BinnedShapes:
+    """Rectangles binned for spacing look-ups, with removal."""
+
+    def __init__(self):
+        self.shapes: dict[int, tuple] = {}
+        self.bins: dict[tuple[int, int], set[int]] = {}
+        self.next_id = 0
+
+    def add(self, rect, net: str, wide: bool = False, fixed: bool = True) -> int:
+        key = self.next_id
+        self.next_id += 1
+        self.shapes[key] = (rect, net, wide, fixed)
+        for cell in self._cells(rect, 0):
+            self.bins.setdefault(cell, set()).add(key)
+        return key
+
+    def remove(self, key: int):
+        rect = self.shapes.pop(key)[0]
+        for cell in self._cells(rect, 0):
+            self.bins[cell].discard(key)
+
+    def _cells(self, rect, margin):
+        for bx in range((rect[0] - margin) // BIN, (rect[2] + margin) // BIN + 1):
+            for by in range((rect[1] - margin) // BIN, (rect[3] + margin) // BIN + 1):
+                yield (bx, by)
+
+    def near(self, rect, margin):
+        seen = set()
+        for cell in self._cells(rect, margin):
+            for key in self.bins.get(cell, ()):
+                if key not in seen:
+                    seen.add(key)
+                    yield self.shapes[key]
+
+    def items(self):
+        return list(self.shapes.values())
+
+
+class ShapeIndex:
+    """Fixed and routed rectangles of one layer, kept apart so that each look-up scans less."""
+
+    def __init__(self):
+        self.fixed = BinnedShapes()
+        self.routed = BinnedShapes()
+
+    def add(self, rect, net: str, wide: bool = False, fixed: bool = True):
+        if fixed:
+            return ("fixed", self.fixed.add(rect, net, wide, True))
+        return ("routed", self.routed.add(rect, net, wide, False))
+
+    def remove(self, key):
+        (self.fixed if key[0] == "fixed" else self.routed).remove(key[1])
+
+    def rect(self, key):
+        return (self.fixed if key[0] == "fixed" else self.routed).shapes[key[1]][0]
+
+    def items(self):
+        return self.fixed.items() + self.routed.items()
+
+
+@dataclass
+class GateTerminal:
+    """A gate whose contact may sit on any of its candidate points."""
+    candidates: Callable[[], list[tuple[int, int]]]
+    commit: Callable[[int, int], None]
+    name: str = ""
+
+
+@dataclass
+class FixedTerminal:
+    """Metal1 already drawn on the net, such as a diffusion strip."""
+    rects: list[tuple]
+    name: str = ""
+
+
+@dataclass
+class RouteResult:
+    vias: int = 0
+    metal2_length: int = 0
+    metal1_length: int = 0
+    iterations: int = 0
+
+
+@dataclass
+class NetRoute:
+    shapes: list = field(default_factory=list)
+    moves: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+class Router:
+    """Negotiated-congestion router: nets share the grid, and overlaps grow dearer each pass."""
+
+    def __init__(self, xs: list[int], ys: list[int]):
+        self.xs = xs
+        self.ys = ys
+        self.layers = {METAL1: ShapeIndex(), METAL2: ShapeIndex(), VIA_LAYER: ShapeIndex(),
+                       POLY_LAYER: ShapeIndex()}
+        self.history: dict = {}
+        self.routes: dict[str, NetRoute] = {}
+        self.pressure = 1.0
+        self.result = RouteResult()
+        self.fixed_cache: dict = {}
+
+    @property
+    def metal1(self) -> ShapeIndex:
+        return self.layers[METAL1]
+
+    @property
+    def metal2(self) -> ShapeIndex:
+        return self.layers[METAL2]
+
+    @property
+    def via1(self) -> ShapeIndex:
+        return self.layers[VIA_LAYER]
+
+    def add_fixed(self, layer: int, rect, net: str, wide: bool = False):
+        self.layers[layer].add(rect, net, wide, True)
+
+    # spacing against other nets
+    def fixed_clear(self, layer: int, rect, net: str) -> bool:
+        for other, owner, wide, _ in self.layers[layer].fixed.near(rect, METAL1_WIDE_SPACE):
+            if owner == net and layer != VIA_LAYER:
+                continue
+            space = spacing(layer, wide)
+            if distance_squared(rect, other) < space * space:
+                return False
+        return True
+
+    def conflicts(self, layer: int, rect, net: str) -> set:
+        found = set()
+        # poly pads and vias keep their spacing within one net too
+        strict = layer in (POLY_LAYER, VIA_LAYER)
+        for other, owner, wide, _ in self.layers[layer].routed.near(rect, VIA1_SPACE):
+            if owner == net and (not strict or other == rect):
+                continue
+            space = spacing(layer, wide)
+            if distance_squared(rect, other) < space * space:
+                found.add(owner)
+        return found
+
+    def legal(self, layer: int, rect, net: str) -> bool:
+        return self.fixed_clear(layer, rect, net) and not self.conflicts(layer, rect, net)
+
+    # move shapes
+    def segment(self, layer: int, a, b):
+        half = (METAL1_WIDTH if layer == METAL1 else METAL2_WIDTH) // 2
+        (x1, y1), (x2, y2) = a, b
+        return (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def move_shapes(self, move) -> list:
+        """Shapes of a wire step (layer, a, b) or of a via ("via", point)."""
+        if move[0] == "via":
+            x, y = move[1]
+            return [(VIA_LAYER, box(x, y, VIA1_SIZE, VIA1_SIZE)),
+                    (METAL1, box(x, y, *METAL1_VIA_PAD)),
+                    (METAL2, box(x, y, *METAL2_VIA_PAD))]
+        layer, a, b = move
+        return [(layer, self.segment(layer, a, b))]
+
+    def move_ok(self, net: str, move) -> bool:
+        key = (net, move)
+        if key not in self.fixed_cache:
+            self.fixed_cache[key] = all(self.fixed_clear(layer, rect, net)
+                                        for layer, rect in self.move_shapes(move))
+        return self.fixed_cache[key]
+
+    def move_penalty(self, net: str, move) -> float:
+        count = 0
+        for layer, rect in self.move_shapes(move):
+            count += len(self.conflicts(layer, rect, net))
+        return count
+
+    # terminal nodes
+    def fixed_nodes(self, terminal: FixedTerminal) -> set:
+        half = METAL1_WIDTH // 2
+        nodes = set()
+        for rect in terminal.rects:
+            for i, x in enumerate(self.xs):
+                if not rect[0] - half < x < rect[2] + half:
+                    continue
+                for j, y in enumerate(self.ys):
+                    if rect[1] - half < y < rect[3] + half:
+                        nodes.add((METAL1, i, j))
+        return nodes
+
+    def gate_nodes(self, terminal: GateTerminal, net: str) -> dict:
+        nodes = {}
+        for x, y in terminal.candidates():
+            if x in self.xs and y in self.ys and self.fixed_clear(METAL1, gate_pad(x, y), net):
+                nodes[(METAL1, self.xs.index(x), self.ys.index(y))] = (x, y)
+        return nodes
+
+    def pad_cost(self, net: str, point) -> float:
+        x, y = point
+        count = len(self.conflicts(METAL1, gate_pad(x, y), net))
+        count += len(self.conflicts(POLY_LAYER, box(x, y, POLY_PAD, POLY_PAD), net))
+        return CONFLICT_COST * self.pressure * count
+
+    # whole cell
+    def route_all(self, nets: dict, order: list, iterations: int) -> bool:
+        """Route every net, then reroute the ones that overlap, for a fixed number of passes."""
+        for iteration in range(1, iterations + 1):
+            self.result.iterations = iteration
+            for net in order:
+                if iteration > 1 and not self.net_conflicts(net):
+                    continue
+                self.rip_up(net)
+                if not self.route_net(net, nets[net]):
+                    return False
+            overlapping = [net for net in order if self.net_conflicts(net)]
+            if not overlapping:
+                self.tally()
+                return True
+            for net in overlapping:
+                for move in self.routes[net].moves:
+                    self.history[move] = self.history.get(move, 0) + 1
+            self.pressure *= 1.6
+        return False
+
+    def net_conflicts(self, net: str) -> bool:
+        route = self.routes.get(net)
+        if not route:
+            return False
+        return any(self.conflicts(layer, self.layers[layer].rect(key), net)
+                   for layer, key in route.shapes)
+
+    def rip_up(self, net: str):
+        route = self.routes.pop(net, None)
+        if route:
+            for layer, key in route.shapes:
+                self.layers[layer].remove(key)
+
+    def tally(self):
+        result = self.result
+        for route in self.routes.values():
+            for move in route.moves:
+                if move[0] == "via":
+                    result.vias += 1
+                    continue
+                layer, a, b = move
+                length = abs(a[0] - b[0]) + abs(a[1] - b[1])
+                if layer == METAL1:
+                    result.metal1_length += length
+                else:
+                    result.metal2_length += length
+
+    # one net
+    def route_net(self, net: str, terminals: list) -> bool:
+        route = NetRoute()
+        self.routes[net] = route
+        pending = list(terminals)
+        if not pending:
+            return True
+        first = pending.pop(0)
+        start_gate = None
+        if isinstance(first, FixedTerminal):
+            tree = self.fixed_nodes(first)
+        else:
+            options = self.gate_nodes(first, net)
+            if not options:
+                return False
+            if not pending:
+                middle = self.ys[len(self.ys) // 2]
+                node = min(options, key=lambda n: (self.pad_cost(net, options[n]),
+                                                   abs(options[n][1] - middle), options[n]))
+                self.place_gate(net, first, options[node])
+                return True
+            start_gate = (first, options)
+            tree = set(options)
+
+        while pending:
+            targets = {}
+            for terminal in pending:
+                if isinstance(terminal, FixedTerminal):
+                    for node in self.fixed_nodes(terminal):
+                        targets.setdefault(node, (terminal, None))
+                else:
+                    for node, y in self.gate_nodes(terminal, net).items():
+                        targets.setdefault(node, (terminal, y))
+            if not targets:
+                return False
+            starts = {}
+            for node in tree:
+                cost = 0.0
+                if start_gate is not None:
+                    cost = self.pad_cost(net, start_gate[1][node])
+                starts[node] = cost
+            path = self.search(net, starts, targets)
+            if path is None:
+                return False
+            if start_gate is not None:
+                self.place_gate(net, start_gate[0], start_gate[1][path[0]])
+                tree = {path[0]}
+                start_gate = None
+            self.place_path(net, path)
+            tree.update(path)
+            terminal, point = targets[path[-1]]
+            if point is not None:
+                self.place_gate(net, terminal, point)
+            else:
+                tree.update(self.fixed_nodes(terminal))
+            pending.remove(terminal)
+        return True
+
+    def place_gate(self, net: str, terminal: GateTerminal, point):
+        x, y = point
+        route = self.routes[net]
+        route.shapes.append((METAL1, self.metal1.add(gate_pad(x, y), net, False, False)))
+        route.shapes.append((POLY_LAYER, self.layers[POLY_LAYER].add(box(x, y, POLY_PAD, POLY_PAD),
+                                                                     net, False, False)))
+        route.gates.append((terminal, point))
+
+    def place_path(self, net: str, path: list):
+        route = self.routes[net]
+        moves = []
+        for (layer_a, ia, ja), (layer_b, ib, jb) in zip(path, path[1:]):
+            a = (self.xs[ia], self.ys[ja])
+            b = (self.xs[ib], self.ys[jb])
+            moves.append(("via", a) if layer_a != layer_b else (layer_a, a, b))
+        if len(path) == 1:
+            layer, i, j = path[0]
+            point = (self.xs[i], self.ys[j])
+            moves.append((layer, point, point))
+        for move in moves:
+            route.moves.append(move)
+            for layer, rect in self.move_shapes(move):
+                route.shapes.append((layer, self.layers[layer].add(rect, net, False, False)))
+
+    def commit_gates(self):
+        for route in self.routes.values():
+            for terminal, (x, y) in route.gates:
+                terminal.commit(x, y)
+
+    # cheapest path from the tree to any target
+    def search(self, net: str, starts: dict, targets: dict):
+        cost_cache: dict = {}
+
+        def step_cost(move, length):
+            if move not in cost_cache:
+                if not self.move_ok(net, move):
+                    cost_cache[move] = None
+                else:
+                    cost_cache[move] = (CONFLICT_COST * self.pressure * self.move_penalty(net, move),
+                                        self.history.get(move, 0))
+            cached = cost_cache[move]
+            if cached is None:
+                return None
+            penalty, history = cached
+            return length * (1 + history) + penalty
+
+        finish = ((0, -1, -1), -1)
+        best: dict = {}
+        parent: dict = {}
+        queue = []
+        for node in sorted(starts):
+            state = (node, 0)
+            best[state] = starts[node]
+            heapq.heappush(queue, (starts[node], state))
+
+        while queue:
+            cost, state = heapq.heappop(queue)
+            if best.get(state) != cost:
+                continue
+            if state == finish:
+                state = parent[state]
+                path = [state[0]]
+                while state in parent:
+                    state = parent[state]
+                    path.append(state[0])
+                path.reverse()
+                return path
+            node, direction = state
+            if node in targets:
+                terminal, point = targets[node]
+                extra = self.pad_cost(net, point) if point is not None else 0.0
+                total = cost + extra
+                if total < best.get(finish, float("inf")):
+                    best[finish] = total
+                    parent[finish] = state
+                    heapq.heappush(queue, (total, finish))
+            layer, i, j = node
+            weight = 1.0 if layer == METAL1 else METAL2_WEIGHT
+            here = (self.xs[i], self.ys[j])
+            for di, dj, heading in ((1, 0, 1), (-1, 0, 1), (0, 1, 2), (0, -1, 2)):
+                ni, nj = i + di, j + dj
+                if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
+                    continue
+                there = (self.xs[ni], self.ys[nj])
+                move = (layer, min(here, there), max(here, there))
+                length = abs(there[0] - here[0]) + abs(there[1] - here[1])
+                price = step_cost(move, length * weight)
+                if price is None:
+                    continue
+                if direction and direction != heading:
+                    price += BEND_COST
+                self.relax(queue, best, parent, state, ((layer, ni, nj), heading), cost + price)
+            price = step_cost(("via", here), VIA_COST)
+            if price is not None:
+                other = METAL2 if layer == METAL1 else METAL1
+                self.relax(queue, best, parent, state, ((other, i, j), 0), cost + price)
+        return None
+
+    @staticmethod
+    def relax(queue, best, parent, state, next_state, total):
+        if total < best.get(next_state, float("inf")):
+            best[next_state] = total
+            parent[next_state] = state
+            heapq.heappush(queue, (total, next_state))
