@@ -97,20 +97,12 @@ class Column:
     def half(self, kind: str) -> Half | None:
         return self.nmos if kind == "n" else self.pmos
 
-    @property
-    def split(self) -> bool:
-        return bool(self.nmos and self.pmos and self.nmos.device.gate != self.pmos.device.gate)
-
 
 @dataclass
 class Plan:
     slots: list[Column | None]
     left: str | None
     right: str | None
-
-    @property
-    def breaks(self) -> int:
-        return sum(1 for slot in self.slots if slot is None)
 
 
 @dataclass
@@ -335,6 +327,8 @@ def device_rows(device: netlists.Device) -> tuple[int, int]:
     width = nm(device.width_um)
     if nm(device.length_um) != GATE_LENGTH:
         raise DrawError(f"{device.name}: only {GATE_LENGTH / 1000} um gates are drawn")
+    if width < CONTACT + 2 * ACTIV_OVER_CONTACT:
+        raise DrawError(f"{device.name}: width {device.width_um} um is too narrow to contact")
     if device.kind == "n":
         top = NMOS_BOTTOM + width
         if top > NMOS_TOP_LIMIT:
@@ -345,9 +339,12 @@ def device_rows(device: netlists.Device) -> tuple[int, int]:
     if bottom < PMOS_BOTTOM_LIMIT:
         raise DrawError(f"{device.name}: pMOS width {device.width_um} um exceeds the "
                         f"{(PMOS_TOP - PMOS_BOTTOM_LIMIT) / 1000} um that fits the row")
-    if width < CONTACT + 2 * ACTIV_OVER_CONTACT:
-        raise DrawError(f"{device.name}: width {device.width_um} um is too narrow to contact")
     return bottom, PMOS_TOP
+
+
+def cell_width(slots: int, pitch: int) -> int:
+    """Width in nm: the columns and their edge margins, rounded up to whole sites."""
+    return math.ceil((slots * pitch + 2 * EDGE_MARGIN) / SITE_WIDTH) * SITE_WIDTH
 
 
 def rect_distance(a, b) -> float:
@@ -357,14 +354,13 @@ def rect_distance(a, b) -> float:
 class CellDrawing:
     """Shapes of one cell, by layer, with the net of each conducting shape."""
 
-    def __init__(self, cell: netlists.Cell, plan: Plan, pitch: int, extra_slots: int = 0):
+    def __init__(self, cell: netlists.Cell, plan: Plan, pitch: int):
         self.cell = cell
         self.plan = plan
         self.pitch = pitch
         self.slots = list(plan.slots)
         count = len(self.slots)
-        self.width = math.ceil((count * pitch + 2 * EDGE_MARGIN) / SITE_WIDTH) * SITE_WIDTH
-        self.width += extra_slots * SITE_WIDTH
+        self.width = cell_width(count, pitch)
         self.origin = (self.width - count * pitch) // 2
         self.shapes: dict[tuple, list] = {}
         self.poly: list[tuple] = []
@@ -475,7 +471,7 @@ class CellDrawing:
     def draw_gate(self, index: int, slot: Column):
         x = self.gate_x(index)
         half_length = GATE_LENGTH // 2
-        if slot.split or not (slot.nmos and slot.pmos):
+        if not (slot.nmos and slot.pmos):
             for half in (slot.nmos, slot.pmos):
                 if not half:
                     continue
@@ -523,10 +519,8 @@ class CellDrawing:
 
         found = [(gate + offset, y) for y in self.track_ys() for offset in PAD_OFFSETS
                  if fits(gate + offset, y)]
-        # keep the two pads of a split gate apart by pinning each to its own row's side
-        if slot.split and found:
-            row = min(y for _, y in found) if part == "n" else max(y for _, y in found)
-            found = [(x, y) for x, y in found if y == row]
+        if not found:
+            raise DrawError(f"{self.cell.name}: no room for the {net} gate contact in column {index}")
 
         def commit(x, y):
             self.poly.append((box(x, y, POLY_PAD, POLY_PAD), net))
@@ -534,7 +528,7 @@ class CellDrawing:
                 self.poly.append((stub(y), net))
             self.add(CONT, box(x, y, CONTACT, CONTACT), net)
 
-        return GateTerminal(lambda: found, commit, name=f"{net}@{index}{part}")
+        return GateTerminal(lambda: found, commit)
 
     def track_ys(self) -> list[int]:
         return list(range(TRACK_LOW, TRACK_HIGH + 1, TRACK_STEP))
@@ -549,7 +543,7 @@ class CellDrawing:
         nets: dict[str, list] = {}
         for net, strips in self.strips.items():
             for strip in sorted(strips):
-                nets.setdefault(net, []).append(FixedTerminal([strip], name=f"{net}@{strip[0]}"))
+                nets.setdefault(net, []).append(FixedTerminal([strip]))
         for net, gates in self.gates.items():
             for index, part in sorted(gates):
                 nets.setdefault(net, []).append(self.gate_terminal(index, part, net))
@@ -564,9 +558,11 @@ class CellDrawing:
 
 
 # routing
-def route_cell(drawing: CellDrawing, iterations: int) -> route.Router | None:
-    """Route every net with negotiated congestion, for a fixed number of passes."""
-    trial = fresh(drawing)
+def route_cell(cell: netlists.Cell, plan: Plan, pitch: int, iterations: int):
+    """Draw the devices of one order and route every net, for a fixed number of passes."""
+    trial = CellDrawing(cell, plan, pitch)
+    trial.draw_frame()
+    trial.draw_devices()
     nets = trial.terminals()
     order = sorted(nets, key=lambda net: (-len(nets[net]), net_span(nets[net]), net))
     router = route.Router(trial.track_xs(), trial.track_ys())
@@ -575,19 +571,12 @@ def route_cell(drawing: CellDrawing, iterations: int) -> route.Router | None:
     for net, strips in trial.strips.items():
         for strip in strips:
             router.add_fixed(METAL1, strip, net)
-    if not router.route_all({net: ordered_terminals(nets[net]) for net in nets}, order, iterations):
-        return None
+    terminals = {net: ordered_terminals(nets[net]) for net in nets}
+    if not router.route_all(terminals, order, iterations):
+        return trial, None
+    router.tidy(terminals, order)
     router.commit_gates()
-    drawing.__dict__.update(trial.__dict__)
-    return router
-
-
-def fresh(drawing: CellDrawing) -> CellDrawing:
-    trial = CellDrawing(drawing.cell, drawing.plan, drawing.pitch)
-    trial.width, trial.origin = drawing.width, drawing.origin
-    trial.draw_frame()
-    trial.draw_devices()
-    return trial
+    return trial, router
 
 
 def net_span(terminals: list) -> int:
@@ -623,7 +612,7 @@ def close_notches(router: route.Router, layer: int) -> dict:
     return closed
 
 
-def fill_area(router: route.Router, layer: int, regions: dict, cell_name: str):
+def fill_area(router: route.Router, layer: int, regions: dict, drawing: CellDrawing):
     """Grow islands below the minimum area into a legal rectangle around them."""
     minimum = METAL1_AREA if layer == METAL1 else METAL2_AREA
     for net, region in regions.items():
@@ -631,15 +620,15 @@ def fill_area(router: route.Router, layer: int, regions: dict, cell_name: str):
         for polygon in region.each_merged():
             if polygon.area() >= minimum:
                 continue
-            grown = grow_rectangle(router, layer, net, polygon.bbox(), minimum)
+            grown = grow_rectangle(router, layer, net, polygon.bbox(), minimum, drawing.width)
             if grown is None:
-                raise DrawError(f"{cell_name}: cannot grow a small {net} island at {polygon.bbox()}")
+                raise DrawError(f"{drawing.cell.name}: cannot grow a small {net} island at {polygon.bbox()}")
             additions.insert(db.Box(*grown))
             router.add_fixed(layer, grown, net)
         regions[net] = (region | additions).merged()
 
 
-def grow_rectangle(router: route.Router, layer: int, net: str, bbox, minimum: int):
+def grow_rectangle(router: route.Router, layer: int, net: str, bbox, minimum: int, width_limit: int):
     """The smallest legal rectangle that holds bbox and has the minimum area."""
     options = []
     for width in range(bbox.width(), 1001, 10):
@@ -650,27 +639,28 @@ def grow_rectangle(router: route.Router, layer: int, net: str, bbox, minimum: in
                 options.append((width * height, abs(2 * dx - (width - bbox.width())) +
                                 abs(2 * dy - (height - bbox.height())), rect))
     for _, _, rect in sorted(options):
-        if inside_tracks(layer, rect) and router.legal(layer, rect, net):
+        if inside_tracks(layer, rect, width_limit) and router.legal(layer, rect, net):
             return rect
     return None
 
 
-def inside_tracks(layer: int, rect) -> bool:
-    if layer == METAL1:
-        return rect[1] >= TRACK_LOW - 80 or rect[3] <= RAIL_HALF
-    return rect[1] >= 100 and rect[3] <= ROW_HEIGHT - 100
+def inside_tracks(layer: int, rect, width: int) -> bool:
+    """Keep grown metal between the rails and half a spacing inside the side edges."""
+    half = (route.METAL1_WIDTH if layer == METAL1 else route.METAL2_WIDTH) // 2
+    edge = (route.METAL1_SPACE if layer == METAL1 else route.METAL2_SPACE + 1) // 2
+    return (rect[1] >= TRACK_LOW - half and rect[3] <= TRACK_HIGH + half
+            and rect[0] >= edge and rect[2] <= width - edge)
 
 
 # whole cell
-def draw_cell(cell: netlists.Cell, iterations: int = 30, tries: int = 6) -> DrawResult:
+def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> DrawResult:
     """Route the first few device orders and keep the one with the fewest vias."""
     best = None
     tried = 0
     for pitch in GATE_PITCHES:
         for plan in plans(cell)[:tries]:
             tried += 1
-            drawing = CellDrawing(cell, plan, pitch)
-            router = route_cell(drawing, iterations)
+            drawing, router = route_cell(cell, plan, pitch, iterations)
             if router is None:
                 continue
             score = (drawing.width, router.result.vias, router.result.metal2_length,
@@ -710,13 +700,13 @@ def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
     top.shapes(layer(GATPOLY)).insert(poly.merged())
 
     metal1 = close_notches(router, METAL1)
-    fill_area(router, METAL1, metal1, drawing.cell.name)
+    fill_area(router, METAL1, metal1, drawing)
     metal2 = close_notches(router, METAL2)
-    fill_area(router, METAL2, metal2, drawing.cell.name)
-    for net, region in metal1.items():
-        top.shapes(layer(METAL1_LAYER)).insert(region)
-    for net, region in metal2.items():
-        top.shapes(layer(METAL2_LAYER)).insert(region)
+    fill_area(router, METAL2, metal2, drawing)
+    for net in sorted(metal1):
+        top.shapes(layer(METAL1_LAYER)).insert(metal1[net])
+    for net in sorted(metal2):
+        top.shapes(layer(METAL2_LAYER)).insert(metal2[net])
     for rect, _, _, _ in router.via1.items():
         top.shapes(layer(VIA1)).insert(db.Box(*rect))
 
@@ -749,7 +739,9 @@ def label_point(region: db.Region) -> db.Point:
 def write_cell(name: str, folder: Path) -> DrawResult:
     result = draw_cell(cell_by_name(name))
     folder.mkdir(parents=True, exist_ok=True)
-    result.layout.write(str(folder / f"{name}.gds"))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    result.layout.write(str(folder / f"{name}.gds"), options)
     return result
 
 
@@ -781,7 +773,7 @@ def main(argv=None) -> int:
             continue
         print(f"wrote {arguments.out}/{name}.gds: {result.width / 1000:.2f} x {ROW_HEIGHT / 1000:.2f} um, "
               f"{result.area_um2:.2f} um2, pitch {result.pitch / 1000:.2f} um, "
-              f"{result.plan.breaks} breaks, {result.vias} vias")
+              f"{len(result.plan.slots)} columns, {result.vias} vias")
     return status
 
 

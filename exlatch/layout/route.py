@@ -25,7 +25,7 @@ POLY_SPACE = 180
 
 # costs in nm of wire
 METAL2_WEIGHT = 1.5
-VIA_COST = 6000
+VIA_COST = 20000
 BEND_COST = 150
 CONFLICT_COST = 2000
 
@@ -124,14 +124,12 @@ class GateTerminal:
     """A gate whose contact may sit on any of its candidate points."""
     candidates: Callable[[], list[tuple[int, int]]]
     commit: Callable[[int, int], None]
-    name: str = ""
 
 
 @dataclass
 class FixedTerminal:
     """Metal1 already drawn on the net, such as a diffusion strip."""
     rects: list[tuple]
-    name: str = ""
 
 
 @dataclass
@@ -245,10 +243,12 @@ class Router:
                         nodes.add((METAL1, i, j))
         return nodes
 
-    def gate_nodes(self, terminal: GateTerminal, net: str) -> dict:
+    def gate_nodes(self, terminal: GateTerminal, net: str, hard: bool = False) -> dict:
         nodes = {}
         for x, y in terminal.candidates():
             if x in self.xs and y in self.ys and self.fixed_clear(METAL1, gate_pad(x, y), net):
+                if hard and self.pad_cost(net, (x, y)):
+                    continue
                 nodes[(METAL1, self.xs.index(x), self.ys.index(y))] = (x, y)
         return nodes
 
@@ -306,8 +306,37 @@ class Router:
                 else:
                     result.metal2_length += length
 
+    def tidy(self, nets: dict, order: list, passes: int = 3):
+        """Reroute nets that use Metal2 on Metal1 alone where the others leave room."""
+        for _ in range(passes):
+            improved = False
+            for net in order:
+                old = self.routes.get(net)
+                if not old or not any(move[0] == "via" for move in old.moves):
+                    continue
+                self.rip_up(net)
+                if self.route_net(net, nets[net], metal2=False):
+                    improved = True
+                    continue
+                self.rip_up(net)
+                self.restore(net, old)
+            if not improved:
+                break
+        self.result = RouteResult(iterations=self.result.iterations)
+        self.tally()
+
+    def restore(self, net: str, old: NetRoute):
+        self.routes[net] = NetRoute()
+        for terminal, point in old.gates:
+            self.place_gate(net, terminal, point)
+        route = self.routes[net]
+        for move in old.moves:
+            route.moves.append(move)
+            for layer, rect in self.move_shapes(move):
+                route.shapes.append((layer, self.layers[layer].add(rect, net, False, False)))
+
     # one net
-    def route_net(self, net: str, terminals: list) -> bool:
+    def route_net(self, net: str, terminals: list, metal2: bool = True) -> bool:
         route = NetRoute()
         self.routes[net] = route
         pending = list(terminals)
@@ -318,7 +347,7 @@ class Router:
         if isinstance(first, FixedTerminal):
             tree = self.fixed_nodes(first)
         else:
-            options = self.gate_nodes(first, net)
+            options = self.gate_nodes(first, net, hard=not metal2)
             if not options:
                 return False
             if not pending:
@@ -337,7 +366,7 @@ class Router:
                     for node in self.fixed_nodes(terminal):
                         targets.setdefault(node, (terminal, None))
                 else:
-                    for node, y in self.gate_nodes(terminal, net).items():
+                    for node, y in self.gate_nodes(terminal, net, hard=not metal2).items():
                         targets.setdefault(node, (terminal, y))
             if not targets:
                 return False
@@ -347,7 +376,7 @@ class Router:
                 if start_gate is not None:
                     cost = self.pad_cost(net, start_gate[1][node])
                 starts[node] = cost
-            path = self.search(net, starts, targets)
+            path = self.search(net, starts, targets, metal2)
             if path is None:
                 return False
             if start_gate is not None:
@@ -393,8 +422,8 @@ class Router:
             for terminal, (x, y) in route.gates:
                 terminal.commit(x, y)
 
-    # cheapest path from the tree to any target
-    def search(self, net: str, starts: dict, targets: dict):
+    # cheapest path from the tree to any target, by A* towards the targets' bounding box
+    def search(self, net: str, starts: dict, targets: dict, metal2: bool = True):
         cost_cache: dict = {}
 
         def step_cost(move, length):
@@ -408,19 +437,37 @@ class Router:
             if cached is None:
                 return None
             penalty, history = cached
+            if not metal2 and penalty:
+                return None
             return length * (1 + history) + penalty
+
+        target_xs = [self.xs[i] for _, i, _ in targets]
+        target_ys = [self.ys[j] for _, _, j in targets]
+        left, right = min(target_xs), max(target_xs)
+        bottom, top = min(target_ys), max(target_ys)
+
+        def estimate(node):
+            x, y = self.xs[node[1]], self.ys[node[2]]
+            return max(0, left - x, x - right) + max(0, bottom - y, y - top)
 
         finish = ((0, -1, -1), -1)
         best: dict = {}
         parent: dict = {}
         queue = []
+
+        def relax(state, next_state, total, guess):
+            if total < best.get(next_state, float("inf")):
+                best[next_state] = total
+                parent[next_state] = state
+                heapq.heappush(queue, (total + guess, total, next_state))
+
         for node in sorted(starts):
             state = (node, 0)
             best[state] = starts[node]
-            heapq.heappush(queue, (starts[node], state))
+            heapq.heappush(queue, (starts[node] + estimate(node), starts[node], state))
 
         while queue:
-            cost, state = heapq.heappop(queue)
+            _, cost, state = heapq.heappop(queue)
             if best.get(state) != cost:
                 continue
             if state == finish:
@@ -435,11 +482,7 @@ class Router:
             if node in targets:
                 terminal, point = targets[node]
                 extra = self.pad_cost(net, point) if point is not None else 0.0
-                total = cost + extra
-                if total < best.get(finish, float("inf")):
-                    best[finish] = total
-                    parent[finish] = state
-                    heapq.heappush(queue, (total, finish))
+                relax(state, finish, cost + extra, 0)
             layer, i, j = node
             weight = 1.0 if layer == METAL1 else METAL2_WEIGHT
             here = (self.xs[i], self.ys[j])
@@ -455,16 +498,10 @@ class Router:
                     continue
                 if direction and direction != heading:
                     price += BEND_COST
-                self.relax(queue, best, parent, state, ((layer, ni, nj), heading), cost + price)
-            price = step_cost(("via", here), VIA_COST)
+                following = (layer, ni, nj)
+                relax(state, (following, heading), cost + price, estimate(following))
+            price = step_cost(("via", here), VIA_COST) if metal2 else None
             if price is not None:
-                other = METAL2 if layer == METAL1 else METAL1
-                self.relax(queue, best, parent, state, ((other, i, j), 0), cost + price)
+                following = (METAL2 if layer == METAL1 else METAL1, i, j)
+                relax(state, (following, 0), cost + price, estimate(following))
         return None
-
-    @staticmethod
-    def relax(queue, best, parent, state, next_state, total):
-        if total < best.get(next_state, float("inf")):
-            best[next_state] = total
-            parent[next_state] = state
-            heapq.heappush(queue, (total, next_state))

@@ -1,0 +1,154 @@
+"""Drawn cell layouts."""
+
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from exlatch import netlists
+from exlatch.layout import draw
+
+RELEASED = ["exl_celem2_1", "exl_gglatch_d2_1", "exl_gglatch_d4_1"]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    cells = {}
+    for name in RELEASED:
+        print(f"drawing {name}")
+        result = draw.write_cell(name, folder)
+        layout = db.Layout()
+        layout.read(str(folder / f"{name}.gds"))
+        cells[name] = (result, layout)
+    return cells
+
+
+def region(layout, spec):
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+
+
+# size
+@pytest.mark.parametrize("name", RELEASED)
+def test_size_is_whole_sites(drawn, name):
+    result, layout = drawn[name]
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    boundary = region(layout, draw.BOUNDARY).bbox()
+    print(f"{name}: {boundary.width()} x {boundary.height()} nm, {result.area_um2:.2f} um2")
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert boundary.width() % 480 == 0
+    assert boundary.height() == 3780
+
+
+def test_cell_width_rounds_up_just_past_a_site():
+    pitch = 520
+    exact = 13 * 480
+    slots = (exact - 2 * draw.EDGE_MARGIN) / pitch
+    print(f"{slots:.3f} slots fill {exact} nm exactly")
+    fitting = int(slots)
+    assert draw.cell_width(fitting, pitch) <= exact
+    assert draw.cell_width(fitting + 1, pitch) > exact
+    assert draw.cell_width(fitting + 1, pitch) % 480 == 0
+
+
+# rails, wells and implants at the side edges
+@pytest.mark.parametrize("name", RELEASED)
+def test_rails_and_well_reach_both_edges(drawn, name):
+    _, layout = drawn[name]
+    width = region(layout, draw.BOUNDARY).bbox().width()
+    metal1 = region(layout, draw.METAL1_LAYER)
+    for rail, y in (("VSS", 0), ("VDD", 3780)):
+        print(f"{name}: {rail} rail across {width} nm")
+        assert (db.Region(db.Box(0, y - 220, width, y + 220)) - metal1).is_empty()
+    nwell = region(layout, draw.NWELL).bbox()
+    psd = region(layout, draw.PSD).bbox()
+    print(f"{name}: NWell {nwell}, pSD {psd}")
+    assert nwell.left <= -240 and nwell.right >= width + 240
+    assert psd.left <= -70 and psd.right >= width + 70
+
+
+@pytest.mark.parametrize("name", RELEASED)
+def test_every_port_is_labelled_on_metal1(drawn, name):
+    result, layout = drawn[name]
+    top = layout.top_cell()
+    texts = {shape.text.string for shape in top.shapes(layout.layer(*draw.METAL1_TEXT)).each()}
+    print(f"{name}: labels {sorted(texts)}")
+    assert texts == set(result.cell.ports)
+    assert (region(layout, draw.METAL1_PIN) - region(layout, draw.METAL1_LAYER)).is_empty()
+
+
+# guarded node spacing
+@pytest.mark.parametrize("name", ["exl_gglatch_d2_1", "exl_gglatch_d4_1"])
+def test_drawn_bit_has_y_and_yd_at_opposite_ends(drawn, name):
+    result, _ = drawn[name]
+    last = len(result.plan.slots)
+    for kind in "np":
+        assert result.sites[(kind, 0)] == "Q_N"
+        assert result.sites[(kind, last)] == "YD"
+    # each diffusion reaches from its end site to the edge of the first gate
+    distance = ((last - 1) * result.pitch + draw.GATE_LENGTH) / 1000
+    print(f"{name}: Q_N and YD diffusions {distance:.2f} um apart")
+    assert distance >= 1.5
+
+
+@pytest.mark.parametrize("depth", [2, 4, 6])
+def test_every_order_has_y_and_yd_at_opposite_ends(depth):
+    cell = netlists.gglatch(depth)
+    orders = draw.plans(cell)
+    print(f"depth {depth}: {len(orders)} orders of {len(orders[0].slots)} columns")
+    for plan in orders:
+        first, last = plan.slots[0], plan.slots[-1]
+        assert first.nmos.left == first.pmos.left == "Q_N"
+        assert last.nmos.right == last.pmos.right == "YD"
+        inner = {net for slot in plan.slots[1:-1] if slot
+                 for half in (slot.nmos, slot.pmos) if half for net in (half.left, half.right)}
+        assert "Q_N" not in inner and "YD" not in inner
+
+
+# refused input
+def test_unknown_cell_is_refused(capsys):
+    status = draw.main(["--cell", "exl_nosuch_1", "--out", "unused"])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status != 0
+    assert "exl_nosuch_1" in message
+
+
+def test_odd_depth_is_refused(capsys):
+    status = draw.main(["--cell", "exl_gglatch_d3_1", "--out", "unused"])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status != 0
+    assert "odd" in message
+
+
+def test_no_cell_is_refused(capsys):
+    assert draw.main([]) != 0
+    print(capsys.readouterr().err.strip())
+
+
+def test_unknown_role_is_refused():
+    cell = netlists.gglatch(2)
+    cell.devices[0] = dataclasses.replace(cell.devices[0], role="mystery")
+    with pytest.raises(draw.DrawError, match="mystery"):
+        draw.plans(cell)
+    print("a bit with an unknown role is refused")
+
+
+@pytest.mark.parametrize("kind, fits, too_wide", [("n", 0.96, 0.965), ("p", 1.24, 1.245)])
+def test_widest_device_that_fits_the_row(kind, fits, too_wide):
+    device = netlists.Device("M1", kind, "Y", "A", "VSS" if kind == "n" else "VDD", fits, "inverter")
+    low, high = draw.device_rows(device)
+    print(f"{kind}MOS {fits} um fits from {low} to {high} nm; {too_wide} um is refused")
+    assert high - low == round(fits * 1000)
+    with pytest.raises(draw.DrawError, match="exceeds"):
+        draw.device_rows(dataclasses.replace(device, width_um=too_wide))
+
+
+def test_narrowest_device_that_can_be_contacted():
+    device = netlists.Device("M1", "n", "Y", "A", "VSS", 0.30, "inverter")
+    draw.device_rows(device)
+    with pytest.raises(draw.DrawError, match="narrow"):
+        draw.device_rows(dataclasses.replace(device, width_um=0.295))
+    print("0.30 um is drawn and 0.295 um is refused")
