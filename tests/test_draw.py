@@ -78,6 +78,22 @@ def test_every_port_is_labelled_on_metal1(drawn, name):
     assert (region(layout, draw.METAL1_PIN) - region(layout, draw.METAL1_LAYER)).is_empty()
 
 
+@pytest.mark.parametrize("name", RELEASED)
+def test_every_via_has_both_metals(drawn, name):
+    _, layout = drawn[name]
+    vias = region(layout, draw.VIA1)
+    print(f"{name}: {vias.count()} vias")
+    assert (vias - region(layout, draw.METAL1_LAYER)).is_empty()
+    assert (vias - region(layout, draw.METAL2_LAYER)).is_empty()
+
+
+@pytest.mark.parametrize("name", RELEASED)
+def test_every_signal_pin_has_a_via_spot(drawn, name):
+    result, _ = drawn[name]
+    print(f"{name}: {result.blocked_pins} pins without a spot clear of the cell's Metal2")
+    assert result.blocked_pins == 0
+
+
 # guarded node spacing
 @pytest.mark.parametrize("name", ["exl_gglatch_d2_1", "exl_gglatch_d4_1"])
 def test_drawn_bit_has_y_and_yd_at_opposite_ends(drawn, name):

@@ -114,6 +114,7 @@ class DrawResult:
     pitch: int
     vias: int
     metal2_length: int
+    blocked_pins: int
     sites: dict = field(default_factory=dict)
 
     @property
@@ -559,7 +560,25 @@ class CellDrawing:
 
 # routing
 def route_cell(cell: netlists.Cell, plan: Plan, pitch: int, iterations: int):
-    """Draw the devices of one order and route every net, for a fixed number of passes."""
+    """Draw the devices of one order and route every net, for a fixed number of passes.
+
+    A second negotiation then gives each signal pin a spot where a via can land clear of the
+    cell's own Metal2. Where that fails, the first routing is kept and the pins are counted.
+    """
+    trial, router, terminals, order = start_routing(cell, plan, pitch)
+    if not router.route_all(terminals, order, iterations):
+        return trial, None, 0
+    router.landing_nets = {port for port in cell.ports if port not in RAILS}
+    if not router.route_all(terminals, order, iterations):
+        trial, router, terminals, order = start_routing(cell, plan, pitch)
+        router.route_all(terminals, order, iterations)
+    router.tidy(terminals, order)
+    router.commit_gates()
+    blocked = sum(1 for port in cell.ports if port not in RAILS and not router.free_landings(port))
+    return trial, router, blocked
+
+
+def start_routing(cell: netlists.Cell, plan: Plan, pitch: int):
     trial = CellDrawing(cell, plan, pitch)
     trial.draw_frame()
     trial.draw_devices()
@@ -572,11 +591,7 @@ def route_cell(cell: netlists.Cell, plan: Plan, pitch: int, iterations: int):
         for strip in strips:
             router.add_fixed(METAL1, strip, net)
     terminals = {net: ordered_terminals(nets[net]) for net in nets}
-    if not router.route_all(terminals, order, iterations):
-        return trial, None
-    router.tidy(terminals, order)
-    router.commit_gates()
-    return trial, router
+    return trial, router, terminals, order
 
 
 def net_span(terminals: list) -> int:
@@ -597,7 +612,8 @@ def metal_regions(router: route.Router, layer: int) -> dict:
     index = router.metal1 if layer == METAL1 else router.metal2
     regions: dict[str, db.Region] = {}
     for rect, net, _, _ in index.items():
-        regions.setdefault(net, db.Region()).insert(db.Box(*rect))
+        if not net.startswith(route.LANDING):
+            regions.setdefault(net, db.Region()).insert(db.Box(*rect))
     return regions
 
 
@@ -654,29 +670,30 @@ def inside_tracks(layer: int, rect, width: int) -> bool:
 
 # whole cell
 def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> DrawResult:
-    """Route the first few device orders and keep the one with the fewest vias."""
+    """Route the first few device orders at each pitch and keep the best.
+
+    Pins that a via can reach count first, then width, then vias.
+    """
     best = None
     tried = 0
     for pitch in GATE_PITCHES:
         for plan in plans(cell)[:tries]:
             tried += 1
-            drawing, router = route_cell(cell, plan, pitch, iterations)
+            drawing, router, blocked = route_cell(cell, plan, pitch, iterations)
             if router is None:
                 continue
-            score = (drawing.width, router.result.vias, router.result.metal2_length,
+            score = (blocked, drawing.width, router.result.vias, router.result.metal2_length,
                      router.result.metal1_length)
             if best is None or score < best[0]:
                 best = (score, drawing, router)
-            if router.result.vias == 0:
-                break
-        if best is not None:
+        if best is not None and best[0][0] == 0:
             break
     if best is None:
         raise DrawError(f"{cell.name}: none of {tried} device orders could be routed")
-    _, drawing, router = best
+    (blocked, *_), drawing, router = best
     layout = build_layout(drawing, router)
     return DrawResult(cell, layout, drawing.width, drawing.plan, drawing.pitch,
-                      router.result.vias, router.result.metal2_length, dict(drawing.site_nets))
+                      router.result.vias, router.result.metal2_length, blocked, dict(drawing.site_nets))
 
 
 def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
@@ -707,8 +724,9 @@ def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
         top.shapes(layer(METAL1_LAYER)).insert(metal1[net])
     for net in sorted(metal2):
         top.shapes(layer(METAL2_LAYER)).insert(metal2[net])
-    for rect, _, _, _ in router.via1.items():
-        top.shapes(layer(VIA1)).insert(db.Box(*rect))
+    for rect, net, _, _ in router.via1.items():
+        if not net.startswith(route.LANDING):
+            top.shapes(layer(VIA1)).insert(db.Box(*rect))
 
     # pins and labels
     for port in drawing.cell.ports:
@@ -773,7 +791,8 @@ def main(argv=None) -> int:
             continue
         print(f"wrote {arguments.out}/{name}.gds: {result.width / 1000:.2f} x {ROW_HEIGHT / 1000:.2f} um, "
               f"{result.area_um2:.2f} um2, pitch {result.pitch / 1000:.2f} um, "
-              f"{len(result.plan.slots)} columns, {result.vias} vias")
+              f"{len(result.plan.slots)} columns, {result.vias} vias, "
+              f"{result.blocked_pins} pins without a via spot")
     return status
 
 

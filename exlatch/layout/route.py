@@ -28,8 +28,10 @@ METAL2_WEIGHT = 1.5
 VIA_COST = 20000
 BEND_COST = 150
 CONFLICT_COST = 2000
+PRESSURE_GROWTH = 1.6
 
-BIN = 500
+BIN = 400
+LANDING = "landing:"
 VIA_LAYER = 3
 POLY_LAYER = 4
 
@@ -41,6 +43,10 @@ def box(x: int, y: int, width: int, height: int) -> tuple[int, int, int, int]:
 def gate_pad(x: int, y: int):
     """Metal1 over a gate contact, with its end caps above and below."""
     return box(x, y, *GATE_PAD)
+
+
+def inside(inner, outer) -> bool:
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
 
 
 def distance_squared(a, b) -> int:
@@ -71,23 +77,23 @@ class BinnedShapes:
         key = self.next_id
         self.next_id += 1
         self.shapes[key] = (rect, net, wide, fixed)
-        for cell in self._cells(rect, 0):
+        for cell in self.cells(rect, 0):
             self.bins.setdefault(cell, set()).add(key)
         return key
 
     def remove(self, key: int):
         rect = self.shapes.pop(key)[0]
-        for cell in self._cells(rect, 0):
+        for cell in self.cells(rect, 0):
             self.bins[cell].discard(key)
 
-    def _cells(self, rect, margin):
+    def cells(self, rect, margin):
         for bx in range((rect[0] - margin) // BIN, (rect[2] + margin) // BIN + 1):
             for by in range((rect[1] - margin) // BIN, (rect[3] + margin) // BIN + 1):
                 yield (bx, by)
 
     def near(self, rect, margin):
         seen = set()
-        for cell in self._cells(rect, margin):
+        for cell in self.cells(rect, margin):
             for key in self.bins.get(cell, ()):
                 if key not in seen:
                     seen.add(key)
@@ -114,6 +120,9 @@ class ShapeIndex:
 
     def rect(self, key):
         return (self.fixed if key[0] == "fixed" else self.routed).shapes[key[1]][0]
+
+    def owner(self, key):
+        return (self.fixed if key[0] == "fixed" else self.routed).shapes[key[1]][1]
 
     def items(self):
         return self.fixed.items() + self.routed.items()
@@ -145,6 +154,7 @@ class NetRoute:
     shapes: list = field(default_factory=list)
     moves: list = field(default_factory=list)
     gates: list = field(default_factory=list)
+    landing: tuple | None = None
 
 
 class Router:
@@ -158,6 +168,7 @@ class Router:
         self.history: dict = {}
         self.routes: dict[str, NetRoute] = {}
         self.pressure = 1.0
+        self.landing_nets: set = set()
         self.result = RouteResult()
         self.fixed_cache: dict = {}
 
@@ -190,12 +201,23 @@ class Router:
         found = set()
         # poly pads and vias keep their spacing within one net too
         strict = layer in (POLY_LAYER, VIA_LAYER)
-        for other, owner, wide, _ in self.layers[layer].routed.near(rect, VIA1_SPACE):
-            if owner == net and (not strict or other == rect):
-                continue
-            space = spacing(layer, wide)
-            if distance_squared(rect, other) < space * space:
-                found.add(owner)
+        space = spacing(layer, False)
+        limit = space * space
+        routed = self.layers[layer].routed
+        x1, y1, x2, y2 = rect
+        seen = set()
+        for cell in routed.cells(rect, space):
+            for key in routed.bins.get(cell, ()):
+                if key in seen:
+                    continue
+                seen.add(key)
+                other, owner, _, _ = routed.shapes[key]
+                if owner == net and (not strict or other == rect):
+                    continue
+                dx = max(0, x1 - other[2], other[0] - x2)
+                dy = max(0, y1 - other[3], other[1] - y2)
+                if dx * dx + dy * dy < limit:
+                    found.add(owner)
         return found
 
     def legal(self, layer: int, rect, net: str) -> bool:
@@ -261,29 +283,46 @@ class Router:
     # whole cell
     def route_all(self, nets: dict, order: list, iterations: int) -> bool:
         """Route every net, then reroute the ones that overlap, for a fixed number of passes."""
-        for iteration in range(1, iterations + 1):
-            self.result.iterations = iteration
+        for _ in range(iterations):
+            self.result.iterations += 1
             for net in order:
-                if iteration > 1 and not self.net_conflicts(net):
+                if net in self.routes and not self.needs_work(net):
                     continue
                 self.rip_up(net)
                 if not self.route_net(net, nets[net]):
                     return False
-            overlapping = [net for net in order if self.net_conflicts(net)]
+            overlapping = [net for net in order if self.needs_work(net)]
             if not overlapping:
-                self.tally()
                 return True
             for net in overlapping:
                 for move in self.routes[net].moves:
                     self.history[move] = self.history.get(move, 0) + 1
-            self.pressure *= 1.6
+            self.pressure *= PRESSURE_GROWTH
         return False
+
+    def needs_work(self, net: str) -> bool:
+        if net in self.landing_nets and self.routes[net].landing is None:
+            return True
+        return self.net_conflicts(net)
+
+    def free_landings(self, net: str) -> int:
+        """Spots on the net's Metal1 where a via could land without touching anything else."""
+        route = self.routes.get(net)
+        if route and route.landing:
+            return 1
+        count = 0
+        own = [rect for rect, owner, _, _ in self.metal1.items() if owner == net]
+        for point in self.landing_nodes(net).values():
+            square = box(*point, METAL1_WIDTH, METAL1_WIDTH)
+            if any(inside(square, rect) for rect in own) and not self.landing_cost(net, point):
+                count += 1
+        return count
 
     def net_conflicts(self, net: str) -> bool:
         route = self.routes.get(net)
         if not route:
             return False
-        return any(self.conflicts(layer, self.layers[layer].rect(key), net)
+        return any(self.conflicts(layer, self.layers[layer].rect(key), self.layers[layer].owner(key))
                    for layer, key in route.shapes)
 
     def rip_up(self, net: str):
@@ -334,9 +373,13 @@ class Router:
             route.moves.append(move)
             for layer, rect in self.move_shapes(move):
                 route.shapes.append((layer, self.layers[layer].add(rect, net, False, False)))
+        if old.landing:
+            self.place_landing(net, old.landing)
 
     # one net
     def route_net(self, net: str, terminals: list, metal2: bool = True) -> bool:
+        """Connect the terminals, then reach a spot where the cell's user can drop a via."""
+        hard = not metal2
         route = NetRoute()
         self.routes[net] = route
         pending = list(terminals)
@@ -347,15 +390,9 @@ class Router:
         if isinstance(first, FixedTerminal):
             tree = self.fixed_nodes(first)
         else:
-            options = self.gate_nodes(first, net, hard=not metal2)
+            options = self.gate_nodes(first, net, hard)
             if not options:
                 return False
-            if not pending:
-                middle = self.ys[len(self.ys) // 2]
-                node = min(options, key=lambda n: (self.pad_cost(net, options[n]),
-                                                   abs(options[n][1] - middle), options[n]))
-                self.place_gate(net, first, options[node])
-                return True
             start_gate = (first, options)
             tree = set(options)
 
@@ -364,19 +401,11 @@ class Router:
             for terminal in pending:
                 if isinstance(terminal, FixedTerminal):
                     for node in self.fixed_nodes(terminal):
-                        targets.setdefault(node, (terminal, None))
+                        targets.setdefault(node, (terminal, None, 0.0))
                 else:
-                    for node, y in self.gate_nodes(terminal, net, hard=not metal2).items():
-                        targets.setdefault(node, (terminal, y))
-            if not targets:
-                return False
-            starts = {}
-            for node in tree:
-                cost = 0.0
-                if start_gate is not None:
-                    cost = self.pad_cost(net, start_gate[1][node])
-                starts[node] = cost
-            path = self.search(net, starts, targets, metal2)
+                    for node, point in self.gate_nodes(terminal, net, hard).items():
+                        targets.setdefault(node, (terminal, point, self.pad_cost(net, point)))
+            path = self.search(net, self.start_costs(net, tree, start_gate), targets, metal2, hard)
             if path is None:
                 return False
             if start_gate is not None:
@@ -385,13 +414,71 @@ class Router:
                 start_gate = None
             self.place_path(net, path)
             tree.update(path)
-            terminal, point = targets[path[-1]]
+            terminal, point, _ = targets[path[-1]]
             if point is not None:
                 self.place_gate(net, terminal, point)
             else:
                 tree.update(self.fixed_nodes(terminal))
             pending.remove(terminal)
+
+        if net not in self.landing_nets:
+            if start_gate is not None:
+                middle = self.ys[len(self.ys) // 2]
+                options = start_gate[1]
+                node = min(options, key=lambda n: (self.pad_cost(net, options[n]),
+                                                   abs(options[n][1] - middle), options[n]))
+                self.place_gate(net, start_gate[0], start_gate[1][node])
+            return True
+        targets = {}
+        for node, point in self.landing_nodes(net).items():
+            cost = self.landing_cost(net, point)
+            if not (hard and cost):
+                targets[node] = (None, point, cost)
+        path = self.search(net, self.start_costs(net, tree, start_gate), targets, False, hard)
+        if path is None:
+            return False
+        if start_gate is not None:
+            self.place_gate(net, start_gate[0], start_gate[1][path[0]])
+        self.place_path(net, path)
+        self.place_landing(net, targets[path[-1]][1])
         return True
+
+    def start_costs(self, net: str, tree: set, start_gate) -> dict:
+        if start_gate is None:
+            return {node: 0.0 for node in tree}
+        return {node: self.pad_cost(net, start_gate[1][node]) for node in tree}
+
+    # pin landing
+    def landing_shapes(self, point) -> list:
+        x, y = point
+        return [(METAL1, box(x, y, *METAL1_VIA_PAD)), (METAL2, box(x, y, *METAL2_VIA_PAD)),
+                (VIA_LAYER, box(x, y, VIA1_SIZE, VIA1_SIZE))]
+
+    def landing_nodes(self, net: str) -> dict:
+        nodes = {}
+        for i, x in enumerate(self.xs):
+            for j, y in enumerate(self.ys):
+                if all(self.fixed_clear(layer, rect, net) for layer, rect in self.landing_shapes((x, y))):
+                    nodes[(METAL1, i, j)] = (x, y)
+        return nodes
+
+    def landing_cost(self, net: str, point) -> float:
+        # the Metal2 of the landing is kept clear of the net's own Metal2 too
+        count = 0
+        for layer, rect in self.landing_shapes(point):
+            owner = LANDING + net if layer == METAL2 else net
+            count += len(self.conflicts(layer, rect, owner))
+        return CONFLICT_COST * self.pressure * count
+
+    def place_landing(self, net: str, point):
+        route = self.routes[net]
+        route.landing = point
+        for layer, rect in self.landing_shapes(point):
+            if layer == METAL1:
+                route.shapes.append((layer, self.metal1.add(rect, net, False, False)))
+            else:
+                # reserved for the via of the cell's user, and never drawn
+                route.shapes.append((layer, self.layers[layer].add(rect, LANDING + net, False, False)))
 
     def place_gate(self, net: str, terminal: GateTerminal, point):
         x, y = point
@@ -423,7 +510,7 @@ class Router:
                 terminal.commit(x, y)
 
     # cheapest path from the tree to any target, by A* towards the targets' bounding box
-    def search(self, net: str, starts: dict, targets: dict, metal2: bool = True):
+    def search(self, net: str, starts: dict, targets: dict, vias: bool, hard: bool):
         cost_cache: dict = {}
 
         def step_cost(move, length):
@@ -437,10 +524,12 @@ class Router:
             if cached is None:
                 return None
             penalty, history = cached
-            if not metal2 and penalty:
+            if hard and penalty:
                 return None
             return length * (1 + history) + penalty
 
+        if not targets:
+            return None
         target_xs = [self.xs[i] for _, i, _ in targets]
         target_ys = [self.ys[j] for _, _, j in targets]
         left, right = min(target_xs), max(target_xs)
@@ -480,9 +569,7 @@ class Router:
                 return path
             node, direction = state
             if node in targets:
-                terminal, point = targets[node]
-                extra = self.pad_cost(net, point) if point is not None else 0.0
-                relax(state, finish, cost + extra, 0)
+                relax(state, finish, cost + targets[node][2], 0)
             layer, i, j = node
             weight = 1.0 if layer == METAL1 else METAL2_WEIGHT
             here = (self.xs[i], self.ys[j])
@@ -500,7 +587,7 @@ class Router:
                     price += BEND_COST
                 following = (layer, ni, nj)
                 relax(state, (following, heading), cost + price, estimate(following))
-            price = step_cost(("via", here), VIA_COST) if metal2 else None
+            price = step_cost(("via", here), VIA_COST) if vias else None
             if price is not None:
                 following = (METAL2 if layer == METAL1 else METAL1, i, j)
                 relax(state, (following, 0), cost + price, estimate(following))
