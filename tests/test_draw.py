@@ -52,6 +52,17 @@ def test_cell_width_rounds_up_just_past_a_site():
     assert draw.cell_width(fitting + 1, pitch) % 480 == 0
 
 
+def test_best_routing_prefers_reachable_pins_then_width_then_vias():
+    narrow_blocked = ((1, 4800, 2), "narrow, one pin blocked")
+    wide_clear = ((0, 5280, 9), "wide, every pin reachable")
+    few_vias = ((0, 5280, 4), "same width, fewer vias")
+    for entries in ([narrow_blocked, wide_clear], [wide_clear, narrow_blocked]):
+        assert draw.best_routing(entries) is wide_clear
+    for entries in ([wide_clear, few_vias], [few_vias, wide_clear]):
+        assert draw.best_routing(entries) is few_vias
+    print("blocked pins count before width, and width before vias")
+
+
 # rails, wells and implants at the side edges
 @pytest.mark.parametrize("name", RELEASED)
 def test_rails_and_well_reach_both_edges(drawn, name):

@@ -674,7 +674,7 @@ def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> Draw
 
     Pins that a via can reach count first, then width, then vias.
     """
-    best = None
+    routed = []
     tried = 0
     for pitch in GATE_PITCHES:
         for plan in plans(cell)[:tries]:
@@ -684,16 +684,20 @@ def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> Draw
                 continue
             score = (blocked, drawing.width, router.result.vias, router.result.metal2_length,
                      router.result.metal1_length)
-            if best is None or score < best[0]:
-                best = (score, drawing, router)
-        if best is not None and best[0][0] == 0:
+            routed.append((score, drawing, router))
+        if routed and best_routing(routed)[0][0] == 0:
             break
-    if best is None:
+    if not routed:
         raise DrawError(f"{cell.name}: none of {tried} device orders could be routed")
-    (blocked, *_), drawing, router = best
+    (blocked, *_), drawing, router = best_routing(routed)
     layout = build_layout(drawing, router)
     return DrawResult(cell, layout, drawing.width, drawing.plan, drawing.pitch,
                       router.result.vias, router.result.metal2_length, blocked, dict(drawing.site_nets))
+
+
+def best_routing(routed: list):
+    """The entry with the least score; the earlier one wins a tie."""
+    return min(routed, key=lambda entry: entry[0])
 
 
 def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
