@@ -172,9 +172,15 @@ def rectangles(region: db.Region, outward: bool) -> list[db.Box]:
     def up(value):
         return -(-value // GRID_NM) * GRID_NM
 
+    # cut each polygon along the direction that gives fewer pieces
+    pieces = []
+    for polygon in region.each():
+        cuts = [polygon.decompose_trapezoids(mode) for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
+        pieces += min(cuts, key=len)
+
     low, high = (down, up) if outward else (up, down)
     boxes = []
-    for piece in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+    for piece in pieces:
         box = piece.bbox()
         left, bottom, right, top = low(box.left), low(box.bottom), high(box.right), high(box.top)
         if left < right and bottom < top:
