@@ -235,18 +235,19 @@ def test_command_line_unknown_cell(tmp_path, capsys):
 
 @pytest.mark.parametrize("turned", [False, True])
 def test_fewer_pieces_either_way(turned):
-    spine, fingers = (0, 0, 1000, 200), [(left, 200, left + 160, 1000) for left in (0, 420, 840)]
-    comb = db.Region()
-    for left, bottom, right, top in [spine, *fingers]:
-        box = db.Box(left, bottom, right, top)
-        comb.insert(box.transformed(db.Trans(db.Trans.R90)) if turned else box)
-    counts = [comb.merged().decompose_trapezoids_to_region(mode).count()
+    bars = [(0, 0, 160, 1000), (840, 0, 1000, 1000), (160, 420, 840, 580)]
+    letter = db.Region()
+    for box in bars:
+        box = db.Box(*box)
+        letter.insert(box.transformed(db.Trans(db.Trans.R90)) if turned else box)
+    letter.merge()
+    counts = [letter.decompose_trapezoids_to_region(mode).count()
               for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
-    boxes = abstract.rectangles(comb.merged(), outward=False)
-    print(f"comb {'turned' if turned else 'upright'}: {counts} pieces cut across and along, {len(boxes)} written")
-    assert sorted(counts) == [4, 5]
-    assert len(boxes) == 4
+    boxes = abstract.rectangles(letter, outward=False)
+    print(f"H {'turned' if turned else 'upright'}: {counts} pieces cut across and along, {len(boxes)} written")
+    assert sorted(counts) == [3, 4]
+    assert len(boxes) == 3
     covered = db.Region()
     for box in boxes:
         covered.insert(box)
-    assert (covered ^ comb).is_empty()
+    assert (covered ^ letter).is_empty()
