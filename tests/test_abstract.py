@@ -251,3 +251,24 @@ def test_fewer_pieces_either_way(turned):
     for box in boxes:
         covered.insert(box)
     assert (covered ^ letter).is_empty()
+
+
+def test_boundary_off_origin(tmp_path):
+    path = draw(tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(NAME)
+    top.shapes(layout.layer(189, 4)).transform(db.Trans(5, 0))
+    layout.write(str(path))
+    print("boundary moved 5 nm right of the origin")
+    refused(tmp_path, path, "boundary", "(0, 0)")
+
+
+def test_other_cell_name(tmp_path):
+    path = draw(tmp_path)
+    other = tmp_path / "exl_other_1.gds"
+    path.rename(other)
+    with pytest.raises(abstract.AbstractError) as raised:
+        abstract.abstract(Cell("exl_other_1", ["VDD", "VSS"]), other)
+    print(f"refused: {raised.value}")
+    assert "no cell named exl_other_1" in str(raised.value)
