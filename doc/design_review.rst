@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, and again later from the plan and the specification alone. Each row is a case that failed under the plan, with its fix and what covers it now. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The drop-inverter patch leaves 16 devices in exl_gglatch_d4_1 while a stored lclayout placement names 18. lclayout stops with exit(1), so both planted faults end in a crash, which signoff does not count as a catch. A fault build of the whole library would also take about 30 minutes.
+     - high
+     - The device order is computed from each device's role at every build and no placement file is committed. A fault entry builds only the depth-4 schematic, layout and extraction. The guard-delay bench prints 0 where YD does not follow Y.
+     - The placement is computed at every build (``tests/test_placement.py``). The two [[fault]] entries come with the study benches and are listed in signoff/pending until then.
+   * - 2
+     - At the first sizing, X storing 1 flipped at 3.4 to 7.5 fC against 8.4 to 8.6 fC for the weaker node of sg13g2_dlhq_1 at the typical corner, and Y at depth 4 reached only 1.6 to 2.2 times the kit node.
+     - high
+     - The C-element uses 0.6 um nMOS and 1.2 um pMOS and the forward inverter is near sg13g2_inv_1 size (0.74 um and 1.12 um). The chain is tuned in the study for its heavier load.
+     - Specification rows qcrit_*, once the critical-charge bench exists (listed in signoff/pending).
+   * - 3
+     - signoff's routed check needs one routed block that uses every row cell. A word row holds one bit depth only, and exl_celem2_1 and the fill cells appear in no array.
+     - high
+     - A sampler block holds a word row of each depth and a row with exl_celem2_1 and every fill cell, and [routed] points at it. The arrays are signed off as blocks.
+     - Not built yet. signoff's routed check, listed in signoff/pending.
+   * - 4
+     - The guard-delay figure was the smaller edge, but the upper bounds exist to limit the unguarded time after a write, which the slower edge sets.
+     - medium
+     - Both edges are printed. The faster edge is held to the lower bounds and the slower edge to the upper bounds (140 ps and 260 ps at the slow corner).
+     - Specification rows guard_*, once the guard-delay bench exists (listed in signoff/pending).
+   * - 5
+     - One strike transient took 0.5 to 2 s, and a serial critical-charge search over every node overran the sign-off budget.
+     - medium
+     - Searches run in a process pool with one ngspice thread per run, start from a bracket around an estimate, and stop at the 200 fC limit after one run. The 150 ps pulse is applied to X and Y only.
+     - Not built yet. Stage times printed by CI once the bench exists.
+   * - 6
+     - lclayout draws rails, NWell and implant over its own width. Widening only the boundary to the 0.48 um site leaves a strip without them, which breaks M1.b and NW.b against a neighbour and cuts the rails.
+     - medium
+     - Post-processing stretches every layer that meets a side edge to the new boundary and splits the padding between the two sides.
+     - signoff's abutment check, and ``tests/test_finish.py`` with a cell just past a site multiple.
+   * - 7
+     - The guard delay was to be checked against the sum of the chain inverters' Liberty delays, but the chain inverters have no Liberty of their own.
+     - low
+     - The stage delays on the extracted bit must sum to the end-to-end figure within 10%, and the bench's method must match the kit's Liberty within 10% on four sg13g2_inv_1.
+     - Not built yet. Unit tests of the guard-delay bench, listed in signoff/pending with the bench.
+   * - 8
+     - The user drives WE, WA and D from rising-edge flip-flops. At edge k the addressed word's clock gate has latched its enable and the bits stay transparent for the high phase. Just after the edge the flip-flops change D to the next word's data, which the bits follow, so the word holds the next cycle's data when CLK falls. The kit-cell array has the same fault. This case was found by reasoning on the plan and was not simulated.
+     - high
+     - Each data column captures D in one rising-edge flip-flop, in every array including the kit-cell one, so that WE, WA and D are all sampled at the rising edge of CLK (doc/array.rst).
+     - Not built yet. Listed in signoff/pending with the arrays.
