@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef verilog views unit signoff test clean
+.PHONY: all spice gds lef verilog views unit area signoff test clean
 
 all: spice gds lef verilog
 
@@ -34,6 +34,10 @@ views: all
 unit:
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)
 
+# stand-in for signoff's area rows, which take the bounding box
+area: gds
+	$(PYTHON) -m exlatch.area --gds build/gds
+
 signoff:
 	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)
 
@@ -42,6 +46,7 @@ test:
 	rm -rf build
 	$(MAKE) all
 	$(MAKE) unit
+	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)
 
 clean:
