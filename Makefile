@@ -17,7 +17,7 @@ spice:
 	$(PYTHON) -m exlatch.netlists --out build/spice
 
 gds: spice
-	@$(call timed,$(PYTHON) -m exlatch.layout --all --spice build/spice --out build/gds,layout)
+	@$(call timed,$(PYTHON) -m exlatch.layout.draw --all --out build/gds,layout)
 
 lef: gds
 	$(PYTHON) -m exlatch.abstract --all --gds build/gds --out build/lef
