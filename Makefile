@@ -35,7 +35,7 @@ unit:
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)
 
 # stand-in for signoff's area rows, which take the bounding box
-area: gds
+area:
 	$(PYTHON) -m exlatch.area --gds build/gds
 
 signoff:
