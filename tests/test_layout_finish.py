@@ -1,0 +1,166 @@
+"""Row post-processing of lclayout cells."""
+
+import klayout.db as db
+import pytest
+
+from exlatch.layout import finish
+from exlatch.layout.tech import load_tech
+from exlatch.netlists import Cell
+
+TECH = load_tech()
+HEIGHT = TECH.unit_cell_height
+RAIL = TECH.power_rail_width // 2
+
+
+def _write_raw(path, width):
+    """A small lclayout-like cell: one inverter column, rails, a pin label on Metal1."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tiny_inv")
+
+    def box(layer, *corners):
+        top.shapes(layout.layer(*layer)).insert(db.Box(*corners))
+
+    centre = width // 2
+    box(TECH.SCRATCH_BOUNDARY, 0, 0, width, HEIGHT)
+    box(TECH.METAL1, 0, -RAIL, width, RAIL)
+    box(TECH.METAL1, 0, HEIGHT - RAIL, width, HEIGHT + RAIL)
+    for layer in (TECH.ACTIV, TECH.SCRATCH_NDIFFUSION):
+        box(layer, centre - 205, 480, centre + 205, 780)
+    for layer in (TECH.ACTIV, TECH.SCRATCH_PDIFFUSION):
+        box(layer, centre - 205, 2850, centre + 205, 3300)
+    box(TECH.GATPOLY, centre - 65, 300, centre + 65, 3480)
+    box(TECH.METAL1, centre + 100, 500, centre + 260, 3280)
+    top.shapes(layout.layer(*TECH.SCRATCH_LABEL)).insert(db.Text("Y", db.Trans(centre + 180, 1800)))
+    top.shapes(layout.layer(*TECH.METAL1)).insert(db.Text("stray", db.Trans(centre, 0)))
+    layout.write(str(path))
+
+
+def _cell():
+    return Cell("tiny_inv", ["Y", "VDD", "VSS"], outputs=["Y"])
+
+
+def _region(layout, layer):
+    index = layout.find_layer(*layer)
+    return db.Region() if index is None else db.Region(layout.top_cells()[0].shapes(index)).merged()
+
+
+@pytest.mark.parametrize("width, expected", [(970, 1440), (1040, 1440), (1450, 1920)])
+def test_cell_past_a_site_multiple_is_widened_evenly(tmp_path, width, expected):
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, width)
+    target = finish.finish(raw, final, _cell(), TECH)
+    print(f"width {width} nm became {target} nm")
+    assert target == expected
+
+    layout = db.Layout()
+    layout.read(str(final))
+    assert [cell.name for cell in layout.top_cells()] == ["tiny_inv"]
+    assert _region(layout, TECH.PR_BOUNDARY).bbox() == db.Box(0, 0, expected, HEIGHT)
+
+    # rails, tie Activ, implant and well reach both new sides
+    metal1 = _region(layout, TECH.METAL1)
+    for y in (0, HEIGHT):
+        rail = db.Region(db.Box(0, y - RAIL, expected, y + RAIL))
+        assert (rail - metal1).is_empty(), f"rail at {y} does not span the cell"
+    activ = _region(layout, TECH.ACTIV)
+    for y in (0, HEIGHT):
+        tie = db.Region(db.Box(0, y - 150, expected, y + 150))
+        assert (tie - activ).is_empty()
+    nwell = _region(layout, TECH.NWELL).bbox()
+    print(f"NWell {nwell}")
+    assert nwell == db.Box(-240, 1750, expected + 240, 4170)
+    assert _region(layout, TECH.NWELL).count() == 1
+    psd = _region(layout, TECH.PSD)
+    assert psd.count() == 2 and psd.bbox().left == -70 and psd.bbox().right == expected + 70
+
+    # padding split between the sides
+    gate = _region(layout, TECH.GATPOLY).bbox()
+    left = gate.center().x - width // 2
+    print(f"gate moved by {left} nm of {expected - width} nm padding")
+    assert abs(2 * left - (expected - width)) <= 10
+
+
+def test_cell_on_a_site_multiple_is_left_alone(tmp_path):
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, 1440)
+    target = finish.finish(raw, final, _cell(), TECH)
+    print(f"width 1440 nm stays {target} nm")
+    assert target == 1440
+    layout = db.Layout()
+    layout.read(str(final))
+    assert _region(layout, TECH.GATPOLY).bbox() == db.Box(655, 300, 785, 3480)
+    assert _region(layout, TECH.PR_BOUNDARY).bbox() == db.Box(0, 0, 1440, HEIGHT)
+
+
+def test_pins_and_texts(tmp_path):
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, 1440)
+    finish.finish(raw, final, _cell(), TECH)
+    layout = db.Layout()
+    layout.read(str(final))
+    top = layout.top_cells()[0]
+    texts = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.setdefault((info.layer, info.datatype), []).append(shape.text.string)
+    print(f"texts by layer: {texts}")
+    assert sorted(texts) == [TECH.METAL1_TEXT]
+    assert sorted(texts[TECH.METAL1_TEXT]) == ["VDD", "VSS", "Y"]
+    pins = _region(layout, TECH.METAL1_PIN)
+    assert pins.count() == 3
+    scratch = [index for index in layout.layer_indexes() if layout.get_info(index).layer >= 1000]
+    assert scratch == []
+
+
+def test_tie_contacts_one_per_site(tmp_path):
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, 970)
+    finish.finish(raw, final, _cell(), TECH)
+    layout = db.Layout()
+    layout.read(str(final))
+    contacts = _region(layout, TECH.CONT)
+    under_rails = contacts.interacting(db.Region(db.Box(0, -RAIL, 1440, RAIL)))
+    print(f"{under_rails.count()} contacts under VSS")
+    assert under_rails.count() == 3
+
+
+@pytest.mark.parametrize("width, site, expected", [(480, 480, 480), (481, 480, 960),
+                                                  (959, 480, 960), (960, 480, 960)])
+def test_site_width(width, site, expected):
+    assert finish.site_width(width, site) == expected
+
+
+def test_missing_label_fails(tmp_path):
+    raw = tmp_path / "raw.gds"
+    _write_raw(raw, 1440)
+    cell = Cell("tiny_inv", ["A", "Y", "VDD", "VSS"], inputs=["A"], outputs=["Y"])
+    with pytest.raises(finish.FinishError, match="port A"):
+        finish.finish(raw, tmp_path / "tiny_inv.gds", cell, TECH)
+    assert not (tmp_path / "tiny_inv.gds").exists()
+
+
+def test_wrong_top_cell_fails(tmp_path):
+    raw = tmp_path / "raw.gds"
+    _write_raw(raw, 1440)
+    cell = Cell("other_cell", ["Y", "VDD", "VSS"], outputs=["Y"])
+    with pytest.raises(finish.FinishError, match="other_cell"):
+        finish.finish(raw, tmp_path / "other_cell.gds", cell, TECH)
+
+
+def test_pmos_outside_psd_fails(tmp_path):
+    raw = tmp_path / "raw.gds"
+    _write_raw(raw, 1440)
+    layout = db.Layout()
+    layout.read(str(raw))
+    top = layout.top_cells()[0]
+    top.shapes(layout.layer(*TECH.SCRATCH_PDIFFUSION)).insert(db.Box(300, 1800, 600, 2000))
+    layout.write(str(raw))
+    with pytest.raises(finish.FinishError, match="pSD"):
+        finish.finish(raw, tmp_path / "tiny_inv.gds", _cell(), TECH)
