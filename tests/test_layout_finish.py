@@ -164,3 +164,35 @@ def test_pmos_outside_psd_fails(tmp_path):
     layout.write(str(raw))
     with pytest.raises(finish.FinishError, match="pSD"):
         finish.finish(raw, tmp_path / "tiny_inv.gds", _cell(), TECH)
+
+
+def test_small_pad_grows_to_its_area():
+    pad = db.Region(db.Box(1000, 1000, 1260, 1260))
+    grown = finish.grow_small_shapes(pad, 90000, 180, db.Box(0, 0, 3000, 3000), "Metal1")
+    print(f"pad of {pad.area()} nm2 grew to {grown.area()} nm2: {grown.bbox()}")
+    assert grown.count() == 1 and grown.area() >= 90000
+    assert (pad - grown).is_empty()
+
+
+def test_pad_just_at_its_area_is_left_alone():
+    pad = db.Region(db.Box(1000, 1000, 1300, 1300))
+    grown = finish.grow_small_shapes(pad, 90000, 180, db.Box(0, 0, 3000, 3000), "Metal1")
+    assert grown.bbox() == db.Box(1000, 1000, 1300, 1300)
+
+
+def test_pad_grows_away_from_a_neighbour():
+    region = db.Region(db.Box(1000, 1000, 1260, 1260))
+    region.insert(db.Box(1000, 1450, 1260, 2000))
+    grown = finish.grow_small_shapes(region, 90000, 180, db.Box(0, 0, 3000, 3000), "Metal1")
+    pad = grown.interacting(db.Region(db.Box(1100, 1100, 1101, 1101)))
+    print(f"pad grew to {pad.bbox()}")
+    assert pad.bbox().top == 1260 and pad.area() >= 90000
+
+
+def test_boxed_in_pad_fails():
+    region = db.Region(db.Box(1000, 1000, 1260, 1260))
+    for box in (db.Box(1000, 1300, 1260, 1900), db.Box(1000, 400, 1260, 960),
+                db.Box(1300, 1000, 1900, 1260), db.Box(400, 1000, 960, 1260)):
+        region.insert(box)
+    with pytest.raises(finish.FinishError, match="no free side"):
+        finish.grow_small_shapes(region, 90000, 180, db.Box(0, 0, 3000, 3000), "Metal1")

@@ -6,6 +6,7 @@ import argparse
 import logging
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from exlatch import netlists
@@ -40,6 +41,7 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default="build/gds", help="folder for finished GDS")
     parser.add_argument("--work", default="build/lclayout", help="folder for lclayout's files")
     parser.add_argument("--tech", help="lclayout technology file")
+    parser.add_argument("--jobs", type=int, default=2, help="cells laid out at once")
     parser.add_argument("-v", "--verbose", action="store_true", help="show lclayout's log")
     arguments = parser.parse_args(argv)
 
@@ -70,17 +72,23 @@ def main(argv=None) -> int:
             return 2
         chosen.append(cell)
 
-    failed = []
-    for cell in chosen:
+    # lclayout runs in its own process per cell, so threads are enough here
+    def run(cell):
         try:
-            result = build(cell, Path(arguments.out), Path(arguments.work) / cell.name,
-                           arguments.tech)
+            return cell, build(cell, Path(arguments.out), Path(arguments.work) / cell.name,
+                               arguments.tech), None
         except (LayoutError, FinishError, PlacementError, TechError) as error:
-            print(f"exlatch.layout: {error}", file=sys.stderr)
-            failed.append(cell.name)
-            continue
-        print(f"{result.cell}: {result.gds} {result.width_um:.2f} x {result.height_um:.2f} um "
-              f"({result.area_um2:.2f} um2), {result.seconds:.1f} s")
+            return cell, None, error
+
+    failed = []
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        for cell, result, error in pool.map(run, chosen):
+            if error is not None:
+                print(f"exlatch.layout: {error}", file=sys.stderr)
+                failed.append(cell.name)
+                continue
+            print(f"{result.cell}: {result.gds} {result.width_um:.2f} x {result.height_um:.2f} um "
+                  f"({result.area_um2:.2f} um2), {result.seconds:.1f} s", flush=True)
 
     if failed:
         print(f"exlatch.layout: no layout for {', '.join(failed)}", file=sys.stderr)

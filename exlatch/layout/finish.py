@@ -146,6 +146,46 @@ def fill_same_net_gaps(regions: dict, tech, space: int = 180) -> int:
     return filled
 
 
+def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: db.Box,
+                      what: str, grid: int = 10) -> db.Region:
+    """Stretch each shape under its minimum area along a side that stays clear.
+
+    Each small shape is lengthened up, down, right or left, taking the first
+    direction that keeps the spacing to the rest of the layer and stays inside
+    the outline.
+    """
+    shapes = list(region.merged().each())
+    grown = []
+    for index, polygon in enumerate(shapes):
+        if polygon.area() >= least_area:
+            grown.append(polygon)
+            continue
+        box = polygon.bbox()
+        others = db.Region()
+        for other_index, other in enumerate(shapes):
+            if other_index != index:
+                others.insert(other)
+        along_y = -(-(least_area - polygon.area()) // box.width() // grid) * grid + grid
+        along_x = -(-(least_area - polygon.area()) // box.height() // grid) * grid + grid
+        candidates = [db.Box(box.left, box.top, box.right, box.top + along_y),
+                      db.Box(box.left, box.bottom - along_y, box.right, box.bottom),
+                      db.Box(box.right, box.bottom, box.right + along_x, box.top),
+                      db.Box(box.left - along_x, box.bottom, box.left, box.top)]
+        for extension in candidates:
+            candidate = (db.Region(polygon) + db.Region(extension)).merged()
+            inside = (candidate - db.Region(outline)).is_empty()
+            if inside and (candidate.sized(space - 1) & others).is_empty():
+                grown.extend(candidate.each())
+                break
+        else:
+            raise FinishError(f"{what} shape {polygon} is under {least_area} nm2 and has no "
+                              "free side to grow along")
+    result = db.Region()
+    for polygon in grown:
+        result.insert(polygon)
+    return result.merged()
+
+
 def _check_implants(tech, pdiffusion: db.Region, ndiffusion: db.Region, poly: db.Region,
                     psd: db.Region, cell_name: str):
     """Hold the fixed pSD bands to pSD.c, pSD.i, pSD.d and pSD.j for this placement."""
@@ -207,8 +247,13 @@ def finish(raw_path: Path, final_path: Path, cell, tech) -> int:
     for layer in regions:
         regions[layer].merge()
 
-    # same-net Metal1 gaps
+    # same-net Metal1 gaps, then M1.d and Mn.d
     fill_same_net_gaps(regions, tech)
+    outline = db.Box(0, -rail, width, height + rail)
+    regions[tech.METAL1] = grow_small_shapes(regions[tech.METAL1], tech.min_area["metal1"],
+                                             tech.METAL1_SPACE, outline, "Metal1")
+    regions[tech.METAL2] = grow_small_shapes(regions[tech.METAL2], tech.min_area["metal2"],
+                                             tech.METAL2_SPACE, outline, "Metal2")
 
     # site width, padding split between the sides
     regions, labels, target, _left = widen(regions, labels, width, tech.site_width)

@@ -235,37 +235,25 @@ def _lclayout_lvs(layout: db.Layout, top: db.Cell, netlist_path: Path, cell_name
 
 
 def _guard_area_fixing():
-    """Keep text labels away from lclayout's minimum-area cleaner.
+    """Replace lclayout's minimum-area cleaner with a log of the small shapes.
 
-    lclayout counts every shape under a layer's minimum area, texts included, and
-    the router leaves net labels on each layer, so the SMT cleaner was called on
-    zero-area texts and reported UNSAT. The texts are set aside while it runs, and
-    every real shape under its minimum area is logged.
+    Its SMT cleaner reports UNSAT on SG13G2's area values, and it also counts the
+    router's zero-area net labels as violations. The post-processing lengthens
+    small Metal1 and Metal2 shapes instead and fails where it cannot.
     """
     from lclayout import standalone
 
-    cleaner = standalone.fix_min_area
-    if getattr(cleaner, "guarded", False):
+    if getattr(standalone.fix_min_area, "guarded", False):
         return
 
     def guarded(tech, shapes, debug=False):
-        texts = {}
         for layer, layer_shapes in shapes.items():
-            found = [shape for shape in layer_shapes.each() if shape.is_text()]
-            texts[layer] = [shape.text for shape in found]
-            for shape in found:
-                layer_shapes.erase(shape)
             least = tech.min_area.get(layer, 0)
             for shape in layer_shapes.each():
-                if shape.area() < least:
-                    logging.getLogger(__name__).warning(
-                        "%s shape %s has %d nm2 of %d", layer, shape.polygon, shape.area(), least)
-        try:
-            cleaner(tech, shapes, debug=debug)
-        finally:
-            for layer, layer_texts in texts.items():
-                for text in layer_texts:
-                    shapes[layer].insert(text)
+                if not shape.is_text() and shape.area() < least:
+                    logging.getLogger(__name__).info(
+                        "%s shape %s has %d nm2 of %d; left to the post-processing",
+                        layer, shape.polygon, shape.area(), least)
 
     guarded.guarded = True
     standalone.fix_min_area = guarded

@@ -14,10 +14,13 @@ from exlatch.netlists import Cell, Device
 LEFT_NODES = ("Q_N",)
 RIGHT_NODES = ("YD",)
 
+# The forward inverter, C-element and write gate share one block, so each row
+# can order its own devices. The pull-up stack then runs the other way round,
+# and the clock and write gates line up in columns instead of crossing.
 FIXED_ROLE_ORDER = {
     "forward": 0,
-    "celem": 1,
-    "write": 2,
+    "celem": 0,
+    "write": 0,
     "inverter": 0,
     "stack": 1,
     "keeper": 2,
@@ -122,14 +125,34 @@ def _end_penalty(columns: list[Column], first: bool, last: bool) -> int:
     return penalty
 
 
+# A gate column whose nMOS and pMOS gates differ costs one and a half columns,
+# since its gates need a crossing in the channel.
+COLUMN_COST = 2
+MISMATCH_COST = 3
+
+
+def _row_sequences(devices: list):
+    """Every order and orientation of one row's devices, with the fewest gaps and one more."""
+    options = []
+    for row in _row_options(devices, len(devices)):
+        joined, gaps = _join([(placed,) for placed in row])
+        options.append(([column[0] for column in joined], gaps))
+    if not options:
+        return [([], 0)]
+    fewest = min(gaps for _, gaps in options)
+    return [option for option in options if option[1] <= fewest + 1]
+
+
 def _group_options(group: list[Device], first: bool, last: bool):
     nmos = [device for device in group if device.kind == "n"]
     pmos = [device for device in group if device.kind == "p"]
-    length = max(len(nmos), len(pmos))
-    for nmos_row in _row_options(nmos, length):
-        for pmos_row in _row_options(pmos, length):
-            columns, gaps = _join(list(zip(nmos_row, pmos_row)))
-            yield columns, (gaps, _end_penalty(columns, first, last), _gate_mismatches(columns))
+    for nmos_row, _ in _row_sequences(nmos):
+        for pmos_row, _ in _row_sequences(pmos):
+            length = max(len(nmos_row), len(pmos_row))
+            columns = list(zip(nmos_row + [None] * (length - len(nmos_row)),
+                               pmos_row + [None] * (length - len(pmos_row))))
+            width = COLUMN_COST * len(columns) + MISMATCH_COST * _gate_mismatches(columns)
+            yield columns, (_end_penalty(columns, first, last), width)
 
 
 def place(cell: Cell) -> list[Column]:
@@ -139,7 +162,7 @@ def place(cell: Cell) -> list[Column]:
         raise PlacementError(f"{cell.name} has no devices")
 
     # dynamic programme over the role groups, keyed by the nets of the last column
-    best: dict[tuple, tuple] = {(None, None): ((0, 0, 0), [])}
+    best: dict[tuple, tuple] = {(None, None): ((0, 0), [])}
     for index, group in enumerate(groups):
         first = index == 0
         last = index == len(groups) - 1
@@ -148,14 +171,12 @@ def place(cell: Cell) -> list[Column]:
         for cost, columns in best.values():
             for group_columns, group_cost in options:
                 joined = list(columns)
-                boundary_gap = 0
+                boundary = 0
                 if joined and _needs_gap(joined[-1], group_columns[0]):
                     joined.append((None, None))
-                    boundary_gap = 1
+                    boundary = COLUMN_COST
                 joined.extend(group_columns)
-                total = (cost[0] + group_cost[0] + boundary_gap,
-                         cost[1] + group_cost[1],
-                         cost[2] + group_cost[2])
+                total = (cost[0] + group_cost[0], cost[1] + group_cost[1] + boundary)
                 tail = joined[-1]
                 key = tuple(None if placed is None else placed.right for placed in tail)
                 if key not in following or total < following[key][0]:

@@ -219,6 +219,10 @@ multi_via = {
     (l_metal1, l_metal2): 1,
 }
 
+# spacing the post-processing keeps when it lengthens a small shape (M1.b, Mn.b)
+METAL1_SPACE = 180
+METAL2_SPACE = 210
+
 # Row conventions of sg13g2_stdcell, drawn by the post-processing: the tie
 # Activ under each rail, pSD over the substrate tie and over the pMOS half,
 # and an NWell that reaches 240 past each side and 390 above the cell.
