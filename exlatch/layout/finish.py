@@ -150,9 +150,9 @@ def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: d
                       what: str, grid: int = 10) -> db.Region:
     """Stretch each shape under its minimum area along a side that stays clear.
 
-    Each small shape is lengthened up, down, right or left, taking the first
-    direction that keeps the spacing to the rest of the layer and stays inside
-    the outline.
+    Each small shape is lengthened up, down, right or left, then evenly both
+    ways, then on all sides, taking the first choice that keeps the spacing to
+    the rest of the layer and stays inside the outline.
     """
     shapes = list(region.merged().each())
     grown = []
@@ -165,12 +165,21 @@ def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: d
         for other_index, other in enumerate(shapes):
             if other_index != index:
                 others.insert(other)
-        along_y = -(-(least_area - polygon.area()) // box.width() // grid) * grid + grid
-        along_x = -(-(least_area - polygon.area()) // box.height() // grid) * grid + grid
-        candidates = [db.Box(box.left, box.top, box.right, box.top + along_y),
-                      db.Box(box.left, box.bottom - along_y, box.right, box.bottom),
-                      db.Box(box.right, box.bottom, box.right + along_x, box.top),
-                      db.Box(box.left - along_x, box.bottom, box.left, box.top)]
+        missing = least_area - polygon.area()
+        along_y = -(-missing // box.width() // grid) * grid + grid
+        along_x = -(-missing // box.height() // grid) * grid + grid
+        half_y = -(-along_y // 2 // grid) * grid
+        half_x = -(-along_x // 2 // grid) * grid
+        side = grid
+        while (box.width() + 2 * side) * (box.height() + 2 * side) < least_area:
+            side += grid
+        candidates = [db.Box(box.left, box.bottom, box.right, box.top + along_y),
+                      db.Box(box.left, box.bottom - along_y, box.right, box.top),
+                      db.Box(box.left, box.bottom, box.right + along_x, box.top),
+                      db.Box(box.left - along_x, box.bottom, box.right, box.top),
+                      db.Box(box.left, box.bottom - half_y, box.right, box.top + half_y),
+                      db.Box(box.left - half_x, box.bottom, box.right + half_x, box.top),
+                      box.enlarged(side, side)]
         for extension in candidates:
             candidate = (db.Region(polygon) + db.Region(extension)).merged()
             inside = (candidate - db.Region(outline)).is_empty()

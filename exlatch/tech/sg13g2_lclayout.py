@@ -142,8 +142,9 @@ min_spacing = {
     (l_poly_contact, l_poly_contact): 180 - RULE_MARGIN,
     (l_ndiff_contact, l_poly_contact): 180 - RULE_MARGIN,
     (l_pdiff_contact, l_poly_contact): 180 - RULE_MARGIN,
-    # M1.b is 180, but lclayout spaces a via pad as if it were a wire, and a
-    # contact pad is 50 wider on each side. 230 keeps two pads 180 apart.
+    # M1.b is 180, but lclayout spaces a via pad as if it were a wire. A contact
+    # pad is 50 wider than a wire on each side and a Via1 pad 75, so 230 keeps
+    # any two pads 180 apart.
     (l_metal1, l_metal1): 230 - RULE_MARGIN,
     (l_via1, l_via1): 220 - RULE_MARGIN,
     (l_metal2, l_metal2): 210 - RULE_MARGIN,
