@@ -196,3 +196,32 @@ def test_boxed_in_pad_fails():
         region.insert(box)
     with pytest.raises(finish.FinishError, match="no free side"):
         finish.grow_small_shapes(region, 90000, 180, db.Box(0, 0, 3000, 3000), "Metal1")
+
+
+def _gap_regions(second_box):
+    regions = {TECH.ACTIV: db.Region(), TECH.GATPOLY: db.Region(), TECH.CONT: db.Region(),
+               TECH.VIA1: db.Region(), TECH.METAL2: db.Region()}
+    metal1 = db.Region(db.Box(0, 0, 260, 260))
+    metal1.insert(second_box)
+    return regions, metal1
+
+
+def test_gap_within_one_net_is_filled():
+    regions, metal1 = _gap_regions(db.Box(0, 390, 260, 650))
+    regions[TECH.METAL1] = metal1.merged()
+    # a poly line under both pads joins them into one net
+    regions[TECH.GATPOLY] = db.Region(db.Box(-20, -20, 280, 670))
+    regions[TECH.CONT] = db.Region(db.Box(50, 50, 210, 210)) + db.Region(db.Box(50, 440, 210, 600))
+    filled = finish.fill_same_net_gaps(regions, TECH)
+    print(f"filled {filled} gap(s)")
+    assert filled >= 1
+    assert regions[TECH.METAL1].space_check(180).count() == 0
+
+
+def test_gap_between_two_nets_is_left():
+    regions, metal1 = _gap_regions(db.Box(0, 390, 260, 650))
+    regions[TECH.METAL1] = metal1.merged()
+    filled = finish.fill_same_net_gaps(regions, TECH)
+    print(f"filled {filled} gap(s) between two nets")
+    assert filled == 0
+    assert regions[TECH.METAL1].count() == 2

@@ -134,16 +134,40 @@ def fill_same_net_gaps(regions: dict, tech, space: int = 180) -> int:
             (regions[tech.VIA1], "metal1", "metal2")]
     nets = _Nets(conductors, cuts)
     metal1 = regions[tech.METAL1]
+    pieces = nets.polygons["metal1"]
     filled = 0
     for pair in metal1.space_check(space).each():
         first = nets.find_at("metal1", db.Polygon(pair.first.bbox().enlarged(1, 1)))
         second = nets.find_at("metal1", db.Polygon(pair.second.bbox().enlarged(1, 1)))
         roots = {nets.root(key) for key in first + second}
-        if len(roots) == 1:
-            metal1.insert(pair.polygon(0))
+        if len(roots) != 1:
+            continue
+        fill = _gap_box(pair.first, pair.second)
+        others = db.Region()
+        for index, polygon in enumerate(pieces):
+            if nets.root(("metal1", index)) not in roots:
+                others.insert(polygon)
+        if (db.Region(fill).sized(space - 1) & others).is_empty():
+            metal1.insert(fill)
             filled += 1
     metal1.merge()
     return filled
+
+
+def _gap_box(first: db.Edge, second: db.Edge) -> db.Box:
+    """The rectangle between two facing edges, or around both where they do not face."""
+    box = first.bbox() + second.bbox()
+    if first.dy() == 0 and second.dy() == 0:
+        left = max(min(first.x1, first.x2), min(second.x1, second.x2))
+        right = min(max(first.x1, first.x2), max(second.x1, second.x2))
+        if right > left:
+            return db.Box(left, box.bottom, right, box.top)
+    if first.dx() == 0 and second.dx() == 0:
+        bottom = max(min(first.y1, first.y2), min(second.y1, second.y2))
+        top = min(max(first.y1, first.y2), max(second.y1, second.y2))
+        if top > bottom:
+            return db.Box(box.left, bottom, box.right, top)
+    return box
 
 
 def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: db.Box,
@@ -257,7 +281,9 @@ def finish(raw_path: Path, final_path: Path, cell, tech) -> int:
         regions[layer].merge()
 
     # same-net Metal1 gaps, then M1.d and Mn.d
-    fill_same_net_gaps(regions, tech)
+    filled = fill_same_net_gaps(regions, tech)
+    if filled:
+        print(f"{cell.name}: filled {filled} Metal1 gap(s) within a net", flush=True)
     outline = db.Box(0, -rail, width, height + rail)
     regions[tech.METAL1] = grow_small_shapes(regions[tech.METAL1], tech.min_area["metal1"],
                                              tech.METAL1_SPACE, outline, "Metal1")
