@@ -1,0 +1,1 @@
+"""Cell layout with lclayout."""

@@ -26,7 +26,6 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent.parent
 # Each count bounds one search, so a rebuild repeats the same work.
 ROUTE_ITERATIONS = 200
 PLACEMENT_CANDIDATES = 1
-SIGNAL_ROUTER = os.environ.get("EXLATCH_SIGNAL_ROUTER", "dijkstra")
 
 
 class LayoutError(RuntimeError):
@@ -80,7 +79,7 @@ def _step_cuts(layouts: dict, tech) -> dict:
     gate_space = 70
     cuts = {}
     by_row = {}
-    for transistor, layout in layouts.items():
+    for layout in layouts.values():
         by_row.setdefault(layout.location[1], {})[layout.location[0]] = layout
     for row, columns in by_row.items():
         for x, layout in columns.items():
@@ -98,12 +97,12 @@ def _step_cuts(layouts: dict, tech) -> dict:
                     y_from, y_to = theirs.top, mine.top
                 else:
                     y_from, y_to = mine.bottom, theirs.bottom
-                cuts.setdefault(transistor_key(layout), []).append(
+                cuts.setdefault(_location(layout), []).append(
                     db.Box(x_from, y_from, x_to, y_to))
     return cuts
 
 
-def transistor_key(layout) -> tuple:
+def _location(layout) -> tuple:
     return tuple(layout.location)
 
 
@@ -142,7 +141,7 @@ def _layouter_class():
                 for transistor, (x, y) in sorted(locations, key=lambda item: item[1])}
             cuts = _step_cuts(self._transistor_layouts, self.tech)
             for layout in self._transistor_layouts.values():
-                layout.cuts = cuts.get(transistor_key(layout), [])
+                layout.cuts = cuts.get(_location(layout), [])
                 layout.draw(self.shapes)
 
         def _08_2_insert_well_taps(self, vdd_net, gnd_net):
@@ -264,7 +263,7 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
     """Run lclayout on one cell in this process and write its raw GDS into work."""
     from lclayout.graphrouter.hv_router import HVGraphRouter
     from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
-    from lclayout.graphrouter.signal_router import ApproxSteinerTreeRouter, DijkstraRouter
+    from lclayout.graphrouter.signal_router import DijkstraRouter
     from lclayout.place.euler_placer import EulerPlacer
 
     tech = load_tech(tech_path)
@@ -272,8 +271,7 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
     raw_path = work / f"{cell_name}.gds"
     raw_path.unlink(missing_ok=True)
 
-    signal_router = _KeepLastRoute(ApproxSteinerTreeRouter() if SIGNAL_ROUTER == "steiner"
-                                   else DijkstraRouter())
+    signal_router = _KeepLastRoute(DijkstraRouter())
     router = _SymmetricConflicts(HVGraphRouter(
         PathFinderGraphRouter(signal_router, max_iterations=ROUTE_ITERATIONS),
         orientation_change_penalty=tech.orientation_change_penalty))
