@@ -758,12 +758,18 @@ def label_point(region: db.Region) -> db.Point:
     return best.center()
 
 
-def write_cell(name: str, folder: Path) -> DrawResult:
-    result = draw_cell(cell_by_name(name))
+def write_layout(result: DrawResult, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{result.cell.name}.gds"
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    result.layout.write(str(folder / f"{name}.gds"), options)
+    result.layout.write(str(path), options)
+    return path
+
+
+def write_cell(name: str, folder: Path) -> DrawResult:
+    result = draw_cell(cell_by_name(name))
+    write_layout(result, folder)
     return result
 
 
