@@ -21,7 +21,7 @@ Both expect the project's Python environment in `.venv`. `.ci/run` creates it (`
 | klayout 0.29 (Python module) | GDS post-processing, LEF abstracts and the drawn layout path |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
 
-lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. The project's environment therefore pins `klayout>=0.29,<0.30`. The kit's own KLayout scripts keep running on the system's KLayout.
+lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. The project's environment therefore pins klayout 0.29.12, and it pins the graph and solver packages that lclayout routes with, so that a rebuilt layout equals the committed one. The kit's own KLayout scripts keep running on the system's KLayout.
 
 ## Sign-off
 
