@@ -16,7 +16,7 @@ The plan was reviewed before any design work, by reviewers who had only the requ
      - The drop-inverter patch leaves 16 devices in exl_gglatch_d4_1 while a stored lclayout placement names 18. lclayout stops with exit(1), so both planted faults end in a crash, which signoff does not count as a catch. A fault build of the whole library would also take about 30 minutes.
      - high
      - The device order is computed from each device's role at every build and no placement file is committed. A fault entry builds only the depth-4 schematic, layout and extraction. The guard-delay bench prints 0 where YD does not follow Y.
-     - The placement is computed at every build (``tests/test_placement.py``). The two [[fault]] entries come with the study benches and are listed in signoff/pending until then.
+     - The placement is computed at every build (``tests/test_layout_placement.py``, including a netlist with one chain stage dropped). The two [[fault]] entries come with the study benches and are listed in signoff/pending until then.
    * - 2
      - At the first sizing, X storing 1 flipped at 3.4 to 7.5 fC against 8.4 to 8.6 fC for the weaker node of sg13g2_dlhq_1 at the typical corner, and Y at depth 4 reached only 1.6 to 2.2 times the kit node.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by reviewers who had only the requ
      - lclayout draws rails, NWell and implant over its own width. Widening only the boundary to the 0.48 um site leaves a strip without them, which breaks M1.b and NW.b against a neighbour and cuts the rails.
      - medium
      - Post-processing stretches every layer that meets a side edge to the new boundary and splits the padding between the two sides.
-     - signoff's abutment check, and ``tests/test_finish.py`` with a cell just past a site multiple.
+     - signoff's abutment check, and ``tests/test_layout_finish.py`` with a cell just past a site multiple and one exactly on it.
    * - 7
      - The guard delay was to be checked against the sum of the chain inverters' Liberty delays, but the chain inverters have no Liberty of their own.
      - low

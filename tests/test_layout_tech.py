@@ -20,7 +20,7 @@ def test_each_load_is_a_fresh_module():
 
 
 def test_missing_file_is_refused(tmp_path):
-    path = tmp_path / "nokit_lclayout.py"
+    path = tmp_path / "missing_lclayout.py"
     with pytest.raises(TechError) as caught:
         load_tech(path)
     print(caught.value)
@@ -65,3 +65,12 @@ def test_missing_implant_enclosure_is_refused(tmp_path):
     path.write_text(DEFAULT_TECH.read_text().replace("    (l_pplus, l_pdiff_contact): 70,\n", ""))
     with pytest.raises(TechError, match="pplus"):
         load_tech(path)
+
+
+def test_other_kit_is_refused(tmp_path):
+    path = tmp_path / "nokit_lclayout.py"
+    path.write_text(DEFAULT_TECH.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(TechError) as caught:
+        load_tech(path)
+    print(caught.value)
+    assert "nokit" in str(caught.value) and str(path) in str(caught.value)

@@ -7,10 +7,11 @@ import types
 from pathlib import Path
 
 DEFAULT_TECH = Path(__file__).resolve().parent.parent / "tech" / "sg13g2_lclayout.py"
+KIT = "ihp-sg13g2"
 
 # keys that lclayout or the post-processing read without a default
 REQUIRED_KEYS = (
-    "db_unit", "output_map", "output_writers", "unit_cell_width", "unit_cell_height",
+    "kit", "db_unit", "output_map", "output_writers", "unit_cell_width", "unit_cell_height",
     "site_width", "power_rail_width", "power_layer", "pin_layer", "gate_length_nmos",
     "gate_length_pmos", "gate_extension", "transistor_offset_y", "routing_grid_pitch_x",
     "routing_grid_pitch_y", "grid_offset_x", "grid_offset_y", "grid_ys", "routing_layers",
@@ -56,6 +57,9 @@ def load_tech(path: Path | str | None = None) -> types.ModuleType:
     missing = [key for key in REQUIRED_KEYS if not hasattr(module, key)]
     if missing:
         raise TechError(f"technology file {path} lacks {', '.join(missing)}")
+    if module.kit != KIT:
+        raise TechError(f"technology file {path} is for the kit {module.kit!r}, "
+                        f"and exlatch builds for {KIT}")
     if not isinstance(module.power_layer, (list, tuple)):
         raise TechError(f"technology file {path}: power_layer must be a list of layers")
     for table, pairs in REQUIRED_PAIRS.items():

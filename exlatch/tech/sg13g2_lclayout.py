@@ -4,6 +4,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 # Units are nanometres. Rule names are those of the SG13G2 layout rules.
+kit = "ihp-sg13g2"
 db_unit = 1e-9
 transistor_channel_width_sizing = 1.0
 

@@ -33,9 +33,11 @@ Sign-off is the `signoff` command, installed on the machine. `make test` runs `s
 
 | Cell | Function | Layout path |
 |---|---|---|
-| exl_celem2_1 | inverting two-input C-element with a conditional keeper | see doc/cells.rst |
-| exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | see doc/cells.rst |
-| exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | see doc/cells.rst |
+| exl_celem2_1 | inverting two-input C-element with a conditional keeper | lclayout |
+| exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | lclayout |
+| exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | lclayout |
+
+doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path.
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
