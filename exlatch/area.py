@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-BOUNDARY = (189, 4)
+from exlatch.layers import BOUNDARY
+
 FIGURE_SUFFIX = ".area_um2"
 
 

@@ -13,21 +13,11 @@ from pathlib import Path
 import klayout.db as db
 
 from exlatch import netlists
+from exlatch.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1 as METAL1_LAYER, METAL1_PIN,
+                            METAL1_TEXT, METAL2 as METAL2_LAYER, NWELL, PSD, VIA1)
 from exlatch.layout import route
 from exlatch.layout.route import METAL1, METAL2, FixedTerminal, GateTerminal, box
 
-# kit layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1_LAYER = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2_LAYER = (10, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-BOUNDARY = (189, 4)
 
 # row and site in nm
 SITE_WIDTH = 480
