@@ -4,14 +4,21 @@ exlatch generates upset-hardened latch storage cells for the IHP SG13G2 process 
 
 ## Setting up
 
-You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands set up a fresh clone and check it:
+You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands set up a fresh clone:
 
 ```
-make                 # builds every cell and its views into build/
-make test            # rebuilds from source, runs the unit tests and signoff
+python3 -m venv .venv
+.venv/bin/pip install -e ".[test]"
 ```
 
-Both expect the project's Python environment in `.venv`. `.ci/run` creates it (`python3 -m venv .venv` and `pip install -e ".[test]"`), installs any missing system package, and then runs `make test`. It is what CI runs, and it passes with an empty `HOME`.
+One command runs the main job, which builds every cell and its views into `build/`, and one runs the tests, which rebuild everything from source and run the unit tests and signoff:
+
+```
+make
+make test
+```
+
+`.ci/run` is what CI runs. It installs any missing system package, sets up `.venv` as above and runs `make test`, and it passes with an empty `HOME`. Each stage prints its time.
 
 | Tool | Used for |
 |---|---|
@@ -26,6 +33,8 @@ lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Reg
 ## Sign-off
 
 Sign-off is the `signoff` command, installed on the machine. `make test` runs `signoff run signoff/exlatch.toml` on what it has just built and fails when signoff fails. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints. That file is the one list of what the library does not meet yet, together with every cell, specification row and planted fault that is not built yet.
+
+Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `python -m exlatch.area`.
 
 `signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
 
