@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - Each data column captures D in one rising-edge flip-flop, in every array including the kit-cell one, so that WE, WA and D are all sampled at the rising edge of CLK (doc/array.rst).
      - Not built yet. Listed in signoff/pending with the arrays.
+   * - 9
+     - The area stand-in was said to judge a figure that signoff already computes, because on a probe cell of one site signoff reported the prBoundary area as CELL.area_um2.
+     - medium
+     - None, because the case is wrong for the specification's area rows. signoff's lvs check does report the prBoundary area (19.958 um2 for exl_gglatch_d2_1), but its spec row area_d2 is judged on the bounding box of every layer and reports 25.29 um2. The row stays pending as a tool row, and the stand-in holds the boundary area.
+     - ``make test`` (signoff's spec item area_d2 and ``python -m exlatch.area``), and ``tests/test_area.py``.
