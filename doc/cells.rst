@@ -42,4 +42,6 @@ exl_gglatch_d*_1    Q_N          output     complement of the stored data
 every cell          VDD, VSS     supply     rails
 ==================  ===========  =========  =========================================
 
+The C-element holds Y through a conditional keeper. An inverter drives YB from Y, and each keeper stack passes through a device on A and one on B in parallel, so it is cut off exactly when both inputs drive Y the other way. The keeper therefore never fights the main stacks, and its 0.30 um devices set only how fast Y recovers after a disturbance.
+
 W and W_N must be driven as a complementary pair. While W is high the bit follows D. While W is low the clocked C-element holds the stored value, and the on-state clock device sits between the two off-state devices of each stack.
