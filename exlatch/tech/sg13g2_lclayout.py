@@ -9,19 +9,8 @@ db_unit = 1e-9
 transistor_channel_width_sizing = 1.0
 
 # kit layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-PR_BOUNDARY = (189, 4)
+from exlatch.layers import (ACTIV, BOUNDARY as PR_BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN,
+                            METAL1_TEXT, METAL2, NWELL, PSD, VIA1)
 
 # Scratch layers between lclayout and the post-processing. They are never
 # left in a finished cell.
