@@ -9,9 +9,9 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef verilog views unit area signoff test clean
+.PHONY: all spice gds lef verilog block views unit area signoff test clean
 
-all: spice gds lef verilog
+all: spice gds lef verilog block
 
 spice:
 	$(PYTHON) -m exlatch.netlists --out build/spice
@@ -24,6 +24,10 @@ lef: gds
 
 verilog:
 	$(PYTHON) -m exlatch.verilog --out build/verilog
+
+# sampler block of every row cell, placed and routed for signoff's routed check
+block: gds lef
+	@$(call timed,$(PYTHON) -m exlatch.array sampler --out build/block,place and route)
 
 # copy the built views over the committed ones
 views: all

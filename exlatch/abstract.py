@@ -32,6 +32,16 @@ METALS = [
 
 SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 
+# half sizes in nm of the Metal1 and Metal2 around a Via1, as the kit's
+# Via1_XX, Via1_XY, Via1_YX and Via1_YY give them
+VIA1_ENCLOSURES = [
+    ((145, 105), (145, 100)),
+    ((145, 105), (100, 145)),
+    ((105, 145), (145, 100)),
+    ((105, 145), (100, 145)),
+]
+METAL2_SPACE_NM = 210
+
 
 class AbstractError(ValueError):
     """A layout that no abstract can be written from."""
@@ -229,7 +239,49 @@ def abstract(cell: Cell, gds: Path) -> Abstract:
         shapes = rectangles(region, outward=True)
         if shapes:
             result.obstructions[metal] = shapes
+
+    # refuse pins that no router can reach from above
+    blocked = unreachable(result)
+    if blocked:
+        raise AbstractError(f"{cell.name}: no Via1 landing with {METAL2_SPACE_NM} nm of Metal2 space "
+                            f"on pin {', '.join(blocked)}, so a block router cannot reach it")
     return result
+
+
+def region_of(boxes: list[db.Box]) -> db.Region:
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
+    return region.merged()
+
+
+def grown(region: db.Region, dx: int, dy: int) -> db.Region:
+    """Each rectangle of a rectilinear region enlarged by dx and dy."""
+    # Region.sized treats hole edges with dx and dy exchanged, so it is not used here
+    boxes = []
+    for polygon in region.each():
+        boxes += [piece.bbox().enlarged(dx, dy) for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+    return region_of(boxes)
+
+
+def landing(pin: Pin, metal2: list[db.Box]) -> db.Box | None:
+    """Where a Via1 can be centred on the pin with its Metal2 pad clear of the cell's Metal2."""
+    shapes = region_of(pin.rectangles)
+    outside = region_of([shapes.bbox().enlarged(1000, 1000)]) - shapes
+    keep_out = region_of(metal2)
+    for (metal1_x, metal1_y), (metal2_x, metal2_y) in VIA1_ENCLOSURES:
+        # grow what must stay clear 1 nm short of each bound, so a centre exactly on it survives
+        centres = shapes - grown(outside, metal1_x - 1, metal1_y - 1)
+        centres -= grown(keep_out, metal2_x + METAL2_SPACE_NM - 1, metal2_y + METAL2_SPACE_NM - 1)
+        if not centres.is_empty():
+            return centres.bbox()
+    return None
+
+
+def unreachable(result: Abstract) -> list[str]:
+    """Signal pins that the block router cannot reach through a Via1."""
+    metal2 = result.obstructions.get("Metal2", [])
+    return [pin.name for pin in result.pins if pin.use == "SIGNAL" and landing(pin, metal2) is None]
 
 
 def rectangle_lines(boxes: list[db.Box], indent: str) -> list[str]:

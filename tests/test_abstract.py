@@ -16,7 +16,8 @@ A_LOW = (0.31, 1.52, 0.625, 1.85)
 A_HIGH = (0.31, 2.6, 0.625, 2.9)
 A_POLY = (0.35, 1.55, 0.6, 2.87)
 A_CONTACTS = [(0.39, 1.6, 0.55, 1.76), (0.39, 2.67, 0.55, 2.83)]
-Y_LOW = (0.855, 0.61, 1.085, 1.4)
+# Y reaches low enough for a Via1 landing below the jumper
+Y_LOW = (0.855, 0.4, 1.085, 1.4)
 Y_HIGH = (0.855, 2.2, 1.085, 3.175)
 Y_JUMPER = (0.89, 1.05, 1.05, 2.95)
 Y_VIAS = [(0.9, 1.1, 1.04, 1.24), (0.9, 2.76, 1.04, 2.9)]
@@ -272,3 +273,38 @@ def test_other_cell_name(tmp_path):
         abstract.abstract(Cell("exl_other_1", ["VDD", "VSS"]), other)
     print(f"refused: {raised.value}")
     assert "no cell named exl_other_1" in str(raised.value)
+
+
+# a pin just large enough for the Metal1 of one Via1, centred on (1000, 1000) nm
+LANDING_PIN = abstract.Pin("A", "INPUT", "SIGNAL", [db.Box(855, 895, 1145, 1105)])
+
+
+@pytest.mark.parametrize("side, edge, found", [
+    ("above", 1310, True), ("above", 1305, False),
+    ("right", 1310, True), ("right", 1305, False),
+])
+def test_landing_keeps_metal2_space(side, edge, found):
+    # above: the flat Metal2 pad ends 100 over the centre; right: the upright pad ends 100 right of it
+    metal2 = db.Box(0, edge, 2000, edge + 200) if side == "above" else db.Box(edge, 0, edge + 200, 2000)
+    spot = abstract.landing(LANDING_PIN, [metal2])
+    print(f"Metal2 {side} from {edge} nm: landing {spot}")
+    assert (spot is not None) == found
+
+
+def test_landing_needs_room_for_via():
+    narrow = abstract.Pin("A", "INPUT", "SIGNAL", [db.Box(855, 895, 1145, 1100)])
+    print("pin 290 by 205 nm:", abstract.landing(narrow, []))
+    assert abstract.landing(narrow, []) is None
+
+
+def test_pin_under_metal2_refused(tmp_path):
+    path = draw(tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(NAME)
+    # Metal2 over both parts of A, as a cell's own inner wire would run
+    top.shapes(layout.layer(10, 0)).insert(db.DBox(0.2, 1.3, 0.75, 3.1))
+    layout.write(str(path))
+    with pytest.raises(abstract.AbstractError, match="no Via1 landing .* on pin A, so") as error:
+        abstract.abstract(small_cell(), path)
+    print("refused:", error.value)

@@ -1,10 +1,12 @@
 """Cell layout."""
 
-# layout path of each cell; draw is kept for cells that lclayout cannot close
+# Layout path of each cell. lclayout's layouts of these cells route their inner
+# nets on Metal2 over most signal pins, which leaves the block router no Via1
+# landing, so they are drawn with klayout.db.
 PATHS = {
-    "exl_celem2_1": "lclayout",
-    "exl_gglatch_d2_1": "lclayout",
-    "exl_gglatch_d4_1": "lclayout",
+    "exl_celem2_1": "draw",
+    "exl_gglatch_d2_1": "draw",
+    "exl_gglatch_d4_1": "draw",
 }
 DEFAULT_PATH = "lclayout"
 

@@ -7,7 +7,7 @@ import logging
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from exlatch import netlists
@@ -42,6 +42,16 @@ def draw_cell(cell, folder: Path) -> LayoutResult:
     path = draw.write_layout(result, folder)
     return LayoutResult(cell.name, path, result.width / 1000, draw.ROW_HEIGHT / 1000,
                         len(result.plan.slots), time.monotonic() - start, path="draw")
+
+
+def lay_out(cell, path: str, out: str, work: str, tech: str | None):
+    """One cell by its layout path; an error is returned, not raised."""
+    try:
+        if path == "draw":
+            return cell, draw_cell(cell, Path(out)), None
+        return cell, build(cell, Path(out), Path(work) / cell.name, tech), None
+    except (LayoutError, FinishError, PlacementError, TechError, draw.DrawError) as error:
+        return cell, None, error
 
 
 def main(argv=None) -> int:
@@ -85,20 +95,13 @@ def main(argv=None) -> int:
             return 2
         chosen.append(cell)
 
-    # lclayout runs in its own process per cell, so threads are enough here
-    def run(cell):
-        path = arguments.path or path_of(cell.name)
-        try:
-            if path == "draw":
-                return cell, draw_cell(cell, Path(arguments.out)), None
-            return cell, build(cell, Path(arguments.out), Path(arguments.work) / cell.name,
-                               arguments.tech), None
-        except (LayoutError, FinishError, PlacementError, TechError, draw.DrawError) as error:
-            return cell, None, error
+    # draw runs in Python, so each cell gets a process of its own
+    jobs = [(cell, arguments.path or path_of(cell.name), arguments.out, arguments.work, arguments.tech)
+            for cell in chosen]
 
     failed = []
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        for cell, result, error in pool.map(run, chosen):
+    with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        for cell, result, error in pool.map(lay_out, *zip(*jobs)):
             if error is not None:
                 print(f"exlatch.layout: {error}", file=sys.stderr)
                 failed.append(cell.name)

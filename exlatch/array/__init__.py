@@ -1,0 +1,1 @@
+"""Placed and routed blocks of exlatch cells."""
