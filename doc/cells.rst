@@ -6,14 +6,14 @@ Every cell is 3.78 um high on the kit's CoreSite (0.48 um by 3.78 um), so it abu
 Sizes
 -----
 
-The figures below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them.
+The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit.
 
 ================  ==============  ===========  ==========  ============
 Cell              Size (um)       Area (um2)   Devices     Layout path
 ================  ==============  ===========  ==========  ============
-exl_celem2_1      4.32 x 3.78     16.33        12          lclayout
-exl_gglatch_d2_1  5.28 x 3.78     19.96        14          lclayout
-exl_gglatch_d4_1  7.20 x 3.78     27.22        18          lclayout
+exl_celem2_1      4.32 x 3.78     16.33        12          draw
+exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw
+exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw
 ================  ==============  ===========  ==========  ============
 
 The specification allows 24.0 um2 for the depth-2 bit and 28.0 um2 for the depth-4 bit. Beside them, sg13g2_dlhq_1 measures 8.16 um by 3.78 um (30.845 um2), so the depth-2 bit takes 0.65 and the depth-4 bit 0.88 of its area. Note that the depth-4 bit has 0.78 um2 in hand, which is less than one more gate column, so a change of its schematic that needs another column will break the area row.
@@ -21,11 +21,11 @@ The specification allows 24.0 um2 for the depth-2 bit and 28.0 um2 for the depth
 Layout paths
 ------------
 
-Every cell is placed and routed by lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) on a 0.52 um gate pitch, and then brought to a whole number of sites by the post-processing in ``exlatch/layout/finish.py``. lclayout gives all three cells clean in the kit's DRC and LVS, so the drawn path is not used for any of them.
+Every cell is drawn with klayout.db by ``exlatch/layout/draw.py`` on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
 
-The drawn path (``exlatch/layout/draw.py``) draws a cell with klayout.db on the same pitch and rules. It gives the same three cells clean as well, at the same sizes, and it is kept for a cell that lclayout cannot close. ``python -m exlatch.layout --path draw`` builds with it, and the table in ``exlatch/layout/__init__.py`` sets the path of each cell.
+lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``python -m exlatch.layout --path lclayout`` still builds any cell with it.
 
-The device order is computed from each device's role at every build, and lclayout is handed a placement file written from it. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end. Every cell uses some Metal2, because lclayout did not finish a Metal1-only route of the C-element or the depth-2 bit within 200 router iterations.
+The device order is computed from each device's role at every build on both paths. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end.
 
 Pins
 ----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. Row 10 was found when the sampler block was first routed. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - signoff's routed check needs one routed block that uses every row cell. A word row holds one bit depth only, and exl_celem2_1 and the fill cells appear in no array.
      - high
      - A sampler block holds a word row of each depth and a row with exl_celem2_1 and every fill cell, and [routed] points at it. The arrays are signed off as blocks.
-     - Not built yet. signoff's routed check, listed in signoff/pending.
+     - signoff's routed check on the sampler, run by ``make test`` (doc/block.rst gives the run on commit bcb8e58), and ``tests/test_array.py``.
    * - 4
      - The guard-delay figure was the smaller edge, but the upper bounds exist to limit the unguarded time after a write, which the slower edge sets.
      - medium
@@ -57,3 +57,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - medium
      - None, because the case is wrong for the specification's area rows. signoff's lvs check does report the prBoundary area (19.958 um2 for exl_gglatch_d2_1), but its spec row area_d2 is judged on the bounding box of every layer and reports 25.29 um2. The row stays pending as a tool row, and the stand-in holds the boundary area.
      - ``make test`` (signoff's spec item area_d2 and ``python -m exlatch.area``), and ``tests/test_area.py``.
+   * - 10
+     - The sampler, routed with the lclayout layouts of the three cells, stops in OpenROAD's detailed router with DRT-0073 (no access point) on A of exl_celem2_1. lclayout runs the cells' inner Metal2 over 8 of their 11 signal pins, so no Via1 can land on them with its Metal2 pad 0.21 um (M2.b) from the cell's own Metal2.
+     - high
+     - The three cells are laid out by the drawn path, which keeps such a landing on every signal pin, at the same sizes. ``python -m exlatch.abstract`` refuses any cell with a signal pin that has no landing, so a later lclayout cell with the same fault stops at the layout stage.
+     - signoff's routed check in ``make test``, and the landing tests in ``tests/test_abstract.py`` (a Metal2 edge at the 0.21 um space and 5 nm inside it, above and beside the pin, and Metal2 over a pin of a drawn cell).

@@ -25,7 +25,8 @@ make test
 | `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
 | Python 3.11 | the generator |
 | lclayout 0.0.18 (LibreCell) | transistor placement and routing of the cells |
-| klayout 0.29 (Python module) | GDS post-processing, LEF abstracts and the drawn layout path |
+| klayout 0.29 (Python module) | GDS post-processing, LEF abstracts, the drawn layout path and the block's GDS |
+| OpenROAD | placement and routing of the sampler block |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
 
 lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. The project's environment therefore pins klayout 0.29.12, and it pins the graph and solver packages that lclayout routes with, so that a rebuilt layout equals the committed one. The kit's own KLayout scripts keep running on the system's KLayout.
@@ -42,12 +43,12 @@ Where signoff itself cannot serve the design, the row in `signoff/pending` start
 
 | Cell | Function | Layout path |
 |---|---|---|
-| exl_celem2_1 | inverting two-input C-element with a conditional keeper | lclayout |
-| exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | lclayout |
-| exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | lclayout |
+| exl_celem2_1 | inverting two-input C-element with a conditional keeper | draw |
+| exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | draw |
+| exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | draw |
 
-doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path.
+doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes all three cells too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them.
 
-Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
+Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
 A bit of another depth is generated with `python -m exlatch.netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
