@@ -209,3 +209,18 @@ def test_command_refuses_missing_config(tmp_path, capsys):
     assert status == 2
     assert "no signoff configuration" in printed.err
     assert not any(tmp_path.iterdir())
+
+
+def test_equal_cells_sees_one_shape_moved(tmp_path):
+    first = db.Layout()
+    first.read(str(draw_test_gate(tmp_path)))
+    second = db.Layout()
+    second.read(str(draw_test_gate(tmp_path)))
+    assert stream.equal_cells(first.cell("exl_testgate_1"), second.cell("exl_testgate_1"))
+
+    # move the Activ by 5 nm in the second copy
+    cell = second.cell("exl_testgate_1")
+    cell.shapes(second.layer(1, 0)).transform(db.Trans(5, 0))
+    print("Activ after the move:", [str(shape.box) for shape in cell.shapes(second.layer(1, 0)).each()])
+    assert not stream.equal_cells(first.cell("exl_testgate_1"), cell)
+    assert not stream.equal_cells(cell, first.cell("exl_testgate_1"))
