@@ -18,17 +18,16 @@ The command reads the row cells from ``signoff/exlatch.toml``, so a cell that is
 
 The files go to ``build/block/exlatch_sampler/``:
 
-=========================  ===============================================
-File                       Contents
-=========================  ===============================================
-exlatch_sampler.v          structural Verilog, one instance per cell
-exlatch_sampler.tcl        floorplan and fixed placements, then the common
-                           script ``exlatch/array/place_route.tcl``
-exlatch_sampler.odb, .def  placed and routed database
-exlatch_sampler.gds        streamed layout with the cells' GDS merged
-exlatch_sampler.openroad   OpenROAD's log
-.log
-=========================  ===============================================
+=============================  =====================================================
+File                           Contents
+=============================  =====================================================
+exlatch_sampler.v              structural Verilog, one instance per cell
+exlatch_sampler.tcl            floorplan and fixed placements, which then source
+                               the common script ``exlatch/array/place_route.tcl``
+exlatch_sampler.odb, .def      placed and routed database
+exlatch_sampler.gds            streamed layout with the cells' GDS merged
+exlatch_sampler.openroad.log   OpenROAD's log
+=============================  =====================================================
 
 Rows and placement
 ------------------

@@ -257,7 +257,8 @@ def region_of(boxes: list[db.Box]) -> db.Region:
 
 def grown(region: db.Region, dx: int, dy: int) -> db.Region:
     """Each rectangle of a rectilinear region enlarged by dx and dy."""
-    # Region.sized treats hole edges with dx and dy exchanged, so it is not used here
+    # Region.sized with unequal dx and dy gave wrong results around a pin's hole in its
+    # surround, so each rectangle is enlarged on its own instead
     boxes = []
     for polygon in region.each():
         boxes += [piece.bbox().enlarged(dx, dy) for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
