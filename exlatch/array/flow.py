@@ -92,10 +92,6 @@ def script(block: Block, cells: list[LibraryCell], kit: Kit, netlist_path: Path,
 
 
 def write_inputs(block: Block, cells: list[LibraryCell], kit: Kit, folder: Path, threads: int) -> Files:
-    used = block.masters()
-    for cell in cells:
-        if cell.name in used and not cell.lef.is_file():
-            raise PlanError(f"{block.name}: no LEF of {cell.name} at {cell.lef}")
     folder.mkdir(parents=True, exist_ok=True)
     files = Files(folder / f"{block.name}.v", folder / f"{block.name}.tcl", folder / f"{block.name}.odb",
                   folder / f"{block.name}.def", folder / f"{block.name}.gds")

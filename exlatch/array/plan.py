@@ -39,12 +39,6 @@ class Macro:
     def signal_pins(self) -> list[Pin]:
         return [pin for pin in self.pins if pin.use not in ("POWER", "GROUND")]
 
-    def pin(self, name: str) -> Pin:
-        for pin in self.pins:
-            if pin.name == name:
-                return pin
-        raise PlanError(f"{self.name} has no pin {name}")
-
 
 def nanometres(text: str, path: Path) -> int:
     try:
