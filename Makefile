@@ -1,6 +1,8 @@
 # exlatch build and test
 
-PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= python3.11
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/exlatch.toml
 
@@ -13,21 +15,26 @@ timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s
 
 all: spice gds lef verilog block
 
-spice:
-	$(PYTHON) -m exlatch.netlists --out build/spice
+# project environment with the pinned packages, rebuilt when the package list changes
+$(VENV)/installed: pyproject.toml constraints.txt
+	@$(call timed,$(BASE_PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -c constraints.txt -e ".[test]",set-up)
+	touch $@
+
+spice: $(VENV)/installed
+	$(PYTHON) -m exlatch netlists --out build/spice
 
 gds: spice
-	@$(call timed,$(PYTHON) -m exlatch.layout --all --jobs 3 --out build/gds,layout)
+	@$(call timed,$(PYTHON) -m exlatch layout --all --jobs 3 --out build/gds,layout)
 
 lef: gds
-	$(PYTHON) -m exlatch.abstract --all --gds build/gds --out build/lef
+	$(PYTHON) -m exlatch lef --all --gds build/gds --out build/lef
 
-verilog:
-	$(PYTHON) -m exlatch.verilog --out build/verilog
+verilog: $(VENV)/installed
+	$(PYTHON) -m exlatch verilog --out build/verilog
 
 # sampler block of every row cell, placed and routed for signoff's routed check
 block: gds lef
-	@$(call timed,$(PYTHON) -m exlatch.array sampler --out build/block,place and route)
+	@$(call timed,$(PYTHON) -m exlatch block sampler --out build/block,place and route)
 
 # copy the built views over the committed ones
 views: all
@@ -35,12 +42,12 @@ views: all
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
 
-unit:
+unit: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)
 
 # stand-in for signoff's area rows, which take the bounding box
-area:
-	$(PYTHON) -m exlatch.area --gds build/gds
+area: $(VENV)/installed
+	$(PYTHON) -m exlatch area --gds build/gds
 
 signoff:
 	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)

@@ -12,7 +12,7 @@ Building the sampler
 
 .. code-block:: sh
 
-   python -m exlatch.array sampler
+   exlatch block
 
 The command reads the row cells from ``signoff/exlatch.toml``, so a cell that is added there joins the sampler at the next build without a change to any script. A cell with ``row = false`` is left out. Each cell's LEF and GDS are found by the ``lef`` and ``layout`` patterns of the same file. A cell whose LEF is missing, a LEF with no SIZE, a cell that is not one row high, or a configured cell that no instance uses stops the command with a message and exit status 2, before OpenROAD runs. ``--plan-only`` writes the netlist and the script and runs no tool.
 
@@ -51,7 +51,7 @@ Supply and routing
 
 The cells' VDD and VSS rails are joined by 0.44 um Metal1 rails along each row. Pairs of 0.84 um Metal4 straps, VDD and VSS 1.2 um apart, cross the rows every 14.4 um and reach the die edge, where they are the block's VDD and VSS pins. Via stacks join each strap to every rail of its net. Signal ports sit on the die edge on Metal2 (top and bottom) and Metal3 (left and right).
 
-Signals are routed on Metal2 to Metal5 on tracks of 0.48 um in x and 0.42 um in y. Global routing runs at most 30 congestion iterations and detailed routing at most 40 iterations, with the fixed seed 17, so that a rebuild gives the same wires. The router reaches each Metal1 pin through a Via1. ``python -m exlatch.abstract`` therefore refuses a cell in which some signal pin has no spot for a Via1 whose Metal2 pad keeps 0.21 um (M2.b) from the cell's own Metal2.
+Signals are routed on Metal2 to Metal5 on tracks of 0.48 um in x and 0.42 um in y. Global routing runs at most 30 congestion iterations and detailed routing at most 40 iterations, with the fixed seed 17, so that a rebuild gives the same wires. The router reaches each Metal1 pin through a Via1. ``exlatch lef`` therefore refuses a cell in which some signal pin has no spot for a Via1 whose Metal2 pad keeps 0.21 um (M2.b) from the cell's own Metal2.
 
 The routed sampler
 ------------------

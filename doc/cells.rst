@@ -23,7 +23,7 @@ Layout paths
 
 Every cell is drawn with klayout.db by ``exlatch/layout/draw.py`` on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
 
-lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``python -m exlatch.layout --path lclayout`` still builds any cell with it.
+lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``exlatch layout --path lclayout`` still builds any cell with it.
 
 The device order is computed from each device's role at every build on both paths. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end.
 

@@ -60,5 +60,5 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 10
      - The sampler, routed with the lclayout layouts of the three cells, stops in OpenROAD's detailed router with DRT-0073 (no access point) on A of exl_celem2_1. lclayout runs the cells' inner Metal2 over 8 of their 11 signal pins, so no Via1 can land on them with its Metal2 pad 0.21 um (M2.b) from the cell's own Metal2.
      - high
-     - The three cells are laid out by the drawn path, which keeps such a landing on every signal pin, at the same sizes. ``python -m exlatch.abstract`` refuses any cell with a signal pin that has no landing, so a later lclayout cell with the same fault stops at the layout stage.
+     - The three cells are laid out by the drawn path, which keeps such a landing on every signal pin, at the same sizes. ``exlatch lef`` refuses any cell with a signal pin that has no landing, so a later lclayout cell with the same fault stops at the layout stage.
      - signoff's routed check in ``make test``, and the landing tests in ``tests/test_abstract.py`` (a Metal2 edge at the 0.21 um space and 5 nm inside it, above and beside the pin, and Metal2 over a pin of a drawn cell).

@@ -322,8 +322,8 @@ def lef_text(result: Abstract) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.abstract", description=__doc__)
+def main(argv=None, prog="exlatch.abstract") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
     chosen = parser.add_mutually_exclusive_group(required=True)
     chosen.add_argument("--cell", action="append", help="cell name (repeatable)")
     chosen.add_argument("--all", action="store_true", help="every library cell")
@@ -335,7 +335,7 @@ def main(argv=None) -> int:
     names = list(known) if arguments.all else arguments.cell
     unknown = [name for name in names if name not in known]
     if unknown:
-        print(f"exlatch.abstract: unknown cell {', '.join(unknown)}", file=sys.stderr)
+        print(f"{prog}: unknown cell {', '.join(unknown)}", file=sys.stderr)
         return 2
 
     # read every layout before writing anything
@@ -344,7 +344,7 @@ def main(argv=None) -> int:
         try:
             results.append(abstract(known[name], Path(arguments.gds) / f"{name}.gds"))
         except AbstractError as error:
-            print(f"exlatch.abstract: {error}", file=sys.stderr)
+            print(f"{prog}: {error}", file=sys.stderr)
             failed.append(name)
 
     # drop stale abstracts, so that no old LEF outlives its layout
@@ -355,7 +355,7 @@ def main(argv=None) -> int:
             if stale.exists():
                 stale.unlink()
                 print(f"removed stale {stale}", file=sys.stderr)
-        print("exlatch.abstract: no LEF written", file=sys.stderr)
+        print(f"{prog}: no LEF written", file=sys.stderr)
         return 1
 
     out.mkdir(parents=True, exist_ok=True)

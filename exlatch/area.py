@@ -60,8 +60,8 @@ def judge(row: dict, area: float) -> bool:
     return True
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.area", description=__doc__)
+def main(argv=None, prog="exlatch.area") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
     parser.add_argument("--limits", default="signoff/exlatch.limits.toml")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     arguments = parser.parse_args(argv)

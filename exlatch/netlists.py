@@ -195,8 +195,8 @@ def write_spice(cell: Cell, folder: Path) -> Path:
     return path
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.netlists", description=__doc__)
+def main(argv=None, prog="exlatch.netlists") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
     parser.add_argument("--out", default="build/spice", help="output folder")
     parser.add_argument("--depth", action="append", help="bit delay depth (repeatable)")
     arguments = parser.parse_args(argv)
@@ -205,7 +205,7 @@ def main(argv=None) -> int:
     try:
         depths = [parse_depth(value) for value in (arguments.depth or RELEASED_DEPTHS)]
     except DepthError as error:
-        print(f"exlatch.netlists: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
 
     for cell in library_cells(depths):

@@ -66,8 +66,8 @@ def write_model(cell: netlists.Cell, folder: Path) -> Path:
     return path
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.verilog", description=__doc__)
+def main(argv=None, prog="exlatch.verilog") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
     parser.add_argument("--out", default="build/verilog", help="output folder")
     arguments = parser.parse_args(argv)
     for cell in netlists.library_cells():

@@ -14,9 +14,10 @@ from exlatch.array import flow, sampler
 from exlatch.array.plan import PlanError
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.array", description=__doc__)
-    parser.add_argument("block", choices=("sampler",), help="block to build")
+def main(argv=None, prog="exlatch.array") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
+    parser.add_argument("block", nargs="?", default="sampler", choices=("sampler",),
+                        help="block to build (default sampler)")
     parser.add_argument("--config", default="signoff/exlatch.toml", help="signoff configuration")
     parser.add_argument("--out", default="build/block", help="folder for the block's files")
     parser.add_argument("--threads", type=int, default=os.cpu_count() or 1,
@@ -34,7 +35,7 @@ def main(argv=None) -> int:
         folder = Path(arguments.out) / block.name
         files = flow.write_inputs(block, cells, kit, folder, arguments.threads)
     except PlanError as error:
-        print(f"exlatch.array: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
     print(f"{block.name}: {len(block.instances)} instances in {len(block.rows)} rows, "
           f"{len(block.ports)} ports; wrote {files.netlist} and {files.script}", flush=True)
@@ -43,14 +44,14 @@ def main(argv=None) -> int:
 
     # place and route
     if shutil.which("openroad") is None:
-        print("exlatch.array: openroad is not on PATH", file=sys.stderr)
+        print(f"{prog}: openroad is not on PATH", file=sys.stderr)
         return 1
     log = folder / f"{block.name}.openroad.log"
     with log.open("w") as output:
         run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", files.script.name],
                              cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     if run.returncode != 0 or not files.odb.is_file() or not files.definition.is_file():
-        print(f"exlatch.array: OpenROAD stopped with status {run.returncode}; see {log}",
+        print(f"{prog}: OpenROAD stopped with status {run.returncode}; see {log}",
               file=sys.stderr)
         return 1
 
@@ -60,7 +61,7 @@ def main(argv=None) -> int:
         print(f"{block.name}: placed and routed into {files.odb} ({summary})", flush=True)
         flow.stream_block(block, cells, kit, files)
     except PlanError as error:
-        print(f"exlatch.array: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     print(f"{block.name}: wrote {files.gds} in {time.monotonic() - start:.0f} s")
     return 0

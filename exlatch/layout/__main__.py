@@ -54,8 +54,8 @@ def lay_out(cell, path: str, out: str, work: str, tech: str | None):
         return cell, None, error
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="exlatch.layout", description=__doc__)
+def main(argv=None, prog="exlatch.layout") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__)
     parser.add_argument("--cell", action="append", default=[], help="cell name (repeatable)")
     parser.add_argument("--all", action="store_true", help="every library cell")
     parser.add_argument("--depth", action="append", help="bit delay depth (repeatable)")
@@ -76,7 +76,7 @@ def main(argv=None) -> int:
         depths = [netlists.parse_depth(value)
                   for value in (arguments.depth or netlists.RELEASED_DEPTHS)]
     except netlists.DepthError as error:
-        print(f"exlatch.layout: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
     cells = library_by_name(depths)
     names = list(cells) if arguments.all else arguments.cell
@@ -87,10 +87,10 @@ def main(argv=None) -> int:
         try:
             cell = resolve(name, cells)
         except netlists.DepthError as error:
-            print(f"exlatch.layout: {error}", file=sys.stderr)
+            print(f"{prog}: {error}", file=sys.stderr)
             return 2
         if cell is None:
-            print(f"exlatch.layout: unknown cell {name}; known: {', '.join(cells)}",
+            print(f"{prog}: unknown cell {name}; known: {', '.join(cells)}",
                   file=sys.stderr)
             return 2
         chosen.append(cell)
@@ -103,14 +103,14 @@ def main(argv=None) -> int:
     with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         for cell, result, error in pool.map(lay_out, *zip(*jobs)):
             if error is not None:
-                print(f"exlatch.layout: {error}", file=sys.stderr)
+                print(f"{prog}: {error}", file=sys.stderr)
                 failed.append(cell.name)
                 continue
             print(f"{result.cell}: {result.gds} {result.width_um:.2f} x {result.height_um:.2f} um "
                   f"({result.area_um2:.2f} um2) by {result.path}, {result.seconds:.1f} s", flush=True)
 
     if failed:
-        print(f"exlatch.layout: no layout for {', '.join(failed)}", file=sys.stderr)
+        print(f"{prog}: no layout for {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -4,38 +4,47 @@ exlatch generates upset-hardened latch storage cells for the IHP SG13G2 process 
 
 ## Setting up
 
-You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands set up a fresh clone:
+You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
 
-```
-python3 -m venv .venv
-.venv/bin/pip install -e ".[test]"
-```
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
+| Python 3.11 (`python3.11`) | the generator, in its own environment `.venv` |
+| OpenROAD | placement and routing of the sampler block |
+| ngspice, Magic, netgen, KLayout | called by `signoff` |
+| make, patch, rsync | the build, and `signoff` |
 
-One command runs the main job, which builds every cell and its views into `build/`, and one runs the tests, which rebuild everything from source and run the unit tests and signoff:
+Two commands then do everything on a fresh clone. The first runs the main job, which builds every cell and its views into `build/`. The second rebuilds everything from source and runs the unit tests and signoff:
 
 ```
 make
 make test
 ```
 
-`.ci/run` is what CI runs. It installs any missing system package, sets up `.venv` as above and runs `make test`, and it passes with an empty `HOME`. Each stage prints its time.
+Either command first creates `.venv` with the pinned Python packages when it is missing or older than `pyproject.toml` or `constraints.txt`. Among them are lclayout 0.0.18 (LibreCell), which places and routes transistors, and the klayout 0.29 Python module, which post-processes GDS, writes the LEF abstracts, draws cells and streams the block. lclayout needs klayout below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. `constraints.txt` also pins the graph and solver packages that lclayout routes with, so that a rebuilt layout equals the committed one. The kit's own KLayout scripts keep running on the system's KLayout.
 
-| Tool | Used for |
+`.ci/run` is what CI runs. It installs any missing system package and runs `make test`, and it passes with an empty `HOME`. Each stage prints its time.
+
+## Running a single step
+
+The Makefile runs the generator one step at a time through the `exlatch` command, which `.venv/bin/exlatch` and `.venv/bin/python -m exlatch` both give. `exlatch --help` lists the steps, and `exlatch STEP --help` gives the options of one.
+
+| Step | What it does |
 |---|---|
-| `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
-| Python 3.11 | the generator |
-| lclayout 0.0.18 (LibreCell) | transistor placement and routing of the cells |
-| klayout 0.29 (Python module) | GDS post-processing, LEF abstracts, the drawn layout path and the block's GDS |
-| OpenROAD | placement and routing of the sampler block |
-| ngspice, Magic, netgen, KLayout | called by `signoff` |
+| `netlists` | writes the transistor schematic of every cell into `build/spice` |
+| `layout` | lays out the cells named with `--cell`, or every cell with `--all`, into `build/gds` |
+| `lef` | writes the LEF abstract of each layout into `build/lef` |
+| `verilog` | writes the Verilog model of every cell into `build/verilog` |
+| `area` | holds the area inside each cell boundary to the specification's limits |
+| `block` | places and routes the sampler block into `build/block` |
 
-lclayout needs the klayout module below 0.30, because klayout 0.30 rejects a Region conversion in lclayout's notch filler. The project's environment therefore pins klayout 0.29.12, and it pins the graph and solver packages that lclayout routes with, so that a rebuilt layout equals the committed one. The kit's own KLayout scripts keep running on the system's KLayout.
+An unknown step, or a delay depth that the bit cell cannot be built with, is refused with one line naming the value and exit status 2, and nothing is written.
 
 ## Sign-off
 
 Sign-off is the `signoff` command, installed on the machine. `make test` runs `signoff run signoff/exlatch.toml` on what it has just built and fails when signoff fails. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints. That file is the one list of what the library does not meet yet, together with every cell, specification row and planted fault that is not built yet.
 
-Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `python -m exlatch.area`.
+Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `exlatch area`.
 
 `signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
 
@@ -51,4 +60,4 @@ doc/cells.rst gives the sizes and pins of each cell and the reason for its layou
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
-A bit of another depth is generated with `python -m exlatch.netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
+A bit of another depth is generated with `exlatch netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
