@@ -11,9 +11,9 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef verilog block views unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block views datasheet unit area signoff test clean
 
-all: spice gds lef verilog block
+all: spice gds lef extract lib verilog block
 
 # project environment with the pinned packages, rebuilt when the package list changes
 $(VENV)/installed: pyproject.toml constraints.txt
@@ -29,7 +29,15 @@ gds: spice
 lef: gds
 	$(PYTHON) -m exlatch lef --all --gds build/gds --out build/lef
 
-verilog: $(VENV)/installed
+# flat netlists with wiring capacitance, the ones that signoff simulates
+extract: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+lib: extract
+	@$(call timed,$(PYTHON) -m exlatch characterise --out build/lib,characterise)
+
+# delays from the typical Liberty
+verilog: lib
 	$(PYTHON) -m exlatch verilog --out build/verilog
 
 # sampler block of every row cell, placed and routed for signoff's routed check
@@ -41,6 +49,12 @@ views: all
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
+	mkdir -p views/lib
+	cp build/lib/*/*.lib views/lib/
+
+# timing tables of the cell guide from the built libraries
+datasheet: lib
+	$(PYTHON) -m exlatch.characterise.datasheet --lib build/lib --out doc/timing.rst
 
 unit: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)

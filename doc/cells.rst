@@ -45,3 +45,14 @@ every cell          VDD, VSS     supply     rails
 The C-element holds Y through a conditional keeper. An inverter drives YB from Y, and each keeper stack passes through a device on A and one on B in parallel, so it is cut off exactly when both inputs drive Y the other way. The keeper therefore never fights the main stacks, and its 0.30 um devices set only how fast Y recovers after a disturbance.
 
 W and W_N must be driven as a complementary pair. While W is high the bit follows D. While W is low the clocked C-element holds the stored value, and the on-state clock device sits between the two off-state devices of each stack.
+
+Timing
+------
+
+The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
+
+The tables below come from ``exlatch characterise`` on commit 9d30591 with the characteriser of this page's commit, written by ``make datasheet``. Delays are read at 0.0966 ns input slew and 0.0234 pF load. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin.
+
+.. include:: timing.rst
+
+The bits switch Q_N in 52% to 66% of the kit latch's delay at both corners. D reaches Q_N through the write transmission gate and one inverter, where the kit latch's schematic passes an input inverter, a clocked inverter and two more inverters. The price is the load on D. While W is high, D of a bit drives the storage node through the transmission gate and loads its driver with about 10 fF, four times the kit latch's buffered input. While W is low it draws 1.8 fF. In an array only one word is written at a time, so a column's data line sees one transparent bit and the others at their low figure.

@@ -10,7 +10,8 @@ STEPS = {
     "netlists": ("exlatch.netlists", "transistor schematics of every cell (build/spice)"),
     "layout": ("exlatch.layout.__main__", "cell layouts (build/gds)"),
     "lef": ("exlatch.abstract", "LEF abstracts of the layouts (build/lef)"),
-    "verilog": ("exlatch.verilog", "Verilog models of every cell (build/verilog)"),
+    "characterise": ("exlatch.characterise.__main__", "Liberty of every cell at each corner (build/lib)"),
+    "verilog": ("exlatch.verilog", "Verilog models with delays from the typical Liberty (build/verilog)"),
     "area": ("exlatch.area", "cell areas inside the boundary against the specification"),
     "block": ("exlatch.array.__main__", "sampler block, placed and routed (build/block)"),
 }

@@ -1,0 +1,1 @@
+"""Cell characterisation in ngspice."""

@@ -1,0 +1,262 @@
+"""Characterise cells at each corner in a pool of ngspice runs and gather their tables."""
+
+from __future__ import annotations
+
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from exlatch.characterise import cells, runs, tables
+from exlatch.characterise.corners import Corner
+
+NS, PF = 1e-9, 1e-12
+
+
+@dataclass
+class Table:
+    slews: tuple
+    loads: tuple | None
+    values: list
+
+
+@dataclass
+class ArcTables:
+    related: str
+    pin: str
+    timing_type: str
+    sense: str
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+    rise_power: Table
+    fall_power: Table
+
+
+@dataclass
+class Constraint:
+    timing_type: str
+    data: str
+    clock: str
+    rise: Table
+    fall: Table
+
+
+@dataclass
+class CellFigures:
+    cell: str
+    corner: Corner
+    kind: cells.Kind
+    capacitance: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    pulses: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+
+
+def run_task(task: tuple):
+    """Run one measurement; a module-level function so that the pool can send it to a process."""
+    what, setup, *rest = task
+    if what == "delay":
+        arc, slew, loads = rest
+        return runs.arc_row(setup, arc, slew, loads)
+    if what == "energy":
+        arc, slew, loads = rest
+        return runs.arc_row(setup, arc, slew, loads, energy=True)
+    if what == "race":
+        race, related, constrained = rest
+        return runs.race_limit(setup, race, related, constrained)
+    if what == "pulse":
+        pulse, slew = rest
+        return runs.pulse_limit(setup, pulse, slew)
+    if what == "charge":
+        (charge,) = rest
+        return runs.pin_charge(setup, charge)
+    if what == "leakage":
+        (state,) = rest
+        return runs.leakage(setup, state)
+    raise ValueError(f"unknown task {what}")
+
+
+def worst_capacitance(found: list[tuple[str, bool, float]]) -> dict[str, dict[str, float]]:
+    """Greatest charge over swing of each pin, for rising and falling edges and for both."""
+    pins = {}
+    for pin, rising, farads in found:
+        entry = pins.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+        key = "rise" if rising else "fall"
+        entry[key] = max(entry[key], farads)
+    for entry in pins.values():
+        entry["capacitance"] = max(entry["rise"], entry["fall"])
+    return pins
+
+
+def slowest(values: list[float]) -> float:
+    """The largest of several measurements of one figure."""
+    if not values:
+        raise ValueError("no measurement to pick from")
+    return max(values)
+
+
+class Characteriser:
+    """Every cell at every corner: a first round of tasks, then the rows that bends add."""
+
+    def __init__(self, names, corners, extracted: Path, work: Path, root: Path, jobs: int, log=print):
+        self.names, self.corners, self.jobs, self.log = names, corners, jobs, log
+        self.setups = {}
+        for corner in corners:
+            for name in names:
+                kind = cells.kind_of(name)
+                self.setups[corner.name, name] = runs.Setup(corner, extracted / f"{name}.spice", name, kind, root,
+                                                            work / corner.name / name)
+        self.base_slews = tuple(slew * NS for slew in tables.SLEWS_NS)
+        self.base_loads = tuple(load * PF for load in tables.LOADS_PF)
+        self.results = {}
+        self.axes = {}
+
+    def first_round(self):
+        for key, setup in self.setups.items():
+            kind = setup.kind
+            self.axes[key] = (self.base_slews, self.base_loads)
+            for arc in kind.arcs:
+                for slew in self.base_slews:
+                    yield key, ("delay", setup, arc, slew, list(self.base_loads))
+                    yield key, ("energy", setup, arc, slew, list(self.base_loads))
+            constraint_slews = [slew * NS for slew in tables.CONSTRAINT_SLEWS_NS]
+            for race in kind.races:
+                for related in constraint_slews:
+                    for constrained in constraint_slews:
+                        yield key, ("race", setup, race, related, constrained)
+            for pulse in kind.pulses:
+                for slew in constraint_slews:
+                    yield key, ("pulse", setup, pulse, slew)
+            for charge in kind.charges:
+                yield key, ("charge", setup, charge)
+            for state in kind.states:
+                yield key, ("leakage", setup, state)
+
+    def second_round(self, key):
+        """Rows and columns that the bends of the first round's delays ask for."""
+        setup = self.setups[key]
+        slews, loads = self.axes[key]
+        delays = []
+        for arc in setup.kind.arcs:
+            delays.append([[self.results[key, "delay", arc, slew][load][0] for load in loads]
+                           for slew in slews])
+        added_slews, added_loads = tables.added_points(delays, tuple(s / NS for s in slews), tuple(c / PF for c in loads))
+        if not added_slews and not added_loads:
+            return
+        new_slews = tuple(sorted(set(slews) | {slew * NS for slew in added_slews}))
+        new_loads = tuple(sorted(set(loads) | {load * PF for load in added_loads}))
+        self.log(f"{key[1]} at {key[0]}: delays bend, adding slews {added_slews} ns and loads {added_loads} pF")
+        self.axes[key] = (new_slews, new_loads)
+        for arc in setup.kind.arcs:
+            for slew in new_slews:
+                wanted = list(new_loads) if slew not in slews else [load for load in new_loads if load not in loads]
+                if wanted:
+                    yield key, ("delay", setup, arc, slew, wanted)
+
+    def run(self):
+        start = time.monotonic()
+        count = 0
+        pool = ProcessPoolExecutor(max_workers=self.jobs)
+        try:
+            waiting = {}
+            first_left = {}
+            for key, task in self.first_round():
+                waiting[pool.submit(run_task, task)] = (key, task, 1)
+                if task[0] == "delay":
+                    first_left[key] = first_left.get(key, 0) + 1
+            while waiting:
+                done, _ = wait(waiting, return_when=FIRST_COMPLETED)
+                for future in done:
+                    key, task, round_number = waiting.pop(future)
+                    self.store(key, task, future.result())
+                    count += 1
+                    if task[0] == "delay" and round_number == 1:
+                        first_left[key] -= 1
+                        if first_left[key] == 0:
+                            for again, extra in self.second_round(key):
+                                waiting[pool.submit(run_task, extra)] = (again, extra, 2)
+        finally:
+            # drop queued runs once one has failed
+            pool.shutdown(wait=True, cancel_futures=True)
+        self.log(f"characterised {len(self.names)} cells at {len(self.corners)} corners: "
+                 f"{count} measurements in {time.monotonic() - start:.0f} s")
+        return {key: self.figures(key) for key in self.setups}
+
+    def store(self, key, task, result):
+        what, setup, *rest = task
+        if what in ("delay", "energy"):
+            arc, slew, loads = rest
+            row = self.results.setdefault((key, what, arc, slew), {})
+            for load, values in zip(loads, result):
+                row[load] = values
+        elif what == "race":
+            race, related, constrained = rest
+            self.results[key, what, race, related, constrained] = result
+        elif what == "pulse":
+            pulse, slew = rest
+            self.results[key, what, pulse, slew] = result
+        else:
+            self.results[key, what, rest[0]] = result
+
+    def figures(self, key) -> CellFigures:
+        corner_name, name = key
+        setup = self.setups[key]
+        kind = setup.kind
+        slews, loads = self.axes[key]
+        figures = CellFigures(name, setup.corner, kind)
+
+        # pin capacitances in pF
+        found = []
+        for charge in kind.charges:
+            for pin, farads in self.results[key, "charge", charge].items():
+                rising = charge.rising[charge.pins.index(pin)]
+                found.append((pin, rising, farads / PF))
+        figures.capacitance = worst_capacitance(found)
+
+        # delay, transition and energy tables in ns and pJ
+        grouped = {}
+        for arc in kind.arcs:
+            grouped.setdefault((arc.related, arc.pin, arc.timing_type, arc.sense), {})[arc.output_rising] = arc
+        for (related, pin, timing_type, sense), edges in grouped.items():
+            def delay_table(arc, column):
+                return Table(tuple(s / NS for s in slews), tuple(c / PF for c in loads),
+                             [[self.results[key, "delay", arc, slew][load][column] / NS for load in loads]
+                              for slew in slews])
+
+            def energy_table(arc):
+                return Table(tuple(s / NS for s in self.base_slews), tuple(c / PF for c in self.base_loads),
+                             [[self.results[key, "energy", arc, slew][load][0] / PF for load in self.base_loads]
+                              for slew in self.base_slews])
+            rise, fall = edges[True], edges[False]
+            figures.arcs.append(ArcTables(related, pin, timing_type, sense,
+                                          delay_table(rise, 0), delay_table(rise, 1),
+                                          delay_table(fall, 0), delay_table(fall, 1),
+                                          energy_table(rise), energy_table(fall)))
+
+        # constraints and pulse widths in ns
+        constraint_slews = tuple(tables.CONSTRAINT_SLEWS_NS)
+        races = {}
+        for race in kind.races:
+            races.setdefault((race.kind, race.data, race.clock), {})[race.data_rising] = race
+        for (kind_name, data, clock), edges in races.items():
+            closing = "falling" if dict(edges[True].clock_edge)[clock] == 0 else "rising"
+
+            def constraint(race):
+                return Table(constraint_slews, constraint_slews,
+                             [[self.results[key, "race", race, related * NS, constrained * NS] / NS
+                               for constrained in constraint_slews] for related in constraint_slews])
+            figures.constraints.append(Constraint(f"{kind_name}_{closing}", data, clock,
+                                                  constraint(edges[True]), constraint(edges[False])))
+        for pulse in kind.pulses:
+            figures.pulses.setdefault(pulse.clock, []).append(
+                [self.results[key, "pulse", pulse, slew * NS] / NS for slew in constraint_slews])
+        for clock, rows in figures.pulses.items():
+            figures.pulses[clock] = Table(constraint_slews, None,
+                                          [slowest([row[index] for row in rows]) for index in range(len(constraint_slews))])
+
+        # leakage in pW
+        figures.leakage = [(state.when, self.results[key, "leakage", state] * 1e12) for state in kind.states]
+        return figures

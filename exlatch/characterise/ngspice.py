@@ -1,0 +1,154 @@
+"""ngspice decks and runs, one folder and one thread each."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from exlatch.characterise.corners import Corner, model_lines, osdi_lines
+from exlatch.characterise.stimulus import Stimulus
+
+# lines of an ngspice log that void a run
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|could not find|no such vector|"
+                    r"unknown (subckt|model|parameter)|measurement .* failed", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    """An ngspice run that did not give its output."""
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port order of a cell in an extracted netlist."""
+    if not netlist.is_file():
+        raise RunError(f"{cell}: no extracted netlist {netlist}; run signoff extract first")
+    for line in netlist.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise RunError(f"{cell}: {netlist} has no .subckt {cell}")
+
+
+def internal_nets(netlist: Path, cell: str) -> list[str]:
+    """Nets of a flat extracted cell that are not its ports."""
+    ports = set(subckt_ports(netlist, cell))
+    nets = set()
+    inside = False
+    for line in netlist.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            nets.update(word for word in words[1:5])
+        elif inside and keyword[0] in "cr":
+            nets.update(words[1:3])
+    nets.discard("0")
+    return sorted(net for net in nets if net not in ports and "=" not in net)
+
+
+@dataclass
+class Deck:
+    """One transient of a cell, run once for each output load."""
+
+    title: str
+    corner: Corner
+    netlist: Path
+    cell: str
+    stimulus: Stimulus
+    stop: float
+    max_step: float
+    load_pin: str
+    loads: list[float]
+    saves: list[str]
+    outputs: dict[str, float] = field(default_factory=dict)
+    options: str = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+
+    def text(self, root: Path) -> str:
+        ports = subckt_ports(self.netlist, self.cell)
+        lines = [f"* {self.title}", *model_lines(self.corner, root), f".include {self.netlist.resolve()}",
+                 f".option {self.options}", f"vdd_supply VDD 0 {self.corner.vdd:g}", "vss_supply VSS 0 0"]
+        for pin in self.stimulus.initial:
+            lines.append(f"v_{pin} {pin} 0 pwl({self.stimulus.pwl(pin, self.corner.vdd)})")
+        lines.append(f"xcell {' '.join(ports)} {self.cell}")
+        lines.append(f"cload {self.load_pin} 0 {self.loads[0]:.6e}")
+        for pin, capacitance in self.outputs.items():
+            lines.append(f"cother_{pin} {pin} 0 {capacitance:.6e}")
+
+        lines += [".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=9"]
+        for index, load in enumerate(self.loads):
+            if index:
+                lines.append(f"alter cload {load:.6e}")
+            lines.append(f"tran {self.max_step:.4e} {self.stop:.6e} 0 {self.max_step:.4e}")
+            lines.append(f"wrdata out{index}.txt {' '.join(self.saves)}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+@dataclass
+class OperatingPoint:
+    """A DC solution of a cell from given input levels and starting guesses."""
+
+    title: str
+    corner: Corner
+    netlist: Path
+    cell: str
+    levels: dict[str, int]
+    guesses: dict[str, float]
+    saves: list[str]
+
+    def text(self, root: Path) -> str:
+        ports = subckt_ports(self.netlist, self.cell)
+        lines = [f"* {self.title}", *model_lines(self.corner, root), f".include {self.netlist.resolve()}",
+                 f"vdd_supply VDD 0 {self.corner.vdd:g}", "vss_supply VSS 0 0"]
+        lines += [f"v_{pin} {pin} 0 {level * self.corner.vdd:g}" for pin, level in self.levels.items()]
+        lines.append(f"xcell {' '.join(ports)} {self.cell}")
+        lines += [f".nodeset v({net})={volts:.6g}" for net, volts in self.guesses.items()]
+        lines += [".control", *osdi_lines(root), "set num_threads=1", "option numdgt=9", "op",
+                  *(f"print {save}" for save in self.saves), "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+def run(deck, folder: Path, root: Path) -> Path:
+    """Run a deck in a fresh folder and return the folder; any ngspice error fails the run."""
+    run_name = str(folder)
+    if shutil.which("ngspice") is None:
+        raise RunError(f"{run_name}: ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck.text(root))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with (folder / "ngspice.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise RunError(f"{run_name}: ngspice stopped with status {result.returncode}")
+    for line in text.splitlines():
+        if FAILED.search(line):
+            raise RunError(f"{run_name}: {line.strip()}")
+    return folder
+
+
+def printed(folder: Path, names: list[str]) -> dict[str, float]:
+    """Values that an operating-point run printed as 'name = value'."""
+    text = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").is_file() else ""
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise RunError(f"{folder}: ngspice printed no {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise RunError(f"{folder}: {name} = {match.group(1)} is not a number") from None
+    return values

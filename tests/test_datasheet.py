@@ -1,0 +1,46 @@
+"""Cell guide timing tables."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from exlatch.characterise import datasheet
+from exlatch.liberty_tables import Liberty, LibertyError
+
+CASE = Path(__file__).parent / "cases" / "verilog" / "typical.lib"
+
+
+@pytest.fixture
+def library(tmp_path):
+    # the Verilog test library, given a leakage figure per cell
+    text = re.sub(r"(\n    area : [\d.]+;)", r"\1\n    cell_leakage_power : 100;", CASE.read_text())
+    path = tmp_path / "typical.lib"
+    path.write_text(text)
+    return Liberty(path)
+
+
+@pytest.mark.parametrize("cell, setup, hold", [
+    ("exl_gglatch_d2_1", 84.5, -51.3),
+    ("exl_gglatch_d4_1", 93.4, -38.9),
+])
+def test_larger_constraint_of_rise_and_fall(library, cell, setup, hold):
+    # d2 has the larger setup on its fall table, d4 on its rise table; the holds the other way round
+    figures = datasheet.latch_figures(library, cell, datasheet.BIT_PINS)
+    print(f"{cell}: setup {figures[4]:.1f} ps, hold {figures[5]:.1f} ps")
+    assert figures[4] == pytest.approx(setup)
+    assert figures[5] == pytest.approx(hold)
+    assert figures[-2] == 100
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    status = datasheet.main(["--lib", str(tmp_path), "--out", str(tmp_path / "timing.rst")])
+    message = capsys.readouterr().err
+    print(f"exit {status}: {message.strip()}")
+    assert status == 1 and "no such Liberty file" in message
+    assert not (tmp_path / "timing.rst").exists()
+
+
+def test_missing_pin_is_named(library):
+    with pytest.raises(LibertyError, match="pin W_N"):
+        library.attribute("exl_celem2_1", "capacitance", "W_N")

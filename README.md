@@ -11,7 +11,8 @@ You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit un
 | `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
 | Python 3.11 (`python3.11`) | the generator, in its own environment `.venv` |
 | OpenROAD | placement and routing of the sampler block |
-| ngspice, Magic, netgen, KLayout | called by `signoff` |
+| ngspice | characterisation, and `signoff` |
+| Magic, netgen, KLayout | called by `signoff` |
 | make, patch, rsync | the build, and `signoff` |
 
 Two commands then do everything on a fresh clone. The first runs the main job, which builds every cell and its views into `build/`. The second rebuilds everything from source and runs the unit tests and signoff:
@@ -34,7 +35,8 @@ The Makefile runs the generator one step at a time through the `exlatch` command
 | `netlists` | writes the transistor schematic of every cell into `build/spice` |
 | `layout` | lays out the cells named with `--cell`, or every cell with `--all`, into `build/gds` |
 | `lef` | writes the LEF abstract of each layout into `build/lef` |
-| `verilog` | writes the Verilog model of every cell into `build/verilog` |
+| `characterise` | simulates the extracted cells in ngspice and writes one Liberty library per corner into `build/lib` |
+| `verilog` | writes the Verilog model of every cell into `build/verilog`, with path delays and timing checks read from the typical Liberty (`--lib`) |
 | `area` | holds the area inside each cell boundary to the specification's limits |
 | `block` | places and routes the sampler block into `build/block` |
 
@@ -58,6 +60,6 @@ Where signoff itself cannot serve the design, the row in `signoff/pending` start
 
 doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes all three cells too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them.
 
-Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds`, abstracted into `build/lef`, and modelled in `build/verilog`. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
+Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
 A bit of another depth is generated with `exlatch netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
