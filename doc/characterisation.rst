@@ -72,4 +72,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three cells take 776 measurements and about 7 minutes on 8 cores. The setup and hold searches take most of it.
+Both corners of the three cells take 776 measurements. The characterise stage took 380 s on 8 cores in the ``.ci/run`` of commit 56d2195, and 427 s in a run in the work tree while other jobs shared the cores. The setup and hold searches take most of it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. Row 10 was found when the sampler block was first routed. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - The three cells are laid out by the drawn path, which keeps such a landing on every signal pin, at the same sizes. ``exlatch lef`` refuses any cell with a signal pin that has no landing, so a later lclayout cell with the same fault stops at the layout stage.
      - signoff's routed check in ``make test``, and the landing tests in ``tests/test_abstract.py`` (a Metal2 edge at the 0.21 um space and 5 nm inside it, above and beside the pin, and Metal2 over a pin of a drawn cell).
+   * - 11
+     - The first typical library named the C-element's state node in its leakage states (``when : "A&!B&IQ"``). OpenSTA 3.1.0 reads that with Warning 1130 (when references unknown port IQ), so signoff's liberty check failed at both corners.
+     - low
+     - Every leakage state is named by the cell's output instead (``A&!B&Y``, and ``Q_N`` for the bits), which states the same condition.
+     - signoff's liberty check in ``make test``.
