@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block views datasheet unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block views datasheet bit-d4 study-checks unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -35,6 +35,15 @@ extract: gds
 
 lib: extract
 	@$(call timed,$(PYTHON) -m exlatch characterise --out build/lib,characterise)
+
+# the depth-4 bit alone, the narrow build of the planted faults
+bit-d4: $(VENV)/installed
+	@$(call timed,$(PYTHON) -m exlatch netlists --out build/spice && $(PYTHON) -m exlatch layout --cell exl_gglatch_d4_1 --out build/gds && $(SIGNOFF) extract $(CONFIG) exl_gglatch_d4_1,depth-4 bit)
+
+# second simulations of the guard-delay bench: the bit's stages one by one, and four kit inverters
+study-checks: extract
+	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
+	@$(call timed,$(PYTHON) -m exlatch study stages && $(PYTHON) -m exlatch.study.kitchain,guard-delay checks)
 
 # delays from the typical Liberty
 verilog: lib
@@ -70,6 +79,7 @@ signoff:
 test:
 	rm -rf build
 	$(MAKE) all
+	$(MAKE) study-checks
 	$(MAKE) unit
 	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)

@@ -55,4 +55,4 @@ The tables below were written by ``make datasheet`` from the libraries that ``.c
 
 .. include:: timing.rst
 
-The bits switch Q_N in 52% to 66% of the kit latch's delay at both corners. D reaches Q_N through the write transmission gate and one inverter, where the kit latch's schematic passes an input inverter, a clocked inverter and two more inverters. The price is the load on D. While W is high, D of a bit drives the storage node through the transmission gate and loads its driver with about 10 fF, four times the kit latch's buffered input. While W is low it draws 1.8 fF. In an array only one word is written at a time, so a column's data line sees one transparent bit and the others at their low figure.
+The bits switch Q_N in 53% to 67% of the kit latch's delay at both corners. D reaches Q_N through the write transmission gate and one inverter, where the kit latch's schematic passes an input inverter, a clocked inverter and two more inverters. The price is the load on D. While W is high, D of a bit drives the storage node through the transmission gate and loads its driver with about 10 fF, four times the kit latch's buffered input. While W is low it draws 1.8 fF. In an array only one word is written at a time, so a column's data line sees one transparent bit and the others at their low figure.

@@ -16,7 +16,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The drop-inverter patch leaves 16 devices in exl_gglatch_d4_1 while a stored lclayout placement names 18. lclayout stops with exit(1), so both planted faults end in a crash, which signoff does not count as a catch. A fault build of the whole library would also take about 30 minutes.
      - high
      - The device order is computed from each device's role at every build and no placement file is committed. A fault entry builds only the depth-4 schematic, layout and extraction. The guard-delay bench prints 0 where YD does not follow Y.
-     - The placement is computed at every build (``tests/test_layout_placement.py``, including a netlist with one chain stage dropped). The two [[fault]] entries come with the study benches and are listed in signoff/pending until then.
+     - The placement is computed at every build (``tests/test_layout_placement.py``, including a netlist with one chain stage dropped). signoff's faults check in ``make test`` applies ``tests/faults/drop_delay_inverter.patch`` with the narrow build ``make bit-d4`` and requires spec:guard_low_d4 to fail, which it does with 0 ps on both edges (doc/study.rst). The second entry, on the critical-charge row, comes with that bench and is listed in signoff/pending until then.
    * - 2
      - At the first sizing, X storing 1 flipped at 3.4 to 7.5 fC against 8.4 to 8.6 fC for the weaker node of sg13g2_dlhq_1 at the typical corner, and Y at depth 4 reached only 1.6 to 2.2 times the kit node.
      - high
@@ -31,7 +31,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The guard-delay figure was the smaller edge, but the upper bounds exist to limit the unguarded time after a write, which the slower edge sets.
      - medium
      - Both edges are printed. The faster edge is held to the lower bounds and the slower edge to the upper bounds (140 ps and 260 ps at the slow corner).
-     - Specification rows guard_*, once the guard-delay bench exists (listed in signoff/pending).
+     - The six guard rows of signoff's spec check in ``make test``, which the benches guard_d2 and guard_d4 feed with both edges (doc/study.rst gives the figures and the run), and ``tests/test_guard.py`` (the pick of the faster and slower edge both ways).
    * - 5
      - One strike transient took 0.5 to 2 s, and a serial critical-charge search over every node overran the sign-off budget.
      - medium
@@ -46,7 +46,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The guard delay was to be checked against the sum of the chain inverters' Liberty delays, but the chain inverters have no Liberty of their own.
      - low
      - The stage delays on the extracted bit must sum to the end-to-end figure within 10%, and the bench's method must match the kit's Liberty within 10% on four sg13g2_inv_1.
-     - Not built yet. Unit tests of the guard-delay bench, listed in signoff/pending with the bench.
+     - ``make study-checks`` in ``make test`` (``exlatch study stages`` at both corners and ``python -m exlatch.study.kitchain`` at the typical corner, each failing the run past 10%), with the figures and the run in doc/study.rst, and ``tests/test_guard.py`` and ``tests/test_kitchain.py``. The kit check passes by a thin margin, with a ratio of 0.903 on the rising edge.
    * - 8
      - The user drives WE, WA and D from rising-edge flip-flops. At edge k the addressed word's clock gate has latched its enable and the bits stay transparent for the high phase. Just after the edge the flip-flops change D to the next word's data, which the bits follow, so the word holds the next cycle's data when CLK falls. The kit-cell array has the same fault. This case was found by reasoning on the plan and was not simulated.
      - high

@@ -85,8 +85,22 @@ def test_every_port_is_labelled_on_metal1(drawn, name):
     top = layout.top_cell()
     texts = {shape.text.string for shape in top.shapes(layout.layer(*draw.METAL1_TEXT)).each()}
     print(f"{name}: labels {sorted(texts)}")
-    assert texts == set(result.cell.ports)
+    probed = {net for net in draw.PROBED_NETS if any(net in (d.drain, d.gate, d.source) for d in result.cell.devices)}
+    assert texts == set(result.cell.ports) | probed
     assert (region(layout, draw.METAL1_PIN) - region(layout, draw.METAL1_LAYER)).is_empty()
+
+
+@pytest.mark.parametrize("name", [name for name in RELEASED if "gglatch" in name])
+def test_yd_label_sits_on_its_net(drawn, name):
+    _, layout = drawn[name]
+    top = layout.top_cell()
+    labels = [shape.text for shape in top.shapes(layout.layer(*draw.METAL1_TEXT)).each() if shape.text.string == "YD"]
+    print(f"{name}: YD labelled at {[str(label.trans) for label in labels]}")
+    assert len(labels) == 1
+    spot = labels[0].trans.disp
+    metal = region(layout, draw.METAL1_LAYER)
+    assert metal.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).count() == 1
+    assert (region(layout, draw.METAL1_PIN) & db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty()
 
 
 @pytest.mark.parametrize("name", RELEASED)

@@ -66,6 +66,7 @@ TRACK_STEP = 85
 METAL1_AREA = 90000
 METAL2_AREA = 144000
 RAILS = ("VDD", "VSS")
+PROBED_NETS = ("YD",)
 
 
 class DrawError(RuntimeError):
@@ -735,6 +736,13 @@ def build_layout(drawing: CellDrawing, router: route.Router) -> db.Layout:
         top.shapes(layer(METAL1_PIN)).insert(pin)
         spot = label_point(pin)
         top.shapes(layer(METAL1_TEXT)).insert(db.Text(port, db.Trans(spot.x, spot.y)))
+
+    # name inner nets that benches probe, so that a changed layout still shows them
+    for net in PROBED_NETS:
+        region = metal1.get(net)
+        if region is not None and not region.is_empty():
+            spot = label_point(region.merged())
+            top.shapes(layer(METAL1_TEXT)).insert(db.Text(net, db.Trans(spot.x, spot.y)))
     return layout
 
 

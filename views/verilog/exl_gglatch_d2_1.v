@@ -16,13 +16,13 @@ module exl_gglatch_d2_1 (D, W, W_N, Q_N);
   assign Q_N = ~stored;
 
   specify
-    (D => Q_N) = (0.152, 0.1504);
-    (posedge W => (Q_N : D)) = (0.1601, 0.1672);
-    $setup(D, negedge W, 0.05086);
-    $hold(negedge W, D, -0.03887);
+    (D => Q_N) = (0.1534, 0.1515);
+    (posedge W => (Q_N : D)) = (0.1616, 0.1683);
+    $setup(D, negedge W, 0.05131);
+    $hold(negedge W, D, -0.03937);
     // Yosys refuses $width, so the check is left out where YOSYS is defined.
 `ifndef YOSYS
-    $width(posedge W, 0.06033);
+    $width(posedge W, 0.06069);
 `endif
   endspecify
 endmodule

@@ -16,9 +16,9 @@ module exl_gglatch_d4_1 (D, W, W_N, Q_N);
   assign Q_N = ~stored;
 
   specify
-    (D => Q_N) = (0.1522, 0.1507);
-    (posedge W => (Q_N : D)) = (0.1602, 0.1682);
-    $setup(D, negedge W, 0.0504);
+    (D => Q_N) = (0.1531, 0.1513);
+    (posedge W => (Q_N : D)) = (0.1612, 0.1681);
+    $setup(D, negedge W, 0.05131);
     $hold(negedge W, D, -0.03937);
     // Yosys refuses $width, so the check is left out where YOSYS is defined.
 `ifndef YOSYS

@@ -1,0 +1,1 @@
+"""Upset-hardening study benches."""

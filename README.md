@@ -38,6 +38,7 @@ The Makefile runs the generator one step at a time through the `exlatch` command
 | `characterise` | simulates the extracted cells in ngspice and writes one Liberty library per corner into `build/lib` |
 | `verilog` | writes the Verilog model of every cell into `build/verilog`, with path delays and timing checks read from the typical Liberty (`--lib`) |
 | `area` | holds the area inside each cell boundary to the specification's limits |
+| `study` | measures the guard delay of a bit (`study guard --cell CELL`), or checks it stage by stage (`study stages`) |
 | `block` | places and routes the sampler block into `build/block` |
 
 An unknown step, or a delay depth that the bit cell cannot be built with, is refused with one line naming the value and exit status 2, and nothing is written.
@@ -61,5 +62,7 @@ Where signoff itself cannot serve the design, the row in `signoff/pending` start
 doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes all three cells too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them.
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
+
+doc/study.rst describes the guard-delay bench that signoff runs on the extracted bits, its figures at both corners and the two simulations that check it, and doc/characterisation.rst how the libraries are measured.
 
 A bit of another depth is generated with `exlatch netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
