@@ -40,8 +40,8 @@ lib: extract
 bit-d4: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m exlatch netlists --out build/spice && $(PYTHON) -m exlatch layout --cell exl_gglatch_d4_1 --out build/gds && $(SIGNOFF) extract $(CONFIG) exl_gglatch_d4_1,depth-4 bit)
 
-# second simulations of the guard-delay bench: the bit's stages one by one, and four kit inverters
-study-checks: extract
+# second simulations of the guard-delay bench on the extracted bits: their stages one by one, and four kit inverters
+study-checks: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
 	@$(call timed,$(PYTHON) -m exlatch study stages && $(PYTHON) -m exlatch.study.kitchain,guard-delay checks)
 

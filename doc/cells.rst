@@ -51,7 +51,7 @@ Timing
 
 The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``.ci/run`` built in a clean clone of commit 56d2195, which are equal to the ones in ``views/lib``. Delays are read at 0.0966 ns input slew and 0.0234 pF load. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin.
+The tables below were written by ``make datasheet`` from the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2, which are equal to the ones in ``views/lib``. Delays are read at 0.0966 ns input slew and 0.0234 pF load. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin.
 
 .. include:: timing.rst
 

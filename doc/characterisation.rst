@@ -72,4 +72,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three cells take 776 measurements. The characterise stage took 380 s on 8 cores in the ``.ci/run`` of commit 56d2195, and 427 s in a run in the work tree while other jobs shared the cores. The setup and hold searches take most of it.
+Both corners of the three cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2. The setup and hold searches take most of it.

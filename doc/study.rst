@@ -21,7 +21,7 @@ YD must follow Y with the same polarity. Before each edge and at the end of the 
 
 Each chain inverter has a 0.50 um nMOS and a 0.75 um pMOS. The first sizing, 0.30 um and 0.45 um, gave 77 ps and 157 ps at the typical corner, above the 75 ps and 140 ps that the specification allows. Schematic runs without the layout's parasitics gave only 60 ps and 113 ps, so the drain and wiring capacitance of the chain nets set most of the delay, and wider devices drive it faster. Runs of the extracted bits with 0.42/0.63, 0.50/0.75, 0.60/0.90 and 0.74/1.12 um chain inverters placed the depth-4 delay at 134, 124, 117 and 112 ps, and the depth-2 delay at 65, 62, 59 and 59 ps. 0.50/0.75 um puts the depth-4 bit in the middle of its window and keeps the depth-2 bit clear of its lower bound. The wider devices fit the row, so neither bit grew.
 
-The figures below come from signoff's spec check in ``.ci/run`` on a clean clone of commit CI_COMMIT.
+The figures below come from signoff's spec check in ``.ci/run`` on a clean clone of commit 0a992c2.
 
 ==========  ===============  =======  =======  ================================
 Bit         Corner           Rise     Fall     Specification

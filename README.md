@@ -13,6 +13,7 @@ You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit un
 | OpenROAD | placement and routing of the sampler block |
 | ngspice | characterisation, and `signoff` |
 | Magic, netgen, KLayout | called by `signoff` |
+| Icarus Verilog, Yosys | the Verilog model tests, and `signoff` |
 | make, patch, rsync | the build, and `signoff` |
 
 Two commands then do everything on a fresh clone. The first runs the main job, which builds every cell and its views into `build/`. The second rebuilds everything from source and runs the unit tests and signoff:
