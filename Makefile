@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block views datasheet bit-d4 study-checks unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block views datasheet study-table bit-d4 study-checks unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -64,6 +64,10 @@ views: all
 # timing tables of the cell guide from the built libraries
 datasheet: lib
 	$(PYTHON) -m exlatch.characterise.datasheet --lib build/lib --out doc/timing.rst
+
+# critical-charge table of the study guide from the last signoff run
+study-table: $(VENV)/installed
+	$(PYTHON) -m exlatch.study.table --logs build/signoff/exlatch/spec --out doc/qcrit.rst
 
 unit: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)

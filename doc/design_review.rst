@@ -21,7 +21,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - At the first sizing, X storing 1 flipped at 3.4 to 7.5 fC against 8.4 to 8.6 fC for the weaker node of sg13g2_dlhq_1 at the typical corner, and Y at depth 4 reached only 1.6 to 2.2 times the kit node.
      - high
      - The C-element uses 0.6 um nMOS and 1.2 um pMOS and the forward inverter is near sg13g2_inv_1 size (0.74 um and 1.12 um). The chain is tuned in the study for its heavier load.
-     - Specification rows qcrit_*, once the critical-charge bench exists (listed in signoff/pending).
+     - The rows qcrit_* of signoff's spec check in ``make test``, fed by the benches qcrit_d2 and qcrit_d4. X is the weakest node at 1.33 to 1.42 times the kit node at both corners and depths, and Y reaches 4.8 to 28 times (doc/study.rst gives every node and the run).
    * - 3
      - signoff's routed check needs one routed block that uses every row cell. A word row holds one bit depth only, and exl_celem2_1 and the fill cells appear in no array.
      - high
@@ -36,7 +36,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - One strike transient took 0.5 to 2 s, and a serial critical-charge search over every node overran the sign-off budget.
      - medium
      - Searches run in a process pool with one ngspice thread per run, start from a bracket around an estimate, and stop at the 200 fC limit after one run. The 150 ps pulse is applied to X and Y only.
-     - Not built yet. Stage times printed by CI once the bench exists.
+     - The spec check's time in ``make test``, which signoff prints, and each bench's own count of strike runs and seconds in its log. In ``.ci/run`` of commit CI_QCRIT the spec check took SPEC_TIME and the faults check FAULT_TIME.
    * - 6
      - lclayout draws rails, NWell and implant over its own width. Widening only the boundary to the 0.48 um site leaves a strip without them, which breaks M1.b and NW.b against a neighbour and cuts the rails.
      - medium

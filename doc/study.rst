@@ -64,3 +64,39 @@ Planted fault
 -------------
 
 ``tests/faults/drop_delay_inverter.patch`` removes the first inverter of the chain that the generator builds. signoff's faults check applies it to a copy of the project, rebuilds only the depth-4 bit with ``make bit-d4`` (its schematic, layout and extraction), and requires that the row guard_low_d4 then fails. The depth-4 bit keeps three stages, YD turns against Y, and the bench prints 0 for both edges.
+
+Critical charge
+---------------
+
+The critical-charge bench strikes one node of the extracted bit at a time with a double-exponential current pulse, a 5 ps rise and a 50 ps fall time constant. The bit is written through W from 0.2 ns to 1 ns, struck at 2 ns while it holds, and read on Y 4 ns after the strike. The pulse pulls charge out of a node that holds a high level and pushes it into a node that holds a low level, as read at the moment of the strike in a run with no strike. That run must keep the stored value, or the bench stops without a figure. Every net of the extraction is struck: Y, X, YD, each chain node and the inner nodes of both C-element stacks, for both stored values.
+
+The least charge that flips the bit is found in three steps. A strike of 200 fC comes first, and a node that does not flip there is printed at 200 fC after that one run. A bracket of 7.5 fC to 30 fC is then widened by halving or doubling until its low end holds and its high end flips, and the bracket is halved on a log scale until its ends lie within 1%. The high end is printed. The pulse is written as straight pieces whose area is exactly the charge. The searches run in a process pool, one ngspice thread each.
+
+The same bench runs the same search on the storage nodes qint and qint_b of sg13g2_dlhq_1, as ``signoff extract`` writes it, at the same corner. The kit latch's weakest node (kit_weakest_fc) is the denominator of both ratios that the specification holds: the weakest node of the bit over it (weakest_ratio, at least 1.0) and the weaker value of Y over it (y_ratio, at least 1.5 at depth 2 and 2.5 at depth 4). X and Y are also struck with a 150 ps fall time constant, and those figures (the rows with a 150 ps pulse) enter no ratio.
+
+The table below was written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit CI_QCRIT. Figures are in fC, and Stored is the value written into the bit, so Y holds its complement.
+
+.. include:: qcrit.rst
+
+X is the softest node of both bits, and it sets weakest_ratio at 1.33 to 1.42, because a strike on X flips Y at once and the C-element then lets X float (the architecture's note on X). Y is guarded by the chain. At depth 4 and the slow corner the guard delay of about 200 ps exceeds what a 50 ps pulse can upset, so Y does not flip at 200 fC, while the 150 ps pulse flips it at 74 fC. The stretch rows of the specification ask for 1.5 on weakest_ratio and 4.0 on y_ratio at depth 4. The second is met, and the first is not, since X does not change with depth.
+
+Node spacing
+------------
+
+A strike that reaches both Y and YD together defeats the guard. The spacing bench therefore reads the built GDS and prints y_yd_um, the least edge-to-edge distance between a source or drain diffusion on Y and one on YD. Source and drain diffusion is Activ less GatPoly, split into its separate pieces. Each piece takes its net through Cont, Metal1, Via1 and Metal2 from the labels Q_N and YD on Metal1, and the distance between pieces is the exact Euclidean distance in database units. The bench also requires transistors with a drain or source on both nets in the extracted netlist that signoff gives it. No corner bears on it, so its benches say so in ``no_corners``.
+
+============  =====================  ===============
+Bit           y_yd_um                Specification
+============  =====================  ===============
+depth 2       4.290 um               at least 1.5 um
+depth 4       5.850 um               at least 1.5 um
+============  =====================  ===============
+
+In both bits the nearest pieces are the pMOS drain on Y at the left end of the cell and the pMOS drain on YD at the right end, which face each other along the row.
+
+Hand checks
+-----------
+
+Two unit tests in ``make test`` check the measurements against answers known without the bench. A test circuit in ``tests/cases/study/resistor_node.spice`` holds a node of 10 fF high through a 10 Mohm resistor alone, and a switch latches it low once it falls below 0.60 V. Its critical charge is 10 fF times 0.60 V, 6.0 fC, and the bench's search found 6.039 fC (``tests/test_qcrit.py``). A test layout in ``tests/cases/spacing/diagonal.txt`` places two diffusion pieces on Y and two on YD so that the nearest pair lies 0.9 um by 1.2 um apart on the diagonal, and the spacing bench must give exactly 1.500 um, where a Manhattan or facing-edge measure gives 1.600 um (``tests/test_spacing.py``).
+
+The same drop-inverter fault as above must also fail the row qcrit_weakest_d4. With three stages, YD disagrees with Y in hold, so the C-element never restores X, and X flips at about 4 fC, a ratio near 0.42.

@@ -5,12 +5,13 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 from exlatch.characterise.corners import CornerError, read_corners
 from exlatch.characterise.measure import MeasureError
 from exlatch.characterise.ngspice import RunError
-from exlatch.study import guard
+from exlatch.study import guard, qcrit
 
 BITS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1")
 STAGE_SHARE = 0.10
@@ -53,6 +54,25 @@ def run_stages(arguments, prog: str) -> int:
     return 1 if failed else 0
 
 
+def run_qcrit(arguments, prog: str) -> int:
+    start = time.monotonic()
+    # signoff gives one netlist that holds the bit and the kit latch
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        runs = [(None, guard.Simulator.from_signoff(os.environ), netlist, netlist, Path(os.environ["SIGNOFF_DIR"]))]
+    else:
+        runs = [(corner, guard.Simulator.from_corner(corner), Path(arguments.extracted) / f"{arguments.cell}.spice",
+                 Path(arguments.extracted) / f"{qcrit.KIT_LATCH}.spice",
+                 Path(arguments.work) / "qcrit" / corner.name / arguments.cell) for corner in corners(arguments)]
+    for corner, simulator, bit_netlist, kit_netlist, folder in runs:
+        figures = qcrit.run_bench(qcrit.bit_target(arguments.cell, bit_netlist), qcrit.kit_target(kit_netlist),
+                                  simulator, folder)
+        prefix = f"{corner.name} {arguments.cell} " if corner else ""
+        print("\n".join(f"{prefix}{name} = {value:.4g}" for name, value in figures.items() if name != "runs"))
+        print(f"{prefix}{figures['runs']:.0f} strike runs in {time.monotonic() - start:.0f} s", flush=True)
+    return 0
+
+
 def corners(arguments):
     found = read_corners(Path(arguments.limits))
     if arguments.corner:
@@ -65,21 +85,24 @@ def corners(arguments):
 
 def main(argv=None, prog="exlatch.study") -> int:
     parser = argparse.ArgumentParser(prog=prog, description=__doc__)
-    parser.add_argument("bench", choices=("guard", "stages"), help="guard delay of one bit, or the stage-sum check")
+    parser.add_argument("bench", choices=("guard", "stages", "qcrit"),
+                        help="guard delay or critical charge of one bit, or the stage-sum check")
     parser.add_argument("--cell", help="bit to measure (guard)")
     parser.add_argument("--corner", action="append", help="corner name (repeatable); default every corner")
     parser.add_argument("--limits", default="signoff/exlatch.limits.toml", help="specification with the corners")
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
     parser.add_argument("--work", default="build/study", help="folder for the runs")
     arguments = parser.parse_args(argv)
-    if arguments.bench == "guard" and arguments.cell not in BITS:
-        print(f"{prog}: guard needs --cell, one of {', '.join(BITS)}", file=sys.stderr)
+    if arguments.bench in ("guard", "qcrit") and arguments.cell not in BITS:
+        print(f"{prog}: {arguments.bench} needs --cell, one of {', '.join(BITS)}", file=sys.stderr)
         return 2
     try:
         if arguments.bench == "guard":
             return run_guard(arguments, prog)
+        if arguments.bench == "qcrit":
+            return run_qcrit(arguments, prog)
         return run_stages(arguments, prog)
-    except (CornerError, MeasureError, RunError, KeyError) as error:
+    except (CornerError, MeasureError, RunError, qcrit.QcritError, KeyError) as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1
 

@@ -64,6 +64,6 @@ doc/cells.rst gives the sizes and pins of each cell and the reason for its layou
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
-doc/study.rst describes the guard-delay bench that signoff runs on the extracted bits, its figures at both corners and the two simulations that check it, and doc/characterisation.rst how the libraries are measured.
+doc/study.rst describes the guard-delay, critical-charge and node-spacing benches that signoff runs on the extracted bits, their figures at both corners and the checks of their methods, and doc/characterisation.rst how the libraries are measured.
 
 A bit of another depth is generated with `exlatch netlists --depth 6`. The depth must be a positive even number, because the delayed copy must keep the polarity of the output. Only depths 2 and 4 are released.
