@@ -36,7 +36,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - One strike transient took 0.5 to 2 s, and a serial critical-charge search over every node overran the sign-off budget.
      - medium
      - Searches run in a process pool with one ngspice thread per run, start from a bracket around an estimate, and stop at the 200 fC limit after one run. The 150 ps pulse is applied to X and Y only.
-     - The spec check's time in ``make test``, which signoff prints, and each bench's own count of strike runs and seconds in its log. In ``.ci/run`` of commit CI_QCRIT the spec check took SPEC_TIME and the faults check FAULT_TIME.
+     - The spec check's time in ``make test``, which signoff prints, and each bench's own count of strike runs and seconds in its log. In ``.ci/run`` of commit 7f156cd the spec check took 80 s and the faults check 62 s, and each critical-charge bench made 160 to 182 strike runs in 55 to 63 s at one corner.
    * - 6
      - lclayout draws rails, NWell and implant over its own width. Widening only the boundary to the 0.48 um site leaves a strip without them, which breaks M1.b and NW.b against a neighbour and cuts the rails.
      - medium
