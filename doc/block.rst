@@ -59,6 +59,6 @@ The routed sampler
 .. image:: sampler.png
    :alt: The routed sampler block
 
-The picture was made by ``python -m exlatch.array.picture build/block/exlatch_sampler/exlatch_sampler.gds doc/sampler.png --width 1000 --height 460`` from the GDS that ``make all`` built on commit bcb8e58. The die is 67.2 um by 26.46 um and the core 57.6 um by 11.34 um. The bottom row holds the depth-2 word, the middle row the mirrored depth-4 word and the top row the C-element.
+The picture was made by ``python -m exlatch.array.picture build/block/exlatch_sampler/exlatch_sampler.gds doc/sampler.png --width 1000 --height 460`` from the GDS that ``make all`` built on commit bcb8e58. The die is 67.2 um by 26.46 um and the core 57.6 um by 11.34 um. The bottom row holds the depth-2 word, the middle row the mirrored depth-4 word and the top row the C-element. The tap and the three fill cells joined the top row, after the C-element, when they were added to the library, and the picture predates them.
 
 On the same build the place-and-route stage took 11 s on 8 cores, and detailed routing left no violation. ``signoff run signoff/exlatch.toml`` passed its routed check: every row cell is used as now drawn, the 268 devices of the block match in LVS, and the kit's KLayout deck finds no violation in the block's GDS. signoff does not judge the block's timing, antennas or metal density, and the project does not check them either.

@@ -14,14 +14,25 @@ Cell              Size (um)       Area (um2)   Devices     Layout path
 exl_celem2_1      4.32 x 3.78     16.33        12          draw
 exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw
 exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw
+exl_tap_1         0.96 x 3.78     3.63         0           draw
+exl_fill_1        0.48 x 3.78     1.81         0           draw
+exl_fill_2        0.96 x 3.78     3.63         0           draw
+exl_fill_4        1.92 x 3.78     7.26         0           draw
 ================  ==============  ===========  ==========  ============
 
 The specification allows 24.0 um2 for the depth-2 bit and 28.0 um2 for the depth-4 bit. Beside them, sg13g2_dlhq_1 measures 8.16 um by 3.78 um (30.845 um2), so the depth-2 bit takes 0.65 and the depth-4 bit 0.88 of its area. Note that the depth-4 bit has 0.78 um2 in hand, which is less than one more gate column, so a change of its schematic that needs another column will break the area row.
 
+Tap and fill cells
+------------------
+
+The tap and fill cells have only their rails and the rails' ties, as every cell does, and no transistor. The fills are one, two and four sites wide, for gaps in a row, and their LEF class is CORE SPACER. The tap, of class CORE WELLTAP, adds a tie column in the middle of two sites that runs from the substrate tie under VSS up to 0.37 um below the well, and from 0.31 um inside the well up to the well tie under VDD, each strapped to its rail on Metal1. A row of bits can therefore carry more tie area at its ends than the rails alone give. The substrate column's pSD stops 0.31 um below the pMOS implant of a neighbour (pSD.b) and keeps 0.30 um from a neighbour's nMOS diffusion (pSD.d), which a one-site tap cannot, so the tap is two sites wide.
+
+sg13g2_fill_1 and its kind, which a user would otherwise pick, carry a GatPoly shape and no tie column, so none of these cells equals a kit cell in Activ, GatPoly and Metal1. signoff's original check leaves out cells with no device, so ``tests/test_draw.py`` compares each of them in those three layers with every kit cell of its width. The Liberty libraries give the tap and fills their area, with dont_touch and dont_use, and the fills is_filler_cell. Their Verilog models are empty modules, and signoff's logic check notes that they have no output to simulate.
+
 Layout paths
 ------------
 
-Every cell is drawn with klayout.db by ``exlatch/layout/draw.py`` on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
+Every cell is drawn with klayout.db by ``exlatch/layout/draw.py``, the cells with transistors on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
 
 lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``exlatch layout --path lclayout`` still builds any cell with it.
 

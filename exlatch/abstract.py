@@ -289,6 +289,15 @@ def rectangle_lines(boxes: list[db.Box], indent: str) -> list[str]:
     return [f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in boxes]
 
 
+def macro_class(name: str) -> str:
+    """LEF class: placers fill gaps with spacers and put well taps where rows need them."""
+    if name.startswith("exl_fill_"):
+        return "CORE SPACER"
+    if name.startswith("exl_tap_"):
+        return "CORE WELLTAP"
+    return "CORE"
+
+
 def lef_text(result: Abstract) -> str:
     name = result.name
     lines = [
@@ -298,7 +307,7 @@ def lef_text(result: Abstract) -> str:
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {macro_class(name)} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {um(result.width_nm)} BY {um(result.height_nm)} ;",

@@ -113,7 +113,18 @@ endmodule
 """
 
 
+def plain_model(cell: netlists.Cell) -> str:
+    return f"""{GENERATOR_LINE}
+// A cell with no transistors between its rails, so no logic and no delays.
+`timescale 1ns/1ps
+module {cell.name} ();
+endmodule
+"""
+
+
 def model_text(cell: netlists.Cell, liberty: Liberty) -> str:
+    if not cell.devices:
+        return plain_model(cell)
     if cell.name == "exl_celem2_1":
         return celem2_model(cell, liberty)
     if cell.name.startswith("exl_gglatch_"):

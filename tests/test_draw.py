@@ -1,6 +1,8 @@
 """Drawn cell layouts."""
 
 import dataclasses
+import os
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -193,3 +195,33 @@ def test_narrowest_device_that_can_be_contacted():
     with pytest.raises(draw.DrawError, match="narrow"):
         draw.device_rows(dataclasses.replace(device, width_um=0.295))
     print("0.30 um is drawn and 0.295 um is refused")
+
+
+PLAIN = ["exl_tap_1", "exl_fill_1", "exl_fill_2", "exl_fill_4"]
+COMPARED = (draw.ACTIV, draw.GATPOLY, draw.METAL1_LAYER)
+
+
+def layer_regions(layout, cell):
+    return [db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged() for spec in COMPARED]
+
+
+@pytest.mark.parametrize("name", PLAIN)
+def test_plain_cells_differ_from_every_kit_cell_of_their_width(name, tmp_path):
+    # signoff's original check leaves out cells with no device, so this stands in for it
+    kit_gds = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    assert kit_gds.is_file(), f"no kit GDS at {kit_gds}"
+    result = draw.write_cell(name, tmp_path)
+    ours = db.Layout()
+    ours.read(str(tmp_path / f"{name}.gds"))
+    mine = layer_regions(ours, ours.cell(name))
+
+    kit = db.Layout()
+    kit.read(str(kit_gds))
+    boundary = kit.layer(*draw.BOUNDARY)
+    same_width = [cell for cell in kit.each_cell() if cell.name.startswith("sg13g2_")
+                  and db.Region(cell.begin_shapes_rec(boundary)).bbox().width() == result.width]
+    print(f"{name}: compared with {sorted(cell.name for cell in same_width)}")
+    assert same_width
+    for cell in same_width:
+        theirs = layer_regions(kit, cell)
+        assert any((a ^ b).count() for a, b in zip(mine, theirs)), f"{name} equals {cell.name} in Activ, GatPoly and Metal1"

@@ -32,7 +32,8 @@ def test_bit_ends(depth):
     assert yd == [len(columns), len(columns)]
 
 
-@pytest.mark.parametrize("cell", netlists.library_cells([2, 4, 6]), ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [cell for cell in netlists.library_cells([2, 4, 6]) if cell.devices],
+                         ids=lambda cell: cell.name)
 def test_every_device_once_and_no_shared_diffusion_across_nets(cell):
     columns = placement.place(cell)
     names = [placed.device.name for column in columns for placed in column if placed is not None]

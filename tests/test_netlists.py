@@ -83,3 +83,24 @@ def test_celem_keeper_is_cut_when_inputs_agree():
     keeper = [d for d in cell.devices if d.role == "keeper" and d.gate in ("A", "B")]
     print(f"{len(keeper)} keeper devices gated by the inputs")
     assert {(d.kind, d.gate) for d in keeper} == {("p", "A"), ("p", "B"), ("n", "A"), ("n", "B")}
+
+
+@pytest.mark.parametrize("make, name, sites", [
+    (netlists.tap, "exl_tap_1", 2),
+    (lambda: netlists.fill(1), "exl_fill_1", 1),
+    (lambda: netlists.fill(2), "exl_fill_2", 2),
+    (lambda: netlists.fill(4), "exl_fill_4", 4),
+])
+def test_tap_and_fills_have_rails_alone(make, name, sites):
+    cell = make()
+    print(f"{cell.name}: {len(cell.devices)} devices, pins {cell.ports}, {cell.sites} sites")
+    assert cell.name == name and cell.devices == [] and cell.ports == ["VDD", "VSS"] and cell.sites == sites
+    assert ".subckt " + name + " VDD VSS" in netlists.spice_text(cell)
+
+
+@pytest.mark.parametrize("sites", [0, 3, 8, -1, 2.0, True, "2"])
+def test_other_fill_widths_are_refused(sites):
+    with pytest.raises(netlists.FillError) as raised:
+        netlists.fill(sites)
+    print(raised.value)
+    assert repr(sites) in str(raised.value)

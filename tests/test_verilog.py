@@ -10,7 +10,9 @@ from exlatch import netlists, verilog
 from exlatch.liberty_tables import Liberty, LibertyError
 
 CASE = Path(__file__).parent / "cases" / "verilog" / "typical.lib"
-CELLS = netlists.library_cells()
+# cells with transistors have timing; the tap and fills get an empty module
+CELLS = [cell for cell in netlists.library_cells() if cell.devices]
+PLAIN = [cell for cell in netlists.library_cells() if not cell.devices]
 
 # specify lines of the made-up Liberty, where the setup and hold pick rise or fall by cell
 EXPECTED = {
@@ -131,3 +133,14 @@ def test_models_read_with_yosys_specify(tmp_path):
         print(f"yosys read_verilog -specify {source.name}")
         result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {source}"], capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("cell", PLAIN, ids=lambda cell: cell.name)
+def test_plain_cells_get_an_empty_module(cell, tmp_path):
+    text = verilog.model_text(cell, None)
+    print(text)
+    assert f"module {cell.name} ();" in text and "specify" not in text
+    assert shutil.which("iverilog"), "iverilog is needed for this test"
+    source = tmp_path / f"{cell.name}.v"
+    source.write_text(text)
+    assert subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model"), str(source)]).returncode == 0

@@ -62,7 +62,8 @@ def row_cells(config: Path, root: Path | None = None) -> list[LibraryCell]:
 
 
 def short_name(macro: Macro) -> str:
-    return re.sub(r"_\d+$", "", macro.name.removeprefix("exl_"))
+    """The cell name without the library prefix and the single-drive suffix; a fill keeps its width."""
+    return re.sub(r"_1$", "", macro.name.removeprefix("exl_"))
 
 
 def is_bit(macro: Macro) -> bool:

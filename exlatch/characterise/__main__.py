@@ -30,8 +30,8 @@ def main(argv=None, prog="exlatch.characterise") -> int:
     arguments = parser.parse_args(argv)
 
     # check every input before any run
-    known = [cell.name for cell in netlists.library_cells()]
-    names = arguments.cell or known
+    cells = {cell.name: cell for cell in netlists.library_cells()}
+    names = arguments.cell or list(cells)
     try:
         corners = read_corners(Path(arguments.limits))
         if arguments.corner:
@@ -40,17 +40,22 @@ def main(argv=None, prog="exlatch.characterise") -> int:
                 raise CornerError(f"unknown corner {', '.join(unknown)}; known: {', '.join(c.name for c in corners)}")
             corners = [corner for corner in corners if corner.name in arguments.corner]
         root = kit_root()
-        for name in names:
+        unknown = [name for name in names if name not in cells]
+        if unknown:
+            raise KeyError(f"unknown cell {', '.join(unknown)}")
+        # cells with no transistors get their area alone
+        simulated = [name for name in names if cells[name].devices]
+        for name in simulated:
             kind_of(name)
         areas = {name: boundary_area_um2(Path(arguments.gds) / f"{name}.gds", name) for name in names}
-        for name in names:
+        for name in simulated:
             subckt_ports(Path(arguments.extracted) / f"{name}.spice", name)
     except (CornerError, KeyError, AreaError, RunError) as error:
         print(f"{prog}: {str(error).strip(chr(39))}", file=sys.stderr)
         return 2
 
     # simulate
-    characteriser = Characteriser(names, corners, Path(arguments.extracted), Path(arguments.work), root,
+    characteriser = Characteriser(simulated, corners, Path(arguments.extracted), Path(arguments.work), root,
                                   max(1, arguments.jobs), log=lambda text: print(text, flush=True))
     try:
         figures = characteriser.run()
@@ -61,7 +66,7 @@ def main(argv=None, prog="exlatch.characterise") -> int:
     # write one library per corner
     for corner in corners:
         slews, loads = tables.SLEWS_NS, tables.LOADS_PF
-        text = liberty.library_text(corner, [figures[corner.name, name] for name in names], areas,
+        text = liberty.library_text(corner, [figures.get((corner.name, name), cells[name]) for name in names], areas,
                                     slews, loads, tables.CONSTRAINT_SLEWS_NS)
         folder = Path(arguments.out) / corner.name
         folder.mkdir(parents=True, exist_ok=True)

@@ -147,10 +147,21 @@ def cell_lines(figures: CellFigures, area: float) -> list[str]:
     return lines
 
 
-def library_text(corner: Corner, figures: list[CellFigures], areas: dict[str, float],
-                 slews, loads, constraint_slews) -> str:
+def plain_cell_lines(name: str, area: float) -> list[str]:
+    """A cell with no transistors: its area and supplies, kept out of synthesis."""
+    filler = ["    is_filler_cell : true;"] if name.startswith("exl_fill_") else []
+    return [f"  cell ({name}) {{", f"    area : {number(area)};", "    dont_touch : true;", "    dont_use : true;",
+            *filler, "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+            "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }", "  }"]
+
+
+def library_text(corner: Corner, figures: list, areas: dict[str, float], slews, loads, constraint_slews) -> str:
+    """A library of characterised cells (CellFigures) and plain ones (netlists.Cell with no transistors)."""
     lines = header(corner, slews, loads, constraint_slews)
     for cell in figures:
-        lines += cell_lines(cell, areas[cell.cell])
+        if isinstance(cell, CellFigures):
+            lines += cell_lines(cell, areas[cell.cell])
+        else:
+            lines += plain_cell_lines(cell.name, areas[cell.name])
     lines.append("}")
     return "\n".join(lines) + "\n"

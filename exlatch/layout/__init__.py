@@ -1,12 +1,17 @@
 """Cell layout."""
 
-# Layout path of each cell. lclayout's layouts of these cells route their inner
+# Layout path of each cell. lclayout's layouts of the first three route their inner
 # nets on Metal2 over most signal pins, which leaves the block router no Via1
-# landing, so they are drawn with klayout.db.
+# landing, so they are drawn with klayout.db. The tap and fills have no transistors
+# for lclayout to place.
 PATHS = {
     "exl_celem2_1": "draw",
     "exl_gglatch_d2_1": "draw",
     "exl_gglatch_d4_1": "draw",
+    "exl_tap_1": "draw",
+    "exl_fill_1": "draw",
+    "exl_fill_2": "draw",
+    "exl_fill_4": "draw",
 }
 DEFAULT_PATH = "lclayout"
 

@@ -68,6 +68,15 @@ METAL2_AREA = 144000
 RAILS = ("VDD", "VSS")
 PROBED_NETS = ("YD",)
 
+# tap cell: tie columns in the middle of two sites, the substrate column's pSD 0.31 um (pSD.b)
+# below the neighbours' pMOS pSD and 0.30 um clear of their nMOS diffusion (pSD.d)
+TAP_N_BOTTOM = NWELL_BOTTOM + 310
+TAP_HALF = 150
+TAP_PSD_OVER = 70
+TAP_P_TOP = PSD_PMOS[0] - 310 - TAP_PSD_OVER
+TAP_METAL_HALF = 120
+TAP_METAL_END = 140
+
 
 class DrawError(RuntimeError):
     """A cell that this generator cannot draw."""
@@ -120,7 +129,10 @@ def cell_by_name(name: str) -> netlists.Cell:
     match = re.fullmatch(r"exl_gglatch_d(\d+)_1", name)
     if match:
         return netlists.gglatch(int(match.group(1)))
-    known = ", ".join(["exl_celem2_1"] + [netlists.gglatch_name(d) for d in netlists.RELEASED_DEPTHS])
+    for cell in netlists.library_cells():
+        if cell.name == name:
+            return cell
+    known = ", ".join(cell.name for cell in netlists.library_cells())
     raise DrawError(f"no drawing for cell {name!r}; known cells are {known} and exl_gglatch_dN_1 for even N")
 
 
@@ -308,6 +320,58 @@ def plan_key(plan: Plan) -> str:
 
 
 # device geometry
+def frame_shapes(width: int, tap: bool = False) -> list[tuple]:
+    """Boundary, wells, implants, rails and their ties, as (layer, rectangle, net); a tap ties the whole height."""
+    shapes = [(BOUNDARY, (0, 0, width, ROW_HEIGHT), None),
+              (NWELL, (-NWELL_OVER_SIDE, NWELL_BOTTOM, width + NWELL_OVER_SIDE, ROW_HEIGHT + NWELL_OVER_TOP), None)]
+    shapes.append((PSD, (-PSD_OVER_SIDE, -PSD_TIE_HALF, width + PSD_OVER_SIDE, PSD_TIE_HALF), None))
+    if tap:
+        middle = width // 2
+        shapes.append((PSD, (middle - TAP_HALF - TAP_PSD_OVER, 0, middle + TAP_HALF + TAP_PSD_OVER, TAP_P_TOP + TAP_PSD_OVER), None))
+    else:
+        shapes.append((PSD, (-PSD_OVER_SIDE, PSD_PMOS[0], width + PSD_OVER_SIDE, PSD_PMOS[1]), None))
+    for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT)):
+        shapes.append((ACTIV, (0, y - TIE_HALF, width, y + TIE_HALF), net))
+        shapes.append((METAL1_LAYER, (0, y - RAIL_HALF, width, y + RAIL_HALF), net))
+        shapes += [(CONT, box(x, y, CONTACT, CONTACT), net) for x in range(TIE_OFFSET, width, SITE_WIDTH)]
+    if not tap:
+        return shapes
+
+    # tie columns: substrate below the well, well above it, each strapped to its rail
+    middle = width // 2
+    for net, low, high, centres in (("VSS", -TIE_HALF, TAP_P_TOP, range(CONTACT_PITCH, TAP_P_TOP, CONTACT_PITCH)),
+                                    ("VDD", TAP_N_BOTTOM, ROW_HEIGHT + TIE_HALF,
+                                     range(ROW_HEIGHT - CONTACT_PITCH, TAP_N_BOTTOM, -CONTACT_PITCH))):
+        column = [y for y in centres if low + ACTIV_OVER_CONTACT + CONTACT // 2 <= y <= high - ACTIV_OVER_CONTACT - CONTACT // 2]
+        shapes.append((ACTIV, (middle - TAP_HALF, low, middle + TAP_HALF, high), net))
+        shapes += [(CONT, box(middle, y, CONTACT, CONTACT), net) for y in column]
+        reach = (min(column) - TAP_METAL_END, ROW_HEIGHT) if net == "VDD" else (0, max(column) + TAP_METAL_END)
+        shapes.append((METAL1_LAYER, (middle - TAP_METAL_HALF, reach[0], middle + TAP_METAL_HALF, reach[1]), net))
+    return shapes
+
+
+def draw_frame_cell(cell: netlists.Cell) -> "DrawResult":
+    """A cell with no transistors: rails and ties over its sites, and for a tap the ties along its height."""
+    width = cell.sites * SITE_WIDTH
+    if width <= 0:
+        raise DrawError(f"{cell.name}: a cell with no transistors needs its width in sites")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    regions = {}
+    for layer, rect, _ in frame_shapes(width, cell.tap):
+        regions.setdefault(layer, db.Region()).insert(db.Box(*rect))
+    for layer, region in regions.items():
+        top.shapes(layout.layer(*layer)).insert(region.merged())
+
+    # rails are the pins
+    for port in cell.ports:
+        y = 0 if port == "VSS" else ROW_HEIGHT
+        top.shapes(layout.layer(*METAL1_PIN)).insert(db.Box(0, y - RAIL_HALF, width, y + RAIL_HALF))
+        top.shapes(layout.layer(*METAL1_TEXT)).insert(db.Text(port, db.Trans(width // 2, y)))
+    return DrawResult(cell, layout, width, Plan([], None, None), 0, 0, 0, 0)
+
+
 def nm(value_um: float) -> int:
     value = round(value_um * 1000)
     if value % 5:
@@ -373,16 +437,8 @@ class CellDrawing:
 
     # frame
     def draw_frame(self):
-        width = self.width
-        self.add(BOUNDARY, (0, 0, width, ROW_HEIGHT))
-        self.add(NWELL, (-NWELL_OVER_SIDE, NWELL_BOTTOM, width + NWELL_OVER_SIDE, ROW_HEIGHT + NWELL_OVER_TOP))
-        self.add(PSD, (-PSD_OVER_SIDE, PSD_PMOS[0], width + PSD_OVER_SIDE, PSD_PMOS[1]))
-        self.add(PSD, (-PSD_OVER_SIDE, -PSD_TIE_HALF, width + PSD_OVER_SIDE, PSD_TIE_HALF))
-        for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT)):
-            self.add(ACTIV, (0, y - TIE_HALF, width, y + TIE_HALF), net)
-            self.add(METAL1_LAYER, (0, y - RAIL_HALF, width, y + RAIL_HALF), net)
-            for x in range(TIE_OFFSET, width, SITE_WIDTH):
-                self.add(CONT, box(x, y, CONTACT, CONTACT), net)
+        for layer, rect, net in frame_shapes(self.width):
+            self.add(layer, rect, net)
 
     # devices
     def draw_devices(self):
@@ -665,6 +721,8 @@ def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> Draw
 
     Pins that a via can reach count first, then width, then vias.
     """
+    if not cell.devices:
+        return draw_frame_cell(cell)
     routed = []
     tried = 0
     for pitch in GATE_PITCHES:
