@@ -117,31 +117,34 @@ class OperatingPoint:
         return "\n".join(lines) + "\n"
 
 
-def run(deck, folder: Path, root: Path) -> Path:
-    """Run a deck in a fresh folder and return the folder; any ngspice error fails the run."""
-    run_name = str(folder)
+def run_text(text: str, folder: Path, name: str) -> Path:
+    """Run one deck as NAME.sp in a folder with one ngspice thread; any ngspice error fails the run."""
     if shutil.which("ngspice") is None:
-        raise RunError(f"{run_name}: ngspice is not on PATH")
+        raise RunError(f"{folder}/{name}: ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0:
+        raise RunError(f"{folder}/{name}: ngspice stopped with status {result.returncode}")
+    for line in log.read_text(errors="replace").splitlines():
+        if FAILED.search(line):
+            raise RunError(f"{folder}/{name}: {line.strip()}")
+    return folder
+
+
+def run(deck, folder: Path, root: Path) -> Path:
+    """Run a deck in a fresh folder and return the folder."""
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck.text(root))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with (folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise RunError(f"{run_name}: ngspice stopped with status {result.returncode}")
-    for line in text.splitlines():
-        if FAILED.search(line):
-            raise RunError(f"{run_name}: {line.strip()}")
-    return folder
+    return run_text(deck.text(root), folder, "deck")
 
 
 def printed(folder: Path, names: list[str]) -> dict[str, float]:
     """Values that an operating-point run printed as 'name = value'."""
-    text = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").is_file() else ""
+    text = (folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").is_file() else ""
     values = {}
     for name in names:
         match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)

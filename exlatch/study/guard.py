@@ -2,14 +2,13 @@
 
 from __future__ import annotations
 
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, kit_root, model_lines, osdi_lines
-from exlatch.characterise.ngspice import FAILED, RunError, subckt_ports
+from exlatch.characterise.ngspice import RunError, subckt_ports
+from exlatch.characterise.ngspice import run_text as run_deck
 
 PS = 1e-12
 NS = 1e-9
@@ -76,22 +75,6 @@ def deck_text(simulator: Simulator, netlist: Path, cell: str, probes: list[str],
              "option numdgt=9", f"tran {MAX_STEP:.3e} {STOP:.3e} 0 {MAX_STEP:.3e}",
              f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_deck(text: str, folder: Path, name: str) -> Path:
-    """Run one deck with one ngspice thread; any ngspice error fails the run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        raise RunError(f"{folder}/{name}: ngspice stopped with status {result.returncode}")
-    for line in log.read_text(errors="replace").splitlines():
-        if FAILED.search(line):
-            raise RunError(f"{folder}/{name}: {line.strip()}")
-    return folder
 
 
 def follows(time, source, target, vdd: float, moments) -> bool:

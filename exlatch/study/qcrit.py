@@ -10,7 +10,8 @@ from pathlib import Path
 
 from exlatch.characterise import measure
 from exlatch.characterise.ngspice import RunError, internal_nets, subckt_ports
-from exlatch.study.guard import Simulator, run_deck, with_ports
+from exlatch.characterise.ngspice import run_text as run_deck
+from exlatch.study.guard import Simulator, with_ports
 
 PS, NS, FC = 1e-12, 1e-9, 1e-15
 
