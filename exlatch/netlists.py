@@ -31,6 +31,39 @@ STACK_PMOS_UM = 1.12
 KEEPER_NMOS_UM = 0.30
 KEEPER_PMOS_UM = 0.30
 
+# word-line driver sizing in um, each output stage in two fingers. The pass gate is
+# narrowed until W_N arrives with W at the stated load, within 1 ps at both corners.
+WLDRV_INPUT_NMOS_UM = 0.64
+WLDRV_INPUT_PMOS_UM = 1.00
+WLDRV_PASS_NMOS_UM = 0.44
+WLDRV_PASS_PMOS_UM = 0.66
+WLDRV_OUTPUT_NMOS_UM = 0.74
+WLDRV_OUTPUT_PMOS_UM = 1.12
+WLDRV_FINGERS = 2
+
+# read driver sizing in um, two fingers of each device
+RDRV_NMOS_UM = 0.74
+RDRV_PMOS_UM = 1.12
+RDRV_FINGERS = 2
+
+# clock gate sizing in um
+WCGATE_CLOCK_NMOS_UM = 0.64
+WCGATE_CLOCK_PMOS_UM = 0.84
+WCGATE_PASS_NMOS_UM = 0.64
+WCGATE_PASS_PMOS_UM = 0.64
+WCGATE_STORE_NMOS_UM = 0.64
+WCGATE_STORE_PMOS_UM = 0.84
+WCGATE_FEEDBACK_UM = 0.42
+WCGATE_NAND_NMOS_UM = 0.64
+WCGATE_NAND_PMOS_UM = 0.84
+WCGATE_OUTPUT_NMOS_UM = 0.74
+WCGATE_OUTPUT_PMOS_UM = 1.12
+
+# loads the drivers are sized for, in pF: eight bits' W or W_N and one word row of wire,
+# and eight read drivers' Z with one bit line
+WLDRV_LOAD_PF = 0.035
+RDRV_LOAD_PF = 0.040
+
 
 class DepthError(ValueError):
     """A delay depth that the bit cell cannot be built with."""
@@ -177,6 +210,75 @@ def celem2() -> Cell:
     return cell
 
 
+def wcgate() -> Cell:
+    """Latch-based write-enable clock gate: EN is latched while CLK is low, GCLK is CLK and the latched EN."""
+    cell = Cell("exl_wcgate_1", ["CLK", "EN", "GCLK", "VDD", "VSS"], inputs=["CLK", "EN"], outputs=["GCLK"])
+    add = cell.devices.append
+
+    # clock inverter
+    add(Device("MNK", "n", "CLK_N", "CLK", "VSS", WCGATE_CLOCK_NMOS_UM, "clock"))
+    add(Device("MPK", "p", "CLK_N", "CLK", "VDD", WCGATE_CLOCK_PMOS_UM, "clock"))
+
+    # latch pass gate, open while CLK is low
+    add(Device("MNP", "n", "M", "CLK_N", "EN", WCGATE_PASS_NMOS_UM, "pass"))
+    add(Device("MPP", "p", "M", "CLK", "EN", WCGATE_PASS_PMOS_UM, "pass"))
+
+    # storage inverter and clocked feedback, which holds M while CLK is high
+    add(Device("MNS", "n", "M_N", "M", "VSS", WCGATE_STORE_NMOS_UM, "store"))
+    add(Device("MPS", "p", "M_N", "M", "VDD", WCGATE_STORE_PMOS_UM, "store"))
+    add(Device("MPF1", "p", "FP", "M_N", "VDD", WCGATE_FEEDBACK_UM, "feedback"))
+    add(Device("MPF2", "p", "M", "CLK_N", "FP", WCGATE_FEEDBACK_UM, "feedback"))
+    add(Device("MNF2", "n", "M", "CLK", "FN", WCGATE_FEEDBACK_UM, "feedback"))
+    add(Device("MNF1", "n", "FN", "M_N", "VSS", WCGATE_FEEDBACK_UM, "feedback"))
+
+    # gate: NAND of CLK and M, then the output inverter
+    add(Device("MPA1", "p", "G_N", "CLK", "VDD", WCGATE_NAND_PMOS_UM, "nand"))
+    add(Device("MPA2", "p", "G_N", "M", "VDD", WCGATE_NAND_PMOS_UM, "nand"))
+    add(Device("MNA1", "n", "G_N", "CLK", "GN1", WCGATE_NAND_NMOS_UM, "nand"))
+    add(Device("MNA2", "n", "GN1", "M", "VSS", WCGATE_NAND_NMOS_UM, "nand"))
+    add(Device("MNO", "n", "GCLK", "G_N", "VSS", WCGATE_OUTPUT_NMOS_UM, "output"))
+    add(Device("MPO", "p", "GCLK", "G_N", "VDD", WCGATE_OUTPUT_PMOS_UM, "output"))
+    return cell
+
+
+def wldrv() -> Cell:
+    """Word-line driver: W follows A and W_N is its complement, each through two stages."""
+    cell = Cell("exl_wldrv_1", ["A", "W", "W_N", "VDD", "VSS"], inputs=["A"], outputs=["W", "W_N"])
+    add = cell.devices.append
+
+    # W path: input inverter, then the W stage
+    add(Device("MNI", "n", "A_N", "A", "VSS", WLDRV_INPUT_NMOS_UM, "input"))
+    add(Device("MPI", "p", "A_N", "A", "VDD", WLDRV_INPUT_PMOS_UM, "input"))
+
+    # W_N path: an always-on pass gate in place of the input inverter, so both outputs
+    # see one stage of delay before their output stage
+    add(Device("MNT", "n", "A_D", "VDD", "A", WLDRV_PASS_NMOS_UM, "pass"))
+    add(Device("MPT", "p", "A_D", "VSS", "A", WLDRV_PASS_PMOS_UM, "pass"))
+
+    # output stages
+    for finger in range(1, WLDRV_FINGERS + 1):
+        add(Device(f"MNW{finger}", "n", "W", "A_N", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w"))
+        add(Device(f"MPW{finger}", "p", "W", "A_N", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w"))
+    for finger in range(1, WLDRV_FINGERS + 1):
+        add(Device(f"MNB{finger}", "n", "W_N", "A_D", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w_n"))
+        add(Device(f"MPB{finger}", "p", "W_N", "A_D", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w_n"))
+    return cell
+
+
+def rdrv() -> Cell:
+    """Three-state read driver: Z is the complement of A while OE is high and OE_N low."""
+    cell = Cell("exl_rdrv_1", ["A", "OE", "OE_N", "Z", "VDD", "VSS"], inputs=["A", "OE", "OE_N"], outputs=["Z"])
+    add = cell.devices.append
+
+    # two fingers of each device, the data devices next to Z and the enable devices at the rails
+    for finger in range(1, RDRV_FINGERS + 1):
+        add(Device(f"MPE{finger}", "p", "PZ", "OE_N", "VDD", RDRV_PMOS_UM, "stack"))
+        add(Device(f"MPA{finger}", "p", "Z", "A", "PZ", RDRV_PMOS_UM, "stack"))
+        add(Device(f"MNA{finger}", "n", "Z", "A", "NZ", RDRV_NMOS_UM, "stack"))
+        add(Device(f"MNE{finger}", "n", "NZ", "OE", "VSS", RDRV_NMOS_UM, "stack"))
+    return cell
+
+
 def tap() -> Cell:
     """Well and substrate tie over the whole height, in the middle of two sites."""
     return Cell("exl_tap_1", ["VDD", "VSS"], sites=2, tap=True)
@@ -190,7 +292,8 @@ def fill(sites) -> Cell:
 
 
 def library_cells(depths=RELEASED_DEPTHS) -> list[Cell]:
-    return [celem2()] + [gglatch(depth) for depth in depths] + [tap()] + [fill(sites) for sites in FILL_SITES]
+    return ([celem2()] + [gglatch(depth) for depth in depths] + [wcgate(), wldrv(), rdrv(), tap()]
+            + [fill(sites) for sites in FILL_SITES])
 
 
 def _um(value: float) -> str:

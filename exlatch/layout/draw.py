@@ -154,6 +154,15 @@ def role_blocks(cell: netlists.Cell):
         return [[(("inverter",), False), (("stack",), False), (("keeper",), False)],
                 [(("stack",), False), (("keeper",), False), (("inverter",), False)],
                 [(("inverter",), False), (("stack", "keeper"), False)]], None, None
+    if roles == {"input", "pass", "drive_w", "drive_w_n"}:
+        return [[(("drive_w",), False), (("input",), False), (("pass",), False), (("drive_w_n",), False)],
+                [(("drive_w",), False), (("input", "pass"), False), (("drive_w_n",), False)]], None, None
+    if roles == {"stack"}:
+        return [[(("stack",), False)]], None, None
+    if roles == {"clock", "pass", "store", "feedback", "nand", "output"}:
+        return [[(("clock",), False), (("pass", "feedback", "store"), False), (("nand",), False), (("output",), False)],
+                [(("pass", "feedback", "store"), False), (("clock",), False), (("nand", "output"), False)],
+                [(("clock", "pass"), False), (("feedback", "store"), False), (("nand", "output"), False)]], None, None
     raise DrawError(f"{cell.name}: no device order for roles {sorted(roles)}")
 
 
@@ -595,10 +604,16 @@ class CellDrawing:
         for net, gates in self.gates.items():
             for index, part in sorted(gates):
                 nets.setdefault(net, []).append(self.gate_terminal(index, part, net))
+        # a gate tied to a rail is routed to the rail's own diffusion strips, which the rail joins
         for rail in RAILS:
-            extra = [t for t in nets.pop(rail, []) if isinstance(t, GateTerminal)]
-            if extra:
-                raise DrawError(f"{self.cell.name}: a gate on {rail} is not drawn")
+            terminals = nets.pop(rail, [])
+            gates = [t for t in terminals if isinstance(t, GateTerminal)]
+            if not gates:
+                continue
+            strips = [rect for t in terminals if isinstance(t, FixedTerminal) for rect in t.rects]
+            if not strips:
+                raise DrawError(f"{self.cell.name}: a gate on {rail} has no {rail} diffusion to tie to")
+            nets[rail] = [FixedTerminal(strips)] + gates
         for port in self.cell.ports:
             if port not in RAILS and port not in nets:
                 raise DrawError(f"{self.cell.name}: port {port} reaches no device")
@@ -716,7 +731,7 @@ def inside_tracks(layer: int, rect, width: int) -> bool:
 
 
 # whole cell
-def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> DrawResult:
+def draw_cell(cell: netlists.Cell, iterations: int = 40, tries: int = 3) -> DrawResult:
     """Route the first few device orders at each pitch and keep the best.
 
     Pins that a via can reach count first, then width, then vias.
@@ -725,15 +740,20 @@ def draw_cell(cell: netlists.Cell, iterations: int = 12, tries: int = 3) -> Draw
         return draw_frame_cell(cell)
     routed = []
     tried = 0
+    candidates = plans(cell)
     for pitch in GATE_PITCHES:
-        for plan in plans(cell)[:tries]:
-            tried += 1
-            drawing, router, blocked = route_cell(cell, plan, pitch, iterations)
-            if router is None:
-                continue
-            score = (blocked, drawing.width, router.result.vias, router.result.metal2_length,
-                     router.result.metal1_length)
-            routed.append((score, drawing, router))
+        # take the next few orders until one routes at this pitch
+        for start in range(0, len(candidates), tries):
+            for plan in candidates[start:start + tries]:
+                tried += 1
+                drawing, router, blocked = route_cell(cell, plan, pitch, iterations)
+                if router is None:
+                    continue
+                score = (blocked, drawing.width, router.result.vias, router.result.metal2_length,
+                         router.result.metal1_length)
+                routed.append((score, drawing, router))
+            if routed:
+                break
         if routed and best_routing(routed)[0][0] == 0:
             break
     if not routed:
