@@ -6,19 +6,22 @@ Every cell is 3.78 um high on the kit's CoreSite (0.48 um by 3.78 um), so it abu
 Sizes
 -----
 
-The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit.
+The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit. The clock gate and the two drivers were measured by signoff's lvs check in ``signoff run signoff/exlatch.toml --only drc,lvs,pex,lef,abutment,original`` on commit 508bb64. The last column names the kit cell that you would otherwise pick, with its area.
 
-================  ==============  ===========  ==========  ============
-Cell              Size (um)       Area (um2)   Devices     Layout path
-================  ==============  ===========  ==========  ============
-exl_celem2_1      4.32 x 3.78     16.33        12          draw
-exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw
-exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw
-exl_tap_1         0.96 x 3.78     3.63         0           draw
-exl_fill_1        0.48 x 3.78     1.81         0           draw
-exl_fill_2        0.96 x 3.78     3.63         0           draw
-exl_fill_4        1.92 x 3.78     7.26         0           draw
-================  ==============  ===========  ==========  ============
+================  ==============  ===========  ==========  ============  ==========================
+Cell              Size (um)       Area (um2)   Devices     Layout path   Kit cell beside it (um2)
+================  ==============  ===========  ==========  ============  ==========================
+exl_celem2_1      4.32 x 3.78     16.33        12          draw          none
+exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw          sg13g2_dlhq_1 (30.84)
+exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw          sg13g2_dlhq_1 (30.84)
+exl_wcgate_1      5.76 x 3.78     21.77        16          draw          sg13g2_lgcp_1 (27.22)
+exl_wldrv_1       4.80 x 3.78     18.14        12          draw          sg13g2_buf_2 (9.07)
+exl_rdrv_1        3.84 x 3.78     14.52        8           draw          sg13g2_einvn_2 (16.33)
+exl_tap_1         0.96 x 3.78     3.63         0           draw          none
+exl_fill_1        0.48 x 3.78     1.81         0           draw          sg13g2_fill_1 (1.81)
+exl_fill_2        0.96 x 3.78     3.63         0           draw          sg13g2_fill_2 (3.63)
+exl_fill_4        1.92 x 3.78     7.26         0           draw          sg13g2_fill_4 (7.26)
+================  ==============  ===========  ==========  ============  ==========================
 
 The specification allows 24.0 um2 for the depth-2 bit and 28.0 um2 for the depth-4 bit. Beside them, sg13g2_dlhq_1 measures 8.16 um by 3.78 um (30.845 um2), so the depth-2 bit takes 0.65 and the depth-4 bit 0.88 of its area. Note that the depth-4 bit has 0.78 um2 in hand, which is less than one more gate column, so a change of its schematic that needs another column will break the area row.
 
@@ -29,12 +32,33 @@ The tap and fill cells have only their rails and the rails' ties, as every cell 
 
 sg13g2_fill_1 and its kind, which a user would otherwise pick, carry a GatPoly shape and no tie column, so none of these cells equals a kit cell in Activ, GatPoly and Metal1. signoff's original check leaves out cells with no device, so ``tests/test_draw.py`` compares each of them in those three layers with every kit cell of its width. The Liberty libraries give the tap and fills their area, with dont_touch and dont_use, and the fills is_filler_cell. Their Verilog models are empty modules, and signoff's logic check notes that they have no output to simulate.
 
+Clock gate and drivers
+----------------------
+
+Each word of an array has one clock gate, two word-line drivers and one read driver per bit. The loads that the drivers are sized for are given in the table, and the timing section gives their delays.
+
+==============  =================================================================  ==========================================
+Cell            Design                                                             Sized for
+==============  =================================================================  ==========================================
+exl_wcgate_1    latch-based clock gate of 16 devices, drive of sg13g2_inv_1        the A input of one word-line driver
+exl_wldrv_1     two stages to each output, each output stage of two fingers        0.035 pF on each of W and W_N
+exl_rdrv_1      three-state inverter, two fingers of each of its four devices      0.040 pF on Z
+==============  =================================================================  ==========================================
+
+In the clock gate, EN passes a transmission gate into the storage node while CLK is low, and a clocked inverter holds that node while CLK is high. A NAND gate of CLK and the stored enable drives GCLK through an inverter. GCLK can therefore rise only with CLK, and an EN that moves while CLK is high changes nothing until CLK has fallen. The Liberty marks the cell as an integrated clock gate (``latch_posedge``), and EN has its setup and hold against the rising edge of CLK.
+
+The word-line driver takes W through an inverter and a two-finger output stage. W_N takes the same number of stages, with an always-on transmission gate (its nMOS gate on VDD and its pMOS gate on VSS) in the place of the inverter, so that the two outputs switch together. The transmission gate was narrowed from 0.64/1.00 um to 0.44/0.66 um until W_N and W crossed 50% within 1 ps of each other, at 0.035 pF on both outputs and at both corners, on the extracted cell. The load is that of the W and W_N pins of eight bits (1.9 fF each in the Liberty) and about 20 fF of wire along one word row. A single-output kit buffer cannot give both polarities without a skew of one stage.
+
+The read driver's data devices sit next to Z and its enable devices next to the rails, as in sg13g2_einvn_2, with two fingers of 0.74 um nMOS and 1.12 um pMOS. OE and OE_N must be driven as a complementary pair, as the read word-line driver does. The load is the off-state Z of eight read drivers on one bit line (about 6 fF each) and its wire. While the driver is off, the input pair whose gate is on joins its inner node to Z, so the Z capacitance in the Liberty, which is measured with the driver off, is about twice the capacitance of Z's own junctions and wiring.
+
 Layout paths
 ------------
 
 Every cell is drawn with klayout.db by ``exlatch/layout/draw.py``, the cells with transistors on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
 
 lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``exlatch layout --path lclayout`` still builds any cell with it.
+
+The clock gate and the two drivers were tried on lclayout first, on a copy of commit 508bb64 with the role ranks that ``exlatch/layout/placement.py`` now holds. The read driver and the word-line driver were built (3.36 um and 4.80 um wide), but the pin check refused A and OE of the read driver and A of the word-line driver. lclayout's router gave up on the clock gate after 200 iterations. All three are therefore drawn. The drawn path ties the word-line driver's always-on gates to the rails by routing each gate contact to a diffusion strip of its rail.
 
 The device order is computed from each device's role at every build on both paths. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end.
 
@@ -50,6 +74,15 @@ exl_gglatch_d*_1    D            input      write data
 exl_gglatch_d*_1    W            input      write word line, active high
 exl_gglatch_d*_1    W_N          input      complement of W
 exl_gglatch_d*_1    Q_N          output     complement of the stored data
+exl_wcgate_1        CLK          input      clock
+exl_wcgate_1        EN           input      enable, latched while CLK is low
+exl_wcgate_1        GCLK         output     CLK and the latched enable
+exl_wldrv_1         A            input      word select
+exl_wldrv_1         W            output     follows A
+exl_wldrv_1         W_N          output     complement of A, switching with W
+exl_rdrv_1          A            input      data, from the bit's Q_N
+exl_rdrv_1          OE, OE_N     input      output enable, active high, and its complement
+exl_rdrv_1          Z            output     complement of A while enabled, floating otherwise
 every cell          VDD, VSS     supply     rails
 ==================  ===========  =========  =========================================
 
@@ -60,10 +93,16 @@ W and W_N must be driven as a complementary pair. While W is high the bit follow
 Timing
 ------
 
-The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
+The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2, which are equal to the ones in ``views/lib``. Delays are read at 0.0966 ns input slew and 0.0234 pF load. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin.
+The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64 with the characteriser of this change, which are equal to the ones in ``views/lib``. The libraries of the bits and the C-element are byte-equal to those that ``.ci/run`` built in a clean clone of commit 0a992c2. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 
 The bits switch Q_N in 53% to 67% of the kit latch's delay at both corners. D reaches Q_N through the write transmission gate and one inverter, where the kit latch's schematic passes an input inverter, a clocked inverter and two more inverters. The price is the load on D. While W is high, D of a bit drives the storage node through the transmission gate and loads its driver with about 10 fF, four times the kit latch's buffered input. While W is low it draws 1.8 fF. In an array only one word is written at a time, so a column's data line sees one transparent bit and the others at their low figure.
+
+The clock gate switches GCLK in about 90% of sg13g2_lgcp_1's delay and needs half its setup, with the same hold, in 80% of its area. Its EN and CLK load their drivers more, because they drive the latch's transmission gate and the NAND directly where the kit cell buffers them.
+
+The word-line driver puts W and W_N within 1 ps of each other at 0.035 pF at both corners, and each output switches about as fast as sg13g2_buf_2 at the same load. It takes twice the buffer's area, because it has two outputs and the transmission gate and each of its four output devices need columns of their own. A loads its driver with 13 fF, since it drives the input inverter and, through the transmission gate, the W_N output stage.
+
+The read driver drives the bit line faster than sg13g2_ebufn_2 at 0.040 pF, with the same off-state Z capacitance, in 80% of its area. Its disable figures are small, because OE and OE_N reach the output stack directly where the kit cell passes TE_B through an inverter first. Because OE_N is a pin of its own, you must drive OE and OE_N as a complementary pair, as the read word-line driver does.

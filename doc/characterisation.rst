@@ -35,7 +35,7 @@ Input slew (ns)   0.0186, 0.0966, 0.3294, 1.263, 2.5074
 Load (pF)         0.001, 0.0234, 0.0648, 0.18, 0.3
 ================  ==============================================
 
-Where a delay bends, points are added. A middle point that lies more than 10% of its value off the straight line through its two neighbours is a bend. On each axis the sharpest bend over all delay tables of the cell adds the two midpoints on either side of it, and every arc of the cell is then simulated at the new rows and columns. On the three cells the sharpest bends lie at 0.3294 ns and at 0.0234 pF, where a slow input edge overlaps the output edge, so every delay and slew table has 7 by 7 points.
+Where a delay bends, points are added. A middle point that lies more than 10% of its value off the straight line through its two neighbours is a bend. On each axis the sharpest bend over all delay tables of the cell adds the two midpoints on either side of it, and every arc of the cell is then simulated at the new rows and columns. On the C-element and the bits the sharpest bends lie at 0.3294 ns and at 0.0234 pF, where a slow input edge overlaps the output edge, so every delay and slew table has 7 by 7 points. The clock gate and the word-line driver bend at 0.3294 ns alone and get 7 by 5 tables. The read driver bends at 1.263 ns and at 0.0234 pF and gets 7 by 7.
 
 Every arc has exactly one side state:
 
@@ -46,7 +46,17 @@ exl_gglatch_d*_1  D to Q_N    combinational         W high, D at the old value, 
 exl_gglatch_d*_1  W to Q_N    rising_edge           W low, the other value stored, D at the new value, then W rises and W_N falls
 exl_celem2_1      A to Y      combinational         B at the new value with Y holding the old, then A moves
 exl_celem2_1      B to Y      combinational         A at the new value with Y holding the old, then B moves
+exl_wcgate_1      CLK to GCLK combinational         EN latched high, then CLK moves
+exl_wldrv_1       A to W      combinational         A at the old value, then A moves
+exl_wldrv_1       A to W_N    combinational         A at the old value, then A moves
+exl_rdrv_1        A to Z      combinational         OE high and OE_N low, then A moves
+exl_rdrv_1        OE to Z     three_state_enable    Z driven to the other rail and released, A at the new value, then OE rises and OE_N falls
+exl_rdrv_1        OE to Z     three_state_disable   Z held at half the supply, then OE falls and OE_N rises
 ================  ==========  ====================  ====================================================
+
+Both outputs of the word-line driver carry the table's load while either is measured, as they do in a word row. One edge of A moves both outputs, so the energy that it draws, less the load's share of each rising output, is split equally between the two internal power groups.
+
+The read driver's enable arc starts with Z at the rail opposite to where it goes. The run enables the driver with A at the other level, disables it and then sets A, each a step apart, so Z floats at its old level when OE rises. The disable arc has no output edge to time, because a released Z only drifts. Z is therefore held by an ideal source at half the supply while OE falls, and the delay runs from the 50% point of OE to the time when the current that the cell takes through Z falls to 10% of its enabled value. The transition is the time that current takes from 90% to 10%. With Z held, neither figure depends on the load, so the disable tables are indexed by the input slew alone. At slow slews the current falls below 10% before OE reaches its 50% point, because the enable device is cut off within about half the supply, so the disable delay is negative there. signoff does not simulate disable arcs. ``tests/test_characterise.py`` checks the delay against a DC sweep of OE on the same netlist, which gives the OE voltage where the current is 10% of its enabled value, turned into a time on a ramp ten times slower than the slowest table slew. On the table's own slowest ramp the transient lags the sweep by a constant 13 to 22 ps, which the longer ramp makes small.
 
 Setup, hold and pulse width
 ---------------------------
@@ -58,12 +68,14 @@ Setup and hold of D are taken against the falling edge of W (with W_N rising), o
 
 Both are measured for a rising and a falling D. A hold below zero means that D may change that long before W closes, because the C-element restores the old value once W is low.
 
+The clock gate's EN has its setup and hold against the rising edge of CLK on the same grid. Setup with a rising EN must let GCLK rise with CLK, and setup with a falling EN must keep GCLK within half the swing of 0 throughout. Hold with a rising EN must keep GCLK low throughout, and hold with a falling EN must leave GCLK high at the end of the run. The clock gate has no pulse-width table.
+
 The minimum pulse width of W is the least high pulse, from 50% to 50%, that writes the other value into the bit, found by the same bisection for each W slew. It is measured for writing 0 and for writing 1, and the larger is stated. Where the shortest pulse that the ramp allows already writes, that pulse is stated.
 
 Capacitance, leakage and energy
 -------------------------------
 
-Each has its own runs. A pin's capacitance is the charge that its source gives over a 50 ps edge, with the standing current taken off, divided by the swing. It is measured on rising and falling edges, with and without the output switching, and the greatest is stated. D of a bit draws about five times more charge while W is high, when it drives the storage node through the write transmission gate, than while W is low, so its capacitance is the transparent figure.
+Each has its own runs. The Z pin of the read driver is measured with the driver off, as a three-state pin must be. A source moves Z from 0 to the supply and back with OE low and OE_N high, at each level of A, and the charge over the swing is stated, the greatest for each edge. An input pin's capacitance is the charge that its source gives over a 50 ps edge, with the standing current taken off, divided by the swing. It is measured on rising and falling edges, with and without the output switching, and the greatest is stated. D of a bit draws about five times more charge while W is high, when it drives the storage node through the write transmission gate, than while W is low, so its capacitance is the transparent figure.
 
 Leakage is measured in six states of each cell. A transient reaches the state, and a DC solution that starts from its last node voltages gives the power that every source delivers. The cell's figure is the mean of the states.
 
@@ -72,4 +84,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2. The setup and hold searches take most of it.
+Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2. With the clock gate and the two drivers it took 692 s on 8 cores, run on its own from the extracted cells of commit 508bb64. The setup and hold searches take most of it, and the clock gate's alone take about two minutes at each corner.

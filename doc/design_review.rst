@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,23 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - low
      - Every leakage state is named by the cell's output instead (``A&!B&Y``, and ``Q_N`` for the bits), which states the same condition.
      - signoff's liberty check in ``make test``.
+   * - 12
+     - In the word-line driver, an always-on transmission gate of the input inverter's size (0.64 um nMOS, 1.00 um pMOS) brought W_N 14 to 18 ps ahead of W at the typical corner and 25 to 27 ps ahead at the slow corner, with 0.035 pF on each output of the extracted cell. W and W_N of a bit must switch together.
+     - medium
+     - The transmission gate is narrowed to 0.44 um and 0.66 um, which puts the two 50% crossings within 1 ps of each other at both corners on the extracted cell.
+     - ``tests/test_drivers.py``, which reads both edges of A to W and A to W_N from the committed libraries (held equal to the rebuilt ones by signoff's rebuilt check) and fails past 10 ps, and the row "W_N after W" of doc/timing.rst.
+   * - 13
+     - A hand estimate of the read driver's off-state Z capacitance from the wiring, junctions and overlap on Z came to 3.08 fF, against 6.02 fF in ngspice at the typical corner. While the driver is off, the input pair whose gate is on joins its inner node to Z over part of the swing.
+     - low
+     - None in the circuit, because the Liberty figure is measured with the driver off as specified. The hand calculation counts the joined node over the part of the swing where its pair conducts, with the pair's threshold from one DC solution, and agrees within 20%. doc/cells.rst says that the figure is about twice that of Z alone.
+     - ``tests/test_cells_extracted.py`` at both corners and both levels of A, with a case that leaves out the junctions and must fall outside 20%.
+   * - 14
+     - The read driver's three_state_disable group, written with delay tables alone, gives OpenSTA Warning STA-1210 (missing rise_transition and fall_transition), so signoff's liberty check would fail.
+     - low
+     - The group also carries transition tables, the time the current through Z takes to fall from 90% to 10% of its enabled value, from the same runs as the delay. signoff does not simulate disable arcs, so both figures are checked by a second simulation (doc/characterisation.rst).
+     - signoff's liberty check in ``make test``, and ``tests/test_characterise.py``.
+   * - 15
+     - The drawn path could not route the read driver or the word-line driver with 12 passes of its router on the first three device orders, and it stopped with "none of 6 device orders could be routed".
+     - low
+     - The router gets 40 passes and the drawn path takes further device orders, three at a time, until one routes at the pitch. The three earlier cells come out byte-equal to their layouts before the change, because they converge within 12 passes on their first orders.
+     - ``tests/test_draw.py``, which draws every cell with transistors, and signoff's drc, lvs, lef and abutment checks in ``make test``.

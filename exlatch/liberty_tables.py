@@ -53,26 +53,30 @@ class Liberty:
         found = only(found.get_groups("pin", pin), f"pin {pin}")
         found = only([group for group in found.get_groups("timing")
                       if [word(value) for value in group.get_attributes("related_pin")] == [related]
-                      and [word(value) for value in group.get_attributes("timing_type")] == [timing_type]],
+                      and ([word(value) for value in group.get_attributes("timing_type")] or ["combinational"])
+                      == [timing_type]],
                      "the timing group")
         return only(found.get_groups(table), "the table")
 
-    def entry(self, cell: str, pin: str, related: str, timing_type: str, table: str, point: tuple) -> float:
-        """The entry of one table at the given index values, one value for each axis."""
+    def grid(self, cell: str, pin: str, related: str, timing_type: str, table: str, axes: int):
+        """The index lists and the values of one table, a 1-D table held as a single row."""
         where = f"{self.path}: cell {cell}: table {table} of pin {pin}, {timing_type} related to {related}"
         group = self.table(cell, pin, related, timing_type, table, where)
         indices = []
-        for axis in range(1, len(point) + 1):
+        for axis in range(1, axes + 1):
             index = self.rows(group, f"index_{axis}", where)
             if len(index) != 1:
                 raise LibertyError(f"{where}: index_{axis} is not a single list")
             indices.append(index[0])
         values = self.rows(group, "values", where)
-
-        # hold a 1-D table as a single row
         shape = (1, len(indices[0])) if len(indices) == 1 else (len(indices[0]), len(indices[1]))
         if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
             raise LibertyError(f"{where}: values are not {shape[0]} by {shape[1]}, as the index says")
+        return indices, values, where
+
+    def entry(self, cell: str, pin: str, related: str, timing_type: str, table: str, point: tuple) -> float:
+        """The entry of one table at the given index values, one value for each axis."""
+        indices, values, where = self.grid(cell, pin, related, timing_type, table, len(point))
 
         # find each point by value, since the characteriser inserts points where a table bends
         positions = []
@@ -84,6 +88,24 @@ class Liberty:
             positions.append(found[0])
         row, column = (0, positions[0]) if len(positions) == 1 else positions
         return values[row][column]
+
+    def interpolated(self, cell: str, pin: str, related: str, timing_type: str, table: str, point: tuple) -> float:
+        """A table read between its points, linearly along each axis, as a timer does inside the grid."""
+        indices, values, where = self.grid(cell, pin, related, timing_type, table, len(point))
+        spans = []
+        for axis, (index, wanted) in enumerate(zip(indices, point), start=1):
+            if len(index) < 2 or not index[0] <= wanted <= index[-1]:
+                raise LibertyError(f"{where}: {wanted:g} lies outside index_{axis} "
+                                   f"({', '.join(f'{value:g}' for value in index)})")
+            low = max(position for position in range(len(index) - 1) if index[position] <= wanted)
+            spans.append((low, (wanted - index[low]) / (index[low + 1] - index[low])))
+        if len(spans) == 1:
+            (low, share), = spans
+            return values[0][low] * (1 - share) + values[0][low + 1] * share
+        (row, down), (column, across) = spans
+        near = values[row][column] * (1 - across) + values[row][column + 1] * across
+        far = values[row + 1][column] * (1 - across) + values[row + 1][column + 1] * across
+        return near * (1 - down) + far * down
 
     def attribute(self, cell: str, name: str, pin: str | None = None) -> float:
         """A number given once in a cell, or in one of its pins."""

@@ -31,8 +31,13 @@ def delays(liberty: Liberty, cell: str, pin: str, related: str, timing_type: str
                  for table in ("cell_rise", "cell_fall"))
 
 
-def constraint(liberty: Liberty, cell: str, timing_type: str) -> float:
-    return max(liberty.entry(cell, "D", "W", timing_type, table, (CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS))
+def disable_delays(liberty: Liberty, cell: str, pin: str, related: str) -> tuple[float, float]:
+    return tuple(liberty.entry(cell, pin, related, "three_state_disable", table, (DELAY_SLEW_NS,))
+                 for table in ("cell_rise", "cell_fall"))
+
+
+def constraint(liberty: Liberty, cell: str, pin: str, related: str, timing_type: str) -> float:
+    return max(liberty.entry(cell, pin, related, timing_type, table, (CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS))
                for table in ("rise_constraint", "fall_constraint"))
 
 
@@ -102,12 +107,94 @@ module {name} (D, W, W_N, Q_N);
   specify
     (D => Q_N) = {pair(data)};
     (posedge W => (Q_N : D)) = {pair(enable)};
-    $setup(D, negedge W, {number(constraint(liberty, name, "setup_falling"))});
-    $hold(negedge W, D, {number(constraint(liberty, name, "hold_falling"))});
+    $setup(D, negedge W, {number(constraint(liberty, name, "D", "W", "setup_falling"))});
+    $hold(negedge W, D, {number(constraint(liberty, name, "D", "W", "hold_falling"))});
     // Yosys refuses $width, so the check is left out where YOSYS is defined.
 `ifndef YOSYS
     $width(posedge W, {number(width)});
 `endif
+  endspecify
+endmodule
+"""
+
+
+def wcgate_model(cell: netlists.Cell, liberty: Liberty) -> str:
+    name = cell.name
+    clock = delays(liberty, name, "GCLK", "CLK", "combinational")
+    setup = constraint(liberty, name, "EN", "CLK", "setup_rising")
+    hold = constraint(liberty, name, "EN", "CLK", "hold_rising")
+    return f"""{GENERATOR_LINE}
+{source_line(liberty, checks=True)}
+`timescale 1ns/1ps
+module {name} (CLK, EN, GCLK);
+  input CLK, EN;
+  output GCLK;
+  reg enabled;
+
+  // latch EN while CLK is low, and lose it to an unknown CLK unless EN already agrees
+  always @(CLK or EN)
+    if (CLK === 1'b0)
+      enabled = EN;
+    else if (CLK !== 1'b1 && enabled !== EN)
+      enabled = 1'bx;
+
+  assign GCLK = CLK & enabled;
+
+  specify
+    (CLK => GCLK) = {pair(clock)};
+    $setup(EN, posedge CLK, {number(setup)});
+    $hold(posedge CLK, EN, {number(hold)});
+  endspecify
+endmodule
+"""
+
+
+def wldrv_model(cell: netlists.Cell, liberty: Liberty) -> str:
+    name = cell.name
+    paths = "\n".join(f"    (A => {pin}) = {pair(delays(liberty, name, pin, 'A', 'combinational'))};"
+                      for pin in ("W", "W_N"))
+    return f"""{GENERATOR_LINE}
+{source_line(liberty, checks=False)}
+`timescale 1ns/1ps
+module {name} (A, W, W_N);
+  input A;
+  output W, W_N;
+
+  // pass a floating A on as x, as the driver stages would
+  assign W = A ? 1'b1 : 1'b0;
+  assign W_N = ~A;
+
+  specify
+{paths}
+  endspecify
+endmodule
+"""
+
+
+def rdrv_model(cell: netlists.Cell, liberty: Liberty) -> str:
+    name = cell.name
+    data = delays(liberty, name, "Z", "A", "combinational")
+    enable = delays(liberty, name, "Z", "OE", "three_state_enable")
+    disable = disable_delays(liberty, name, "Z", "OE")
+
+    # Order the six delays as 01, 10, 0z, z1, 1z, z0. OE alone never moves Z between 0 and 1,
+    # so those two take the enable figures to stay inside the range of the OE tables.
+    transitions = (enable[0], enable[1], disable[0], enable[0], disable[1], enable[1])
+    return f"""{GENERATOR_LINE}
+{source_line(liberty, checks=False)}
+`timescale 1ns/1ps
+module {name} (A, OE, OE_N, Z);
+  input A, OE, OE_N;
+  output Z;
+
+  // drive while OE and OE_N are complements, float while both are off, x for any other pair
+  assign Z = (OE === 1'b1 && OE_N === 1'b0) ? ~A
+           : (OE === 1'b0 && OE_N === 1'b1) ? 1'bz
+           : 1'bx;
+
+  specify
+    (A => Z) = {pair(data)};
+    (OE => Z) = ({", ".join(number(value) for value in transitions)});
   endspecify
 endmodule
 """
@@ -129,6 +216,12 @@ def model_text(cell: netlists.Cell, liberty: Liberty) -> str:
         return celem2_model(cell, liberty)
     if cell.name.startswith("exl_gglatch_"):
         return gglatch_model(cell, liberty)
+    if cell.name == "exl_wcgate_1":
+        return wcgate_model(cell, liberty)
+    if cell.name == "exl_wldrv_1":
+        return wldrv_model(cell, liberty)
+    if cell.name == "exl_rdrv_1":
+        return rdrv_model(cell, liberty)
     raise KeyError(f"no Verilog model for cell {cell.name}")
 
 

@@ -1,5 +1,6 @@
 """Characteriser tests: measurements, searches, bends and failures that name their run."""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -46,6 +47,18 @@ def test_swapped_edge_fails():
     print("asking for a rising output where it falls")
     with pytest.raises(measure.MeasureError, match="never rises"):
         measure.delay(times, source, target, VDD, True, True)
+
+
+def test_early_output_gives_a_negative_delay():
+    # input 50% at 1.5 ns on a slow ramp, output 50% at 1.3 ns
+    times = [index * 0.01 * NS for index in range(301)]
+    source = [ramp(t, 1.0 * NS, 2.0 * NS, 0, VDD) for t in times]
+    target = [ramp(t, 1.2 * NS, 1.4 * NS, 0, VDD) for t in times]
+    found = measure.delay(times, source, target, VDD, True, True, 0.9 * NS, early=True)
+    print(f"early delay {found / NS:.4f} ns")
+    assert found == pytest.approx(-0.200 * NS, abs=1e-15)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.delay(times, source, target, VDD, True, True, 0.9 * NS)
 
 
 def test_crossing_never_reached_fails():
@@ -286,3 +299,290 @@ def test_liberty_header_follows_the_corner(corner):
     timing = cell.get_group("pin", "Y").get_groups("timing")[1]
     assert str(timing["related_pin"]).strip('"') == "B"
     assert timing.get_group("cell_fall").get_array("values").tolist() == [[0.04, 0.05], [0.06, 0.07]]
+
+
+def falling_enable(floor, bump=0.0):
+    """OE falls over 1.0 to 1.1 ns; the current falls from 100 uA to `floor` of it by 1.2 ns, with an optional
+    bump back up to `bump` of it at 1.25 ns that dies by 1.3 ns."""
+    times = [index * 0.01 * NS for index in range(301)]
+    control = [ramp(t, 1.0 * NS, 1.1 * NS, VDD, 0) for t in times]
+    current = [1e-4 * ramp(t, 1.0 * NS, 1.2 * NS, 1.0, floor) for t in times]
+    if bump:
+        current = [value + 1e-4 * (ramp(t, 1.2 * NS, 1.25 * NS, 0, bump) - ramp(t, 1.25 * NS, 1.3 * NS, 0, bump))
+                   for t, value in zip(times, current)]
+    return times, control, current
+
+
+def test_disable_delay_by_hand():
+    # OE at 50% at 1.05 ns; the current at 10% where 1 - (t - 1.0) / 0.2 = 0.1, at 1.18 ns
+    times, control, current = falling_enable(0.0)
+    found = measure.release(times, control, current, VDD, False, 0.9 * NS)
+    print(f"disable delay {found / NS:.4f} ns")
+    assert found == pytest.approx(0.130 * NS, abs=1e-15)
+
+
+def test_disable_delay_takes_the_last_fall():
+    # the current is back at 20% at 1.25 ns and falls through 10% again at 1.275 ns
+    times, control, current = falling_enable(0.0, bump=0.2)
+    found = measure.release(times, control, current, VDD, False, 0.9 * NS)
+    print(f"disable delay after a bump {found / NS:.4f} ns")
+    assert found == pytest.approx(0.225 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("floor, falls", [(0.099, True), (0.101, False)])
+def test_disable_current_just_past_the_limit(floor, falls):
+    times, control, current = falling_enable(floor)
+    print(f"current settles at {floor:.1%} of its enabled value")
+    if falls:
+        assert measure.release(times, control, current, VDD, False, 0.9 * NS) > 0
+    else:
+        with pytest.raises(measure.MeasureError, match="never falls to 10%"):
+            measure.release(times, control, current, VDD, False, 0.9 * NS)
+
+
+def test_disable_transition_by_hand():
+    # the current falls through 90% at 1.02 ns and through 10% at 1.18 ns
+    times, _, current = falling_enable(0.0)
+    found = measure.release_transition(times, current, 0.9 * NS)
+    print(f"disable transition {found / NS:.4f} ns")
+    assert found == pytest.approx(0.160 * NS, abs=1e-15)
+
+
+def rebounding(times, current):
+    """The current back up to 95% at 1.25 ns, then down to settle at 50% by 1.3 ns."""
+    return [value + 1e-4 * (ramp(t, 1.2 * NS, 1.25 * NS, 0, 0.95) - ramp(t, 1.25 * NS, 1.3 * NS, 0, 0.45))
+            for t, value in zip(times, current)]
+
+
+def test_disable_transition_out_of_order_fails():
+    # the last fall through 90% is at 1.2556 ns, after the last fall through 10% at 1.18 ns
+    times, _, current = falling_enable(0.0)
+    with pytest.raises(measure.MeasureError, match="not before its last fall through 10%") as raised:
+        measure.release_transition(times, rebounding(times, current), 0.9 * NS)
+    print(raised.value)
+
+
+def test_disable_without_current_fails():
+    times, control, _ = falling_enable(0.0)
+    with pytest.raises(measure.MeasureError, match="no current"):
+        measure.release(times, control, [0.0] * len(times), VDD, False, 0.9 * NS)
+
+
+def rdrv_setup(tmp_path):
+    return runs.Setup(CORNER, tmp_path / "exl_rdrv_1.spice", "exl_rdrv_1", cells.rdrv(), tmp_path,
+                      tmp_path / "work" / "exl_rdrv_1")
+
+
+@pytest.mark.parametrize("on, floor, rebound, message", [
+    (1.01e-6, 0.0, False, None),
+    (0.99e-6, 0.0, False, "does not pull Z low"),
+    (-2.8e-4, 0.0, False, "does not pull Z low"),
+    (2.8e-4, 0.5, False, "never falls to 10%"),
+    (2.8e-4, 0.0, True, "not before its last fall through 10%"),
+    (None, 0.0, False, "line 3 is not numbers"),
+])
+def test_disable_run_names_its_failure(tmp_path, monkeypatch, on, floor, rebound, message):
+    def fake_run(deck, folder, root):
+        # OE falls at the deck's only move, the current into Z falls to `floor` of `on` over its second half,
+        # and with `rebound` it comes back to 95% and settles at 50%
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [" time v(OE) i(v_Z)"]
+        if on is None:
+            lines += [" 0 1.2 0", " garbled"]
+        else:
+            (move,) = [move for move in deck.stimulus.moves if move.pin == "OE"]
+            start, end = move.time - 0.5 * ramp_of(move.slew), move.time + 0.5 * ramp_of(move.slew)
+            for index in range(401):
+                t = index * deck.stop / 400
+                current = -on * ramp(t, move.time, end, 1.0, floor)
+                if rebound:
+                    current -= on * (ramp(t, end, end + 0.05 * deck.stop, 0, 0.95)
+                                     - ramp(t, end + 0.05 * deck.stop, end + 0.1 * deck.stop, 0, 0.45))
+                lines.append(f" {t:.6e} {ramp(t, start, end, VDD, 0):.6g} {current:.6g}")
+        (folder / "out0.txt").write_text("\n".join(lines) + "\n")
+        return folder
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    disable = cells.rdrv().disables[0]
+    if message is None:
+        delay, transition = runs.disable_timing(rdrv_setup(tmp_path), disable, 0.0186 * NS)
+        print(f"{on:.3g} A in: disable delay {delay / NS:.4f} ns, transition {transition / NS:.4f} ns")
+        assert transition > 0
+        return
+    with pytest.raises(runs.CharacteriseError) as raised:
+        runs.disable_timing(rdrv_setup(tmp_path), disable, 0.0186 * NS)
+    print(raised.value)
+    assert "exl_rdrv_1/disable_OE_Z_rise_0.0186ns" in str(raised.value) and message in str(raised.value)
+
+
+@pytest.mark.parametrize("volts, passes", [(1.081, True), (1.079, False), (1.33, True), (0.119, False)])
+def test_start_level_just_past_the_limit(volts, passes):
+    # a floating output kicked past its rail still stands at its level
+    wave = measure.Waveforms("run", [0.0, 1.0], {"v(z)": [volts, volts]})
+    print(f"Z at {volts} V before a falling edge")
+    if passes:
+        runs.check_start("run", wave, "Z", 1, 0.5, VDD)
+    else:
+        with pytest.raises(runs.CharacteriseError, match="not at logic 1"):
+            runs.check_start("run", wave, "Z", 1, 0.5, VDD)
+
+
+def test_energy_shared_by_the_outputs_that_move():
+    # 1 pC from the supply after the start, less 0.01 pF * 1.2 V * 1.2 V for W rising, shared by W and W_N
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    columns = {"i(vdd_supply)": [0.0, 0.0, -1e-3, 0.0], "v(w)": [0.0, 0.0, 1.2, 1.2], "v(w_n)": [1.2, 1.2, 0.0, 0.0],
+               "v(x)": [1.2, 1.2, 1.1, 1.2]}
+    wave = measure.Waveforms("run", times, columns)
+    both = runs.internal_energy(wave, 1e-9, VDD, 0.01e-12, True, ["W_N"])
+    alone = runs.internal_energy(wave, 1e-9, VDD, 0.01e-12, True, ["X"])
+    print(f"shared {both * 1e12:.4f} pJ, alone {alone * 1e12:.4f} pJ")
+    assert both == pytest.approx(0.5928e-12) and alone == pytest.approx(1.1856e-12)
+
+
+def made_up(task, bigger):
+    """Made-up results of every measurement; `bigger` names the A level whose off-state Z charge is larger
+    on the rising edge (the other level has the larger falling one)."""
+    what, setup, *rest = task
+    if what in ("delay", "energy"):
+        arc, slew, loads = rest
+        return [(0.05 * NS + 1000 * load + 0.5 * slew, 0.7 * (0.05 * NS + 1000 * load))
+                if what == "delay" else (0.004e-12,) for load in loads]
+    if what == "race":
+        return 0.02 * NS
+    if what == "disable":
+        disable, slew = rest
+        return 0.01 * NS + 0.2 * slew, 0.02 * NS + 0.1 * slew
+    if what == "charge":
+        (charge,) = rest
+        farads = 3.0e-15
+        if charge.pins == ("Z",) and (charge.label == bigger) == charge.rising[0]:
+            farads = 3.2e-15
+        return {pin: farads for pin in charge.pins}
+    if what == "leakage":
+        return 100e-12
+    raise ValueError(what)
+
+
+def made_up_a0(task):
+    return made_up(task, "A0")
+
+
+def made_up_a1(task):
+    return made_up(task, "A1")
+
+
+def made_up_library(monkeypatch, tmp_path, fake, names):
+    from exlatch.characterise import liberty
+
+    monkeypatch.setattr(library, "run_task", fake)
+    characteriser = library.Characteriser(names, [CORNER], tmp_path, tmp_path / "work", tmp_path, 1,
+                                          log=lambda text: None)
+    figures = characteriser.run()
+    return liberty.library_text(CORNER, [figures[CORNER.name, name] for name in names],
+                                {name: 10.0 for name in names}, tables.SLEWS_NS, tables.LOADS_PF,
+                                tables.CONSTRAINT_SLEWS_NS)
+
+
+@pytest.mark.parametrize("fake", [made_up_a0, made_up_a1], ids=["A0 larger rising", "A1 larger rising"])
+def test_off_state_capacitance_greatest_in_either_order(monkeypatch, tmp_path, fake):
+    from liberty.parser import parse_liberty
+
+    text = made_up_library(monkeypatch, tmp_path, fake, ["exl_rdrv_1"])
+    pin = parse_liberty(text).get_group("cell", "exl_rdrv_1").get_group("pin", "Z")
+    found = [float(pin[name]) for name in ("capacitance", "rise_capacitance", "fall_capacitance")]
+    print(f"Z capacitance, rise, fall: {found} pF")
+    assert found == [0.0032, 0.0032, 0.0032]
+
+
+def test_new_cells_liberty(monkeypatch, tmp_path):
+    from liberty.parser import parse_liberty
+
+    names = ["exl_wcgate_1", "exl_wldrv_1", "exl_rdrv_1"]
+    text = made_up_library(monkeypatch, tmp_path, made_up_a0, names)
+    group = parse_liberty(text)
+
+    def timings(cell, pin):
+        return [(str(timing["related_pin"]).strip('"'), str(timing["timing_type"]), str(timing["timing_sense"]))
+                for timing in group.get_group("cell", cell).get_group("pin", pin).get_groups("timing")]
+
+    # clock gate
+    print("checking exl_wcgate_1")
+    gate = group.get_group("cell", "exl_wcgate_1")
+    assert str(gate["clock_gating_integrated_cell"]).strip('"') == "latch_posedge"
+    assert str(gate.get_group("pin", "CLK")["clock_gate_clock_pin"]) == "true"
+    assert str(gate.get_group("pin", "EN")["clock_gate_enable_pin"]) == "true"
+    assert str(gate.get_group("pin", "GCLK")["clock_gate_out_pin"]) == "true"
+    assert str(gate.get_group("pin", "GCLK")["function"]).strip('"') == "CLK & IQ"
+    assert [timing["timing_type"] for timing in gate.get_group("pin", "EN").get_groups("timing")] == \
+        ["setup_rising", "hold_rising"]
+    assert timings("exl_wcgate_1", "GCLK") == [("CLK", "combinational", "positive_unate")]
+    assert 'enable : "!CLK";' in text and 'when : "CLK&!EN&GCLK";' in text and "IQ&" not in text
+
+    # word-line driver
+    print("checking exl_wldrv_1")
+    assert timings("exl_wldrv_1", "W") == [("A", "combinational", "positive_unate")]
+    assert timings("exl_wldrv_1", "W_N") == [("A", "combinational", "negative_unate")]
+
+    # read driver
+    print("checking exl_rdrv_1")
+    driver = group.get_group("cell", "exl_rdrv_1")
+    assert str(driver.get_group("pin", "Z")["three_state"]).strip('"') == "!OE"
+    assert timings("exl_rdrv_1", "Z") == [("A", "combinational", "negative_unate"),
+                                          ("OE", "three_state_enable", "positive_unate"),
+                                          ("OE", "three_state_disable", "negative_unate")]
+    disable = driver.get_group("pin", "Z").get_groups("timing")[2]
+    assert [sub.group_name for sub in disable.groups] == ["cell_rise", "rise_transition", "cell_fall",
+                                                          "fall_transition"]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        assert str(disable.get_group(name).args[0]) == "disable_template"
+        assert disable.get_group(name).get_array("values").shape == (1, len(tables.SLEWS_NS))
+    slews = tables.SLEWS_NS
+    assert disable.get_group("fall_transition").get_array("values").tolist() == \
+        [pytest.approx([0.02 + 0.1 * slew for slew in slews])]
+    assert "lu_table_template (disable_template)" in text and "variable_1 : input_net_transition;" in text
+    powers = driver.get_group("pin", "Z").get_groups("internal_power")
+    assert [str(power["related_pin"]).strip('"') for power in powers] == ["A", "OE"]
+    assert float(driver.get_group("pin", "OE_N")["capacitance"]) > 0
+
+
+def test_old_cells_leave_the_header_alone(monkeypatch, tmp_path):
+    text = made_up_library(monkeypatch, tmp_path, made_up_a0, ["exl_celem2_1"])
+    assert "disable_template" not in text and "three_state" not in text
+
+
+def test_disable_delay_against_a_dc_sweep(tmp_path):
+    # The stack node between the enable and data devices charges through Z as the driver lets go, which adds
+    # a lag of 10 to 25 ps at every slew. On the table's slowest ramp that lag is a fifth of the figure, so the
+    # DC curve of Z's current against OE is compared on a ramp ten times slower, where it is a few per cent.
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    from exlatch import netlists
+    from exlatch.characterise.corners import kit_root, model_lines, osdi_lines
+
+    root = kit_root()
+    netlist = netlists.write_spice(netlists.rdrv(), tmp_path)
+    setup = runs.Setup(CORNER, netlist, "exl_rdrv_1", cells.rdrv(), root, tmp_path / "work")
+    slew = 10 * tables.SLEWS_NS[-1] * NS
+    for disable in cells.rdrv().disables:
+        transient, _ = runs.disable_timing(setup, disable, slew)
+
+        # sweep OE down with OE_N its complement, Z held at mid-rail
+        data = dict(disable.path[-1])["A"]
+        ports = ngspice.subckt_ports(netlist, "exl_rdrv_1")
+        deck = [f"* exl_rdrv_1 OE sweep, A at {data}", *model_lines(CORNER, root), f".include {netlist}",
+                f"vdd_supply VDD 0 {VDD:g}", "vss_supply VSS 0 0", f"v_A A 0 {data * VDD:g}", f"v_OE OE 0 {VDD:g}",
+                "e_OE_N OE_N 0 VDD OE 1", f"v_Z Z 0 {VDD / 2:g}", f"xcell {' '.join(ports)} exl_rdrv_1",
+                ".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "option numdgt=9",
+                f"dc v_OE {VDD:g} 0 -0.0005", "wrdata sweep.txt v(OE) i(v_Z)", "quit", ".endc", ".end"]
+        folder = ngspice.run_text("\n".join(deck) + "\n", tmp_path / disable.name, "sweep")
+        rows = [[float(word) for word in line.split()] for line in (folder / "sweep.txt").read_text().splitlines()]
+        volts = [row[1] for row in rows]
+        share = [row[-1] / rows[0][-1] for row in rows]
+        index = next(index for index, value in enumerate(share) if value <= runs.RELEASE_SHARE)
+        fraction = (share[index - 1] - runs.RELEASE_SHARE) / (share[index - 1] - share[index])
+        tenth = volts[index - 1] + fraction * (volts[index] - volts[index - 1])
+
+        # OE falls at VDD per ramp; the delay runs from its 50% point to the 10% voltage
+        swept = (VDD / 2 - tenth) / VDD * ramp_of(slew)
+        print(f"{disable.name}: transient {transient / NS * 1000:.2f} ps, DC sweep {swept / NS * 1000:.2f} ps "
+              f"(OE at {tenth:.4f} V)")
+        assert transient == pytest.approx(swept, rel=0.1)

@@ -84,4 +84,4 @@ def test_step_runs_its_module(tmp_path):
     assert result.returncode == 0
     assert sorted(path.name for path in (tmp_path / "spice").iterdir()) == [
         "exl_celem2_1.spice", "exl_fill_1.spice", "exl_fill_2.spice", "exl_fill_4.spice", "exl_gglatch_d6_1.spice",
-        "exl_tap_1.spice"]
+        "exl_rdrv_1.spice", "exl_tap_1.spice", "exl_wcgate_1.spice", "exl_wldrv_1.spice"]

@@ -44,3 +44,23 @@ def test_missing_library_fails(tmp_path, capsys):
 def test_missing_pin_is_named(library):
     with pytest.raises(LibertyError, match="pin W_N"):
         library.attribute("exl_celem2_1", "capacitance", "W_N")
+
+
+def test_word_driver_skew_takes_the_opposite_edges():
+    # W rises in 100 ps and falls in 90 ps, W_N falls in 103 ps and rises in 85 ps
+    figures = datasheet.word_driver_figures(Liberty(Path(__file__).parent / "cases/drivers/wldrv.lib"), "exl_wldrv_1")
+    print(f"W {figures[0]:.0f}/{figures[1]:.0f} ps, W_N {figures[2]:.0f}/{figures[3]:.0f} ps, "
+          f"skew {figures[4]:+.1f}/{figures[5]:+.1f} ps")
+    assert figures[:6] == pytest.approx([100, 90, 85, 103, 3, -5])
+    assert figures[6:] == pytest.approx([13, 300, 18.144])
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_kit_cells_beside_the_drivers_are_read(corner):
+    kit = Liberty(datasheet.kit_liberty(corner))
+    gate = datasheet.clock_gate_figures(kit, datasheet.KIT_CLOCK_GATE, datasheet.KIT_GATE_PINS)
+    buffer = datasheet.word_driver_figures(kit, datasheet.KIT_BUFFER)
+    three_state = datasheet.read_driver_figures(kit, datasheet.KIT_THREE_STATE, datasheet.KIT_DRIVER_PINS)
+    print(f"{corner}: lgcp_1 {gate[:4]}, buf_2 {buffer[:2]}, einvn_2 {three_state[:6]}")
+    assert all(value > 0 for value in gate[:3] + buffer[:2] + three_state[:4])
+    assert buffer[2:6] == [None] * 4 and three_state[9] is None

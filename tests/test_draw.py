@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -10,16 +11,24 @@ import pytest
 from exlatch import netlists
 from exlatch.layout import draw
 
-RELEASED = ["exl_celem2_1", "exl_gglatch_d2_1", "exl_gglatch_d4_1"]
+RELEASED = ["exl_celem2_1", "exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_wcgate_1", "exl_wldrv_1", "exl_rdrv_1"]
+
+
+def draw_without_layout(name, folder):
+    """Write one cell's GDS and return its result less the layout, which cannot cross processes."""
+    return dataclasses.replace(draw.write_cell(name, folder), layout=None)
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     cells = {}
+    # draw the cells side by side, since the drivers try several device orders
+    print(f"drawing {', '.join(RELEASED)}")
+    with ProcessPoolExecutor(max_workers=min(len(RELEASED), os.cpu_count() or 1)) as pool:
+        results = dict(zip(RELEASED, pool.map(draw_without_layout, RELEASED, [folder] * len(RELEASED))))
     for name in RELEASED:
-        print(f"drawing {name}")
-        result = draw.write_cell(name, folder)
+        result = results[name]
         layout = db.Layout()
         layout.read(str(folder / f"{name}.gds"))
         cells[name] = (result, layout)
@@ -169,6 +178,34 @@ def test_odd_depth_is_refused(capsys):
 def test_no_cell_is_refused(capsys):
     assert draw.main([]) != 0
     print(capsys.readouterr().err.strip())
+
+
+def test_gate_on_a_rail_is_routed_to_the_rail():
+    cell = netlists.wldrv()
+    plan = draw.plans(cell)[0]
+    drawing = draw.CellDrawing(cell, plan, draw.GATE_PITCHES[0])
+    drawing.draw_frame()
+    drawing.draw_devices()
+    nets = drawing.terminals()
+    kinds = {rail: [type(terminal).__name__ for terminal in nets[rail]] for rail in draw.RAILS}
+    print(f"rail terminals {kinds}")
+    assert kinds == {"VDD": ["FixedTerminal", "GateTerminal"], "VSS": ["FixedTerminal", "GateTerminal"]}
+
+
+def test_gate_on_a_rail_without_its_diffusion_is_refused():
+    cell = netlists.Cell("tie_only", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], [
+        netlists.Device("MN", "n", "Y", "VDD", "A", 0.5, "pass"),
+        netlists.Device("MP", "p", "Y", "A", "VDD", 0.5, "pass")])
+    plan = draw.Plan([draw.Column(draw.Half(cell.devices[0], "A", "Y"), None), None,
+                      draw.Column(None, draw.Half(cell.devices[1], "VDD", "Y"))], None, None)
+    drawing = draw.CellDrawing(cell, plan, draw.GATE_PITCHES[0])
+    drawing.draw_frame()
+    drawing.draw_devices()
+    # the pMOS source is on VDD, so VDD has diffusion here; take it away
+    drawing.strips.pop("VDD")
+    with pytest.raises(draw.DrawError, match="no VDD diffusion"):
+        drawing.terminals()
+    print("a gate on VDD with no VDD diffusion in the cell is refused")
 
 
 def test_unknown_role_is_refused():

@@ -104,3 +104,43 @@ def test_other_fill_widths_are_refused(sites):
         netlists.fill(sites)
     print(raised.value)
     assert repr(sites) in str(raised.value)
+
+
+@pytest.mark.parametrize("make, name, ports, inputs, outputs, count", [
+    (netlists.wcgate, "exl_wcgate_1", ["CLK", "EN", "GCLK", "VDD", "VSS"], ["CLK", "EN"], ["GCLK"], 16),
+    (netlists.wldrv, "exl_wldrv_1", ["A", "W", "W_N", "VDD", "VSS"], ["A"], ["W", "W_N"], 12),
+    (netlists.rdrv, "exl_rdrv_1", ["A", "OE", "OE_N", "Z", "VDD", "VSS"], ["A", "OE", "OE_N"], ["Z"], 8),
+])
+def test_peripheral_cells_pins_and_devices(make, name, ports, inputs, outputs, count):
+    cell = make()
+    print(f"{cell.name}: pins {cell.ports}, {len(cell.devices)} devices")
+    assert (cell.name, cell.ports, cell.inputs, cell.outputs) == (name, ports, inputs, outputs)
+    assert len(cell.devices) == count
+    assert f".subckt {name} {' '.join(ports)}" in netlists.spice_text(cell)
+
+
+def test_clock_gate_latch_opens_while_clock_is_low():
+    cell = netlists.wcgate()
+    gates = {(d.kind, d.gate) for d in cell.devices if "EN" in (d.drain, d.source)}
+    feedback = {(d.kind, d.gate) for d in cell.devices if d.role == "feedback"}
+    print(f"pass gate {sorted(gates)}, feedback {sorted(feedback)}")
+    # the pass gate conducts with CLK low: nMOS on CLK_N, pMOS on CLK
+    assert gates == {("n", "CLK_N"), ("p", "CLK")}
+    assert {("n", "CLK"), ("p", "CLK_N")} <= feedback
+
+
+def test_word_line_driver_pass_gate_is_always_on():
+    cell = netlists.wldrv()
+    passing = {d.kind: d.gate for d in cell.devices if d.role == "pass"}
+    print(f"pass gate gates {passing}")
+    assert passing == {"n": "VDD", "p": "VSS"}
+    stages = {d.gate for d in cell.devices if d.drain == "W"}, {d.gate for d in cell.devices if d.drain == "W_N"}
+    assert stages == ({"A_N"}, {"A_D"})
+
+
+def test_read_driver_enables_sit_at_the_rails():
+    cell = netlists.rdrv()
+    at_z = {(d.kind, d.gate) for d in cell.devices if "Z" in (d.drain, d.source)}
+    at_rails = {(d.kind, d.gate) for d in cell.devices if d.source in ("VDD", "VSS")}
+    print(f"at Z {sorted(at_z)}, at the rails {sorted(at_rails)}")
+    assert at_z == {("n", "A"), ("p", "A")} and at_rails == {("n", "OE"), ("p", "OE_N")}

@@ -10,9 +10,16 @@ from exlatch import netlists, verilog
 from exlatch.liberty_tables import Liberty, LibertyError
 
 CASE = Path(__file__).parent / "cases" / "verilog" / "typical.lib"
+# the clock gate and drivers have their own made-up Liberty and testbench
+PERIPHERY = CASE.with_name("periphery.lib")
+BENCH = CASE.with_name("periphery_bench.v")
+PERIPHERY_NAMES = ("exl_wcgate_1", "exl_wldrv_1", "exl_rdrv_1")
+
 # cells with transistors have timing; the tap and fills get an empty module
-CELLS = [cell for cell in netlists.library_cells() if cell.devices]
+CELLS = [cell for cell in netlists.library_cells() if cell.devices and cell.name not in PERIPHERY_NAMES]
+PERIPHERY_CELLS = [cell for cell in netlists.library_cells() if cell.name in PERIPHERY_NAMES]
 PLAIN = [cell for cell in netlists.library_cells() if not cell.devices]
+CASES = [(CASE, CELLS, "exlatch_test_typical"), (PERIPHERY, PERIPHERY_CELLS, "exlatch_test_periphery")]
 
 # specify lines of the made-up Liberty, where the setup and hold pick rise or fall by cell
 EXPECTED = {
@@ -34,6 +41,20 @@ EXPECTED = {
         "$hold(negedge W, D, -0.0389);",
         "$width(posedge W, 0.1377);",
     ],
+    "exl_wcgate_1": [
+        "(CLK => GCLK) = (0.1182, 0.0947);",
+        "$setup(EN, posedge CLK, 0.0631);",
+        "$hold(posedge CLK, EN, -0.0214);",
+    ],
+    "exl_wldrv_1": [
+        "(A => W) = (0.0893, 0.0768);",
+        "(A => W_N) = (0.0712, 0.0825);",
+    ],
+    # OE takes 01, 10, 0z, z1, 1z, z0, the first two from the enable tables
+    "exl_rdrv_1": [
+        "(A => Z) = (0.1046, 0.0871);",
+        "(OE => Z) = (0.1219, 0.0994, 0.0563, 0.1219, 0.0472, 0.0994);",
+    ],
 }
 
 
@@ -50,20 +71,72 @@ def broken_case(tmp_path, old: str, new: str) -> Path:
     return path
 
 
-def every_model(path) -> dict:
+def without_timing(text: str, line: str) -> str:
+    """The Liberty text with the timing group holding the given line taken out."""
+    at = text.index(line)
+    start = text.rindex("      timing () {", 0, at)
+    end = text.index("\n      }\n", at) + len("\n      }")
+    return text[:start] + text[end + 1:]
+
+
+def every_model(path, cells=CELLS) -> dict:
     liberty = Liberty(path)
-    return {cell.name: verilog.model_text(cell, liberty) for cell in CELLS}
+    return {cell.name: verilog.model_text(cell, liberty) for cell in cells}
 
 
-def test_specify_numbers_come_from_the_table_points():
-    texts = every_model(CASE)
-    assert sorted(texts) == sorted(EXPECTED)
+@pytest.mark.parametrize("path, cells, library", CASES, ids=lambda value: getattr(value, "stem", ""))
+def test_specify_numbers_come_from_the_table_points(path, cells, library):
+    texts = every_model(path, cells)
+    assert sorted(texts) == sorted(cell.name for cell in cells)
     for name, text in texts.items():
         print(f"{name}: {' '.join(specify_lines(text))}")
         assert specify_lines(text) == EXPECTED[name]
         first, second = text.splitlines()[:2]
         assert first == verilog.GENERATOR_LINE
-        assert "exlatch_test_typical" in second and "0.0966 ns" in second and "0.0234 pF" in second
+        assert library in second and "0.0966 ns" in second and "0.0234 pF" in second
+
+
+def test_periphery_case_catches_swaps():
+    liberty = Liberty(PERIPHERY)
+    delay_point = (verilog.DELAY_SLEW_NS, verilog.DELAY_LOAD_PF)
+    check_point = (verilog.CONSTRAINT_SLEW_NS, verilog.CONSTRAINT_SLEW_NS)
+
+    # check rise and fall differ on every arc
+    for cell, pin, related, timing_type, point in [
+        ("exl_wcgate_1", "GCLK", "CLK", "combinational", delay_point),
+        ("exl_wldrv_1", "W", "A", "combinational", delay_point),
+        ("exl_wldrv_1", "W_N", "A", "combinational", delay_point),
+        ("exl_rdrv_1", "Z", "A", "combinational", delay_point),
+        ("exl_rdrv_1", "Z", "OE", "three_state_enable", delay_point),
+        ("exl_rdrv_1", "Z", "OE", "three_state_disable", delay_point[:1]),
+    ]:
+        rise, fall = (liberty.entry(cell, pin, related, timing_type, table, point)
+                      for table in ("cell_rise", "cell_fall"))
+        print(f"{cell} {related} -> {pin} {timing_type}: rise {rise:g}, fall {fall:g}")
+        assert rise != fall
+
+    # check setup takes the rise and hold the fall, so both orders are tried
+    setup, hold = ([liberty.entry("exl_wcgate_1", "EN", "CLK", timing_type, table, check_point)
+                    for table in ("rise_constraint", "fall_constraint")]
+                   for timing_type in ("setup_rising", "hold_rising"))
+    print(f"exl_wcgate_1 setup {setup}, hold {hold}")
+    assert setup[0] > setup[1] and hold[1] > hold[0]
+
+
+@pytest.mark.parametrize("line, named", [
+    ("timing_type : three_state_disable;",
+     ["exl_rdrv_1", "cell_rise of pin Z", "three_state_disable related to OE", "the timing group is missing"]),
+    ("timing_type : setup_rising;",
+     ["exl_wcgate_1", "rise_constraint of pin EN", "setup_rising related to CLK", "the timing group is missing"]),
+])
+def test_missing_periphery_arc_names_it(tmp_path, line, named):
+    path = tmp_path / "broken.lib"
+    path.write_text(without_timing(PERIPHERY.read_text(), line))
+    with pytest.raises(LibertyError) as caught:
+        every_model(path, PERIPHERY_CELLS)
+    print(caught.value)
+    for text in [str(path), *named]:
+        assert text in str(caught.value)
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
@@ -110,7 +183,7 @@ def test_garbled_liberty_fails(tmp_path, garble):
 
 def test_models_compile_with_icarus(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    for name, text in every_model(CASE).items():
+    for name, text in {**every_model(CASE), **every_model(PERIPHERY, PERIPHERY_CELLS)}.items():
         source = tmp_path / f"{name}.v"
         source.write_text(text)
         for options in (["-g2012"], ["-g2012", "-gspecify"]):
@@ -127,12 +200,38 @@ def test_models_compile_with_icarus(tmp_path):
 
 def test_models_read_with_yosys_specify(tmp_path):
     assert shutil.which("yosys"), "yosys is not on PATH"
-    for name, text in every_model(CASE).items():
+    for name, text in {**every_model(CASE), **every_model(PERIPHERY, PERIPHERY_CELLS)}.items():
         source = tmp_path / f"{name}.v"
         source.write_text(text)
         print(f"yosys read_verilog -specify {source.name}")
         result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {source}"], capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("options", [["-g2012"], ["-g2012", "-gspecify"]], ids=" ".join)
+def test_periphery_bench_with_icarus(tmp_path, options):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed for this test"
+    sources = [BENCH]
+    for name, text in every_model(PERIPHERY, PERIPHERY_CELLS).items():
+        sources.append(tmp_path / f"{name}.v")
+        sources[-1].write_text(text)
+
+    # compile and run the bench
+    print(f"iverilog {' '.join(options)} {BENCH.name}")
+    result = subprocess.run(["iverilog", *options, "-o", str(tmp_path / "bench.vvp"), *map(str, sources)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+
+    # check the bench's own verdicts and the cases that matter most
+    lines = result.stdout.splitlines()
+    assert "0 failures" in lines and not [line for line in lines if line.startswith("FAIL")]
+    for line in ["ok GCLK after EN rose with CLK high = 0", "ok GCLK after EN fell with CLK high = 1",
+                 "ok GCLK after CLK fell = 0", "ok Z with OE 0 and OE_N 1 = z",
+                 "ok Z with OE and OE_N low = x", "ok Z with OE and OE_N high = x"]:
+        assert line in lines
 
 
 @pytest.mark.parametrize("cell", PLAIN, ids=lambda cell: cell.name)

@@ -9,6 +9,14 @@ Vector = dict[str, int]
 
 
 @dataclass(frozen=True)
+class Output:
+    pin: str
+    function: str
+    # condition under which the pin floats, for a three-state output
+    three_state: str = ""
+
+
+@dataclass(frozen=True)
 class Arc:
     related: str
     pin: str
@@ -17,10 +25,28 @@ class Arc:
     output_rising: bool
     path: tuple
     edge: tuple
+    # the output floats before the edge, switched to the other rail and let go just before it
+    released: bool = False
 
     @property
     def name(self) -> str:
         return f"{self.related}_{self.pin}_{'rise' if self.output_rising else 'fall'}"
+
+
+@dataclass(frozen=True)
+class Disable:
+    """An enable edge that lets go of a three-state output held at mid-rail; cell_rise when it was pulling low."""
+
+    related: str
+    pin: str
+    sense: str
+    from_low: bool
+    path: tuple
+    edge: tuple
+
+    @property
+    def name(self) -> str:
+        return f"disable_{self.related}_{self.pin}_{'rise' if self.from_low else 'fall'}"
 
 
 @dataclass(frozen=True)
@@ -68,11 +94,14 @@ class Charge:
     switching: bool
     path: tuple
     edge: tuple
+    # tells apart charges that differ only in the levels of the other pins
+    label: str = ""
 
     @property
     def name(self) -> str:
         sense = "rise" if self.rising[0] else "fall"
-        return f"charge_{self.pins[0]}_{sense}_{'switching' if self.switching else 'still'}"
+        return (f"charge_{self.pins[0]}_{sense}_{'switching' if self.switching else 'still'}"
+                + (f"_{self.label}" if self.label else ""))
 
 
 @dataclass(frozen=True)
@@ -91,7 +120,7 @@ class Kind:
 
     name: str
     inputs: tuple
-    output: str
+    outputs: tuple
     arcs: tuple
     races: tuple = ()
     pulses: tuple = ()
@@ -100,6 +129,11 @@ class Kind:
     # input pins that draw energy from the supply while the output stands still
     quiet: tuple = ()
     pairs: dict = field(default_factory=dict)
+    disables: tuple = ()
+
+    @property
+    def output_pins(self) -> tuple:
+        return tuple(output.pin for output in self.outputs)
 
     def start(self, arc: Arc) -> int:
         return 0 if arc.output_rising else 1
@@ -152,7 +186,7 @@ def latch() -> Kind:
         State("!D&!W&W_N&!Q_N", store_one),
         State("D&!W&W_N&!Q_N", (vector(1, 1), vector(1, 0))),
     )
-    return Kind("latch", ("D", "W", "W_N"), "Q_N", arcs, races, pulses, charges, states,
+    return Kind("latch", ("D", "W", "W_N"), (Output("Q_N", "IQN"),), arcs, races, pulses, charges, states,
                 quiet=(Charge(("W", "W_N"), (True, False), False, (vector(0, 1), vector(0, 0)), opens),
                        Charge(("W", "W_N"), (False, True), False, (vector(0, 1),), closes)),
                 pairs={"W_N": "W"})
@@ -188,7 +222,115 @@ def celem() -> Kind:
         State("!A&B&Y", (vector(0, 0), vector(0, 1))),
         State("!A&B&!Y", (vector(1, 1), vector(0, 1))),
     )
-    return Kind("celem", ("A", "B"), "Y", tuple(arcs), charges=tuple(charges), states=states)
+    return Kind("celem", ("A", "B"), (Output("Y", "IQ"),), tuple(arcs), charges=tuple(charges), states=states)
+
+
+def gate_vector(clock: int, enable: int) -> tuple:
+    return frozen({"CLK": clock, "EN": enable})
+
+
+def wcgate() -> Kind:
+    """Latch-based clock gate: EN is latched while CLK is low, GCLK is CLK and the latched EN."""
+    vector = gate_vector
+    rise, fall = frozen({"CLK": 1}), frozen({"CLK": 0})
+    arcs = (
+        Arc("CLK", "GCLK", "combinational", "positive_unate", True, (vector(0, 1),), rise),
+        Arc("CLK", "GCLK", "combinational", "positive_unate", False, (vector(0, 1), vector(1, 1)), fall),
+    )
+    # GCLK moves on the clock edge of the last race, so only its final level is judged
+    races = (
+        Race("setup", "EN", "CLK", True, (vector(0, 0),), frozen({"EN": 1}), rise, "GCLK", 1, False),
+        Race("setup", "EN", "CLK", False, (vector(0, 1),), frozen({"EN": 0}), rise, "GCLK", 0, True),
+        Race("hold", "EN", "CLK", True, (vector(0, 0),), frozen({"EN": 1}), rise, "GCLK", 0, True),
+        Race("hold", "EN", "CLK", False, (vector(0, 1),), frozen({"EN": 0}), rise, "GCLK", 1, False),
+    )
+    charges = (
+        Charge(("CLK",), (True,), True, (vector(0, 1),), rise),
+        Charge(("CLK",), (True,), False, (vector(0, 0),), rise),
+        Charge(("CLK",), (False,), True, (vector(0, 1), vector(1, 1)), fall),
+        Charge(("CLK",), (False,), False, (vector(0, 0), vector(1, 0)), fall),
+        Charge(("EN",), (True,), False, (vector(0, 0),), frozen({"EN": 1}), "open"),
+        Charge(("EN",), (True,), False, (vector(0, 0), vector(1, 0)), frozen({"EN": 1}), "closed"),
+        Charge(("EN",), (False,), False, (vector(0, 1),), frozen({"EN": 0}), "open"),
+        Charge(("EN",), (False,), False, (vector(0, 1), vector(1, 1)), frozen({"EN": 0}), "closed"),
+    )
+    states = (
+        State("!CLK&!EN", (vector(0, 0),)),
+        State("!CLK&EN", (vector(0, 1),)),
+        State("CLK&EN&GCLK", (vector(0, 1), vector(1, 1))),
+        State("CLK&!EN&!GCLK", (vector(0, 0), vector(1, 0))),
+        State("CLK&EN&!GCLK", (vector(0, 0), vector(1, 0), vector(1, 1))),
+        State("CLK&!EN&GCLK", (vector(0, 1), vector(1, 1), vector(1, 0))),
+    )
+    return Kind("wcgate", ("CLK", "EN"), (Output("GCLK", "CLK & IQ"),), arcs, races, charges=charges, states=states)
+
+
+def wldrv() -> Kind:
+    """Word-line driver: W follows A, W_N is its complement."""
+    low, high = frozen({"A": 0}), frozen({"A": 1})
+    arcs = (
+        Arc("A", "W", "combinational", "positive_unate", True, (low,), high),
+        Arc("A", "W", "combinational", "positive_unate", False, (high,), low),
+        Arc("A", "W_N", "combinational", "negative_unate", False, (low,), high),
+        Arc("A", "W_N", "combinational", "negative_unate", True, (high,), low),
+    )
+    charges = (
+        Charge(("A",), (True,), True, (low,), high),
+        Charge(("A",), (False,), True, (high,), low),
+    )
+    states = (State("!A", (low,)), State("A", (high,)))
+    return Kind("wldrv", ("A",), (Output("W", "A"), Output("W_N", "!A")), arcs, charges=charges, states=states)
+
+
+def read_vector(data: int, enable: int) -> tuple:
+    return frozen({"A": data, "OE": enable, "OE_N": 1 - enable})
+
+
+def driven_vector(data: int, output: int) -> tuple:
+    """Driver off with Z forced by a source, for the charge of the floating output."""
+    return frozen({"A": data, "OE": 0, "OE_N": 1, "Z": output})
+
+
+def rdrv() -> Kind:
+    """Three-state read driver: Z is the complement of A while OE is high and OE_N low, and floats otherwise."""
+    vector = read_vector
+    on, off = frozen({"OE": 1, "OE_N": 0}), frozen({"OE": 0, "OE_N": 1})
+    # Z left floating low or high by a driver that was then turned off, before A takes its new level
+    parked_low = (vector(1, 1), vector(1, 0), vector(0, 0))
+    parked_high = (vector(0, 1), vector(0, 0), vector(1, 0))
+    arcs = (
+        Arc("A", "Z", "combinational", "negative_unate", False, (vector(0, 1),), frozen({"A": 1})),
+        Arc("A", "Z", "combinational", "negative_unate", True, (vector(1, 1),), frozen({"A": 0})),
+        Arc("OE", "Z", "three_state_enable", "positive_unate", True, (vector(0, 0), vector(0, 0)), on, released=True),
+        Arc("OE", "Z", "three_state_enable", "positive_unate", False, (vector(1, 0), vector(1, 0)), on, released=True),
+    )
+    disables = (
+        Disable("OE", "Z", "negative_unate", True, (vector(1, 1),), off),
+        Disable("OE", "Z", "negative_unate", False, (vector(0, 1),), off),
+    )
+    charges = [
+        Charge(("A",), (True,), True, (vector(0, 1),), frozen({"A": 1})),
+        Charge(("A",), (True,), False, (vector(0, 0),), frozen({"A": 1})),
+        Charge(("A",), (False,), True, (vector(1, 1),), frozen({"A": 0})),
+        Charge(("A",), (False,), False, (vector(1, 0),), frozen({"A": 0})),
+        Charge(("OE", "OE_N"), (True, False), True, parked_low, on, "A0"),
+        Charge(("OE", "OE_N"), (True, False), True, parked_high, on, "A1"),
+        Charge(("OE", "OE_N"), (False, True), False, (vector(0, 1),), off, "A0"),
+        Charge(("OE", "OE_N"), (False, True), False, (vector(1, 1),), off, "A1"),
+    ]
+    for data in (0, 1):
+        charges += [
+            Charge(("Z",), (True,), False, (driven_vector(data, 0),), frozen({"Z": 1}), f"A{data}"),
+            Charge(("Z",), (False,), False, (driven_vector(data, 1),), frozen({"Z": 0}), f"A{data}"),
+        ]
+    states = (
+        State("!A&OE&!OE_N", (vector(0, 1),)),
+        State("A&OE&!OE_N", (vector(1, 1),)),
+        State("!A&!OE&OE_N", (vector(0, 0),)),
+        State("A&!OE&OE_N", (vector(1, 0),)),
+    )
+    return Kind("rdrv", ("A", "OE", "OE_N"), (Output("Z", "!A", three_state="!OE"),), arcs, charges=tuple(charges),
+                states=states, pairs={"OE_N": "OE"}, disables=disables)
 
 
 def kind_of(cell: str) -> Kind:
@@ -196,4 +338,10 @@ def kind_of(cell: str) -> Kind:
         return latch()
     if cell == "exl_celem2_1":
         return celem()
+    if cell == "exl_wcgate_1":
+        return wcgate()
+    if cell == "exl_wldrv_1":
+        return wldrv()
+    if cell == "exl_rdrv_1":
+        return rdrv()
     raise KeyError(f"no characterisation is defined for {cell}")

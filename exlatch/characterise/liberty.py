@@ -12,8 +12,16 @@ STORAGE = {
     "latch": '    latch (IQ, IQN) {\n      enable : "W";\n      data_in : "D";\n    }',
     "celem": '    statetable ("A B", "IQ") {\n      table : "L L : - : H, \\\n               H H : - : L, \\\n'
              '               L H : - : N, \\\n               H L : - : N";\n    }',
+    "wcgate": '    latch (IQ, IQN) {\n      enable : "!CLK";\n      data_in : "EN";\n    }',
 }
-FUNCTIONS = {"latch": "IQN", "celem": "IQ"}
+
+# clock-gating attributes of the cell and of its pins
+CELL_ATTRIBUTES = {"wcgate": ['clock_gating_integrated_cell : "latch_posedge";']}
+PIN_ATTRIBUTES = {"wcgate": {"CLK": ["clock_gate_clock_pin : true;"], "EN": ["clock_gate_enable_pin : true;"],
+                             "GCLK": ["clock_gate_out_pin : true;"]}}
+
+# template of the one-dimensional three-state disable tables
+DISABLE_TEMPLATE = "disable_template"
 
 
 def number(value: float) -> str:
@@ -42,7 +50,7 @@ def table_lines(group: str, template: str, table: Table, indent: str) -> list[st
     return lines
 
 
-def header(corner: Corner, slews, loads, constraint_slews) -> list[str]:
+def header(corner: Corner, slews, loads, constraint_slews, disables: bool = False) -> list[str]:
     name = library_name(corner)
     return [
         GENERATOR_LINE,
@@ -93,28 +101,33 @@ def header(corner: Corner, slews, loads, constraint_slews) -> list[str]:
         "    variable_1 : related_pin_transition;",
         f'    index_1 ("{row(constraint_slews)}");',
         "  }",
+        *([f"  lu_table_template ({DISABLE_TEMPLATE}) {{",
+           "    variable_1 : input_net_transition;",
+           f'    index_1 ("{row(slews)}");',
+           "  }"] if disables else []),
     ]
 
 
 def cell_lines(figures: CellFigures, area: float) -> list[str]:
     kind = figures.kind
     leakage = [value for _, value in figures.leakage]
+    extra = PIN_ATTRIBUTES.get(kind.name, {})
     lines = [f"  cell ({figures.cell}) {{", f"    area : {number(area)};",
+             *(f"    {line}" for line in CELL_ATTRIBUTES.get(kind.name, [])),
              "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
              f"    cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
     for when, value in figures.leakage:
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
-    lines.append(STORAGE[kind.name])
+    if kind.name in STORAGE:
+        lines.append(STORAGE[kind.name])
 
     clocks = {race.clock for race in kind.races} | {pulse.clock for pulse in kind.pulses}
     for pin in kind.inputs:
-        capacitance = figures.capacitance[pin]
         lines += [f"    pin ({pin}) {{", *(["      clock : true;"] if pin in clocks else []),
+                  *(f"      {line}" for line in extra.get(pin, [])),
                   "      direction : input;", "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;", f"      capacitance : {number(capacitance['capacitance'])};",
-                  f"      rise_capacitance : {number(capacitance['rise'])};",
-                  f"      fall_capacitance : {number(capacitance['fall'])};"]
+                  "      related_ground_pin : VSS;", *capacitance_lines(figures.capacitance[pin])]
         for constraint in figures.constraints:
             if constraint.data != pin:
                 continue
@@ -129,21 +142,49 @@ def cell_lines(figures: CellFigures, area: float) -> list[str]:
                       "      }"]
         lines.append("    }")
 
-    lines += [f"    pin ({kind.output}) {{", "      direction : output;", f'      function : "{FUNCTIONS[kind.name]}";',
-              "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-              f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};"]
-    for arc in figures.arcs:
+    for output in kind.outputs:
+        lines += output_lines(figures, output, extra.get(output.pin, []))
+    lines.append("  }")
+    return lines
+
+
+def capacitance_lines(capacitance: dict) -> list[str]:
+    return [f"      capacitance : {number(capacitance['capacitance'])};",
+            f"      rise_capacitance : {number(capacitance['rise'])};",
+            f"      fall_capacitance : {number(capacitance['fall'])};"]
+
+
+def output_lines(figures: CellFigures, output, extra: list[str]) -> list[str]:
+    """One output pin: its function, arcs, three-state disable tables and energies."""
+    arcs = [arc for arc in figures.arcs if arc.pin == output.pin]
+    lines = [f"    pin ({output.pin}) {{", "      direction : output;", f'      function : "{output.function}";',
+             *([f'      three_state : "{output.three_state}";'] if output.three_state else []),
+             *(f"      {line}" for line in extra),
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};"]
+    # a three-state output's own capacitance, measured with the driver off
+    if output.pin in figures.capacitance:
+        lines += capacitance_lines(figures.capacitance[output.pin])
+    for arc in arcs:
         lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                   f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
         for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += table_lines(group, "delay_template", getattr(arc, group), "        ")
         lines.append("      }")
-    for arc in figures.arcs:
+    for disable in figures.disables:
+        if disable.pin != output.pin:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{disable.related}";',
+                  f"        timing_sense : {disable.sense};", "        timing_type : three_state_disable;"]
+        for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += table_lines(group, DISABLE_TEMPLATE, getattr(disable, group), "        ")
+        lines.append("      }")
+    for arc in arcs:
         lines += ["      internal_power () {", f'        related_pin : "{arc.related}";',
                   *table_lines("rise_power", "energy_template", arc.rise_power, "        "),
                   *table_lines("fall_power", "energy_template", arc.fall_power, "        "),
                   "      }"]
-    lines += ["    }", "  }"]
+    lines.append("    }")
     return lines
 
 
@@ -157,7 +198,8 @@ def plain_cell_lines(name: str, area: float) -> list[str]:
 
 def library_text(corner: Corner, figures: list, areas: dict[str, float], slews, loads, constraint_slews) -> str:
     """A library of characterised cells (CellFigures) and plain ones (netlists.Cell with no transistors)."""
-    lines = header(corner, slews, loads, constraint_slews)
+    disables = any(isinstance(cell, CellFigures) and cell.disables for cell in figures)
+    lines = header(corner, slews, loads, constraint_slews, disables)
     for cell in figures:
         if isinstance(cell, CellFigures):
             lines += cell_lines(cell, areas[cell.cell])

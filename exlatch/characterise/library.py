@@ -35,6 +35,17 @@ class ArcTables:
 
 
 @dataclass
+class DisableTables:
+    related: str
+    pin: str
+    sense: str
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+
+
+@dataclass
 class Constraint:
     timing_type: str
     data: str
@@ -53,6 +64,7 @@ class CellFigures:
     constraints: list = field(default_factory=list)
     pulses: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    disables: list = field(default_factory=list)
 
 
 def run_task(task: tuple):
@@ -76,6 +88,9 @@ def run_task(task: tuple):
     if what == "leakage":
         (state,) = rest
         return runs.leakage(setup, state)
+    if what == "disable":
+        disable, slew = rest
+        return runs.disable_timing(setup, disable, slew)
     raise ValueError(f"unknown task {what}")
 
 
@@ -134,6 +149,9 @@ class Characteriser:
                 yield key, ("charge", setup, charge)
             for state in kind.states:
                 yield key, ("leakage", setup, state)
+            for disable in kind.disables:
+                for slew in self.base_slews:
+                    yield key, ("disable", setup, disable, slew)
 
     def second_round(self, key):
         """Rows and columns that the bends of the first round's delays ask for."""
@@ -195,9 +213,9 @@ class Characteriser:
         elif what == "race":
             race, related, constrained = rest
             self.results[key, what, race, related, constrained] = result
-        elif what == "pulse":
-            pulse, slew = rest
-            self.results[key, what, pulse, slew] = result
+        elif what in ("pulse", "disable"):
+            item, slew = rest
+            self.results[key, what, item, slew] = result
         else:
             self.results[key, what, rest[0]] = result
 
@@ -256,6 +274,18 @@ class Characteriser:
         for clock, rows in figures.pulses.items():
             figures.pulses[clock] = Table(constraint_slews, None,
                                           [slowest([row[index] for row in rows]) for index in range(len(constraint_slews))])
+
+        # disable delays and transitions in ns, over the input slew alone
+        releases = {}
+        for disable in kind.disables:
+            releases.setdefault((disable.related, disable.pin, disable.sense), {})[disable.from_low] = disable
+        for (related, pin, sense), edges in releases.items():
+            def disable_table(disable, column):
+                return Table(tuple(s / NS for s in self.base_slews), None,
+                             [self.results[key, "disable", disable, slew][column] / NS for slew in self.base_slews])
+            rise, fall = edges[True], edges[False]
+            figures.disables.append(DisableTables(related, pin, sense, disable_table(rise, 0), disable_table(rise, 1),
+                                                  disable_table(fall, 0), disable_table(fall, 1)))
 
         # leakage in pW
         figures.leakage = [(state.when, self.results[key, "leakage", state] * 1e12) for state in kind.states]

@@ -78,10 +78,10 @@ def crossing(time, values, level: float, rising: bool, after: float = float("-in
 
 
 def delay(time, source, target, vdd: float, source_rising: bool, target_rising: bool,
-          after: float = float("-inf"), threshold: float = 0.5) -> float:
-    """Delay from the source's threshold crossing to the target's."""
+          after: float = float("-inf"), threshold: float = 0.5, early: bool = False) -> float:
+    """Delay from the source's threshold crossing to the target's; with `early` the target may cross first."""
     start = crossing(time, source, threshold * vdd, source_rising, after)
-    return crossing(time, target, threshold * vdd, target_rising, start) - start
+    return crossing(time, target, threshold * vdd, target_rising, after if early else start) - start
 
 
 def transition(time, values, vdd: float, rising: bool, after: float = float("-inf"),
@@ -90,6 +90,39 @@ def transition(time, values, vdd: float, rising: bool, after: float = float("-in
     first, second = (lower, upper) if rising else (upper, lower)
     start = crossing(time, values, first * vdd, rising, after)
     return crossing(time, values, second * vdd, rising, start) - start
+
+
+def enabled_share(time, current, after: float) -> list[float]:
+    """A current as a share of its value at `after`."""
+    on = value_at(time, current, after)
+    if on == 0:
+        raise MeasureError(f"no current at {after:.4g} s to take a share of")
+    return [value / on for value in current]
+
+
+def release(time, control, current, vdd: float, control_rising: bool, after: float, share: float = 0.1) -> float:
+    """Time from the control's 50% crossing to the last fall of a current through a share of its value at `after`."""
+    ratio = enabled_share(time, current, after)
+    if ratio[-1] > share:
+        raise MeasureError(f"current never falls to {share:.0%} of its enabled value; "
+                           f"it ends at {ratio[-1]:.1%}")
+    start = crossing(time, control, 0.5 * vdd, control_rising, after)
+    return crossing(time, ratio, share, False, after, last=True) - start
+
+
+def release_transition(time, current, after: float, upper: float = 0.9, lower: float = 0.1) -> float:
+    """Time between the last falls of a current through two shares of its value at `after`."""
+    ratio = enabled_share(time, current, after)
+    high = crossing(time, ratio, upper, False, after, last=True)
+    try:
+        low = crossing(time, ratio, lower, False, after, last=True)
+    except MeasureError:
+        raise MeasureError(f"current never falls to {lower:.0%} of its enabled value; "
+                           f"it ends at {ratio[-1]:.1%}") from None
+    if low <= high:
+        raise MeasureError(f"current last falls through {upper:.0%} at {high:.4g} s, "
+                           f"not before its last fall through {lower:.0%} at {low:.4g} s")
+    return low - high
 
 
 def settled(values, vdd: float, level: int, share: float = 0.1) -> bool:

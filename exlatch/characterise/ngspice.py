@@ -17,6 +17,11 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|cou
                     r"unknown (subckt|model|parameter)|measurement .* failed", re.IGNORECASE)
 
 
+# switch that sets a floating output before an enable edge
+PULL_OHMS = 100
+PULL_EDGE = 20e-12
+
+
 class RunError(RuntimeError):
     """An ngspice run that did not give its output."""
 
@@ -65,11 +70,16 @@ class Deck:
     stimulus: Stimulus
     stop: float
     max_step: float
-    load_pin: str
+    load_pin: str | None
     loads: list[float]
     saves: list[str]
-    outputs: dict[str, float] = field(default_factory=dict)
+    # other outputs, each loaded like the measured one
+    outputs: tuple = ()
     options: str = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+    # pins held at a fixed voltage
+    held: dict[str, float] = field(default_factory=dict)
+    # outputs tied to a voltage through a switch for a while: (pin, volts, closes, opens)
+    pulls: tuple = ()
 
     def text(self, root: Path) -> str:
         ports = subckt_ports(self.netlist, self.cell)
@@ -77,16 +87,28 @@ class Deck:
                  f".option {self.options}", f"vdd_supply VDD 0 {self.corner.vdd:g}", "vss_supply VSS 0 0"]
         for pin in self.stimulus.initial:
             lines.append(f"v_{pin} {pin} 0 pwl({self.stimulus.pwl(pin, self.corner.vdd)})")
+        lines += [f"v_{pin} {pin} 0 {volts:g}" for pin, volts in self.held.items()]
         lines.append(f"xcell {' '.join(ports)} {self.cell}")
-        lines.append(f"cload {self.load_pin} 0 {self.loads[0]:.6e}")
-        for pin, capacitance in self.outputs.items():
-            lines.append(f"cother_{pin} {pin} 0 {capacitance:.6e}")
+        for pin, volts, closes, opens in self.pulls:
+            edge = PULL_EDGE
+            lines += [f"vpull_level_{pin} pull_level_{pin} 0 {volts:g}",
+                      f"vpull_control_{pin} pull_control_{pin} 0 pwl(0 0 {closes:.6e} 0 {closes + edge:.6e} 1 "
+                      f"{opens - edge:.6e} 1 {opens:.6e} 0)",
+                      f"spull_{pin} {pin} pull_level_{pin} pull_control_{pin} 0 pull_switch"]
+        if self.pulls:
+            lines.append(f".model pull_switch sw(vt=0.5 vh=0 ron={PULL_OHMS:g} roff=1e12)")
+        if self.load_pin is not None:
+            lines.append(f"cload {self.load_pin} 0 {self.loads[0]:.6e}")
+        for pin in self.outputs:
+            lines.append(f"cother_{pin} {pin} 0 {self.loads[0]:.6e}")
 
         lines += [".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=9"]
         for index, load in enumerate(self.loads):
             if index:
-                lines.append(f"alter cload {load:.6e}")
+                if self.load_pin is not None:
+                    lines.append(f"alter cload {load:.6e}")
+                lines += [f"alter cother_{pin} {load:.6e}" for pin in self.outputs]
             lines.append(f"tran {self.max_step:.4e} {self.stop:.6e} 0 {self.max_step:.4e}")
             lines.append(f"wrdata out{index}.txt {' '.join(self.saves)}")
         lines += ["quit", ".endc", ".end"]

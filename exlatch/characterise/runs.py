@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.characterise import measure, ngspice
-from exlatch.characterise.cells import Arc, Charge, Kind, Pulse, Race, State
+from exlatch.characterise.cells import Arc, Charge, Disable, Kind, Pulse, Race, State
 from exlatch.characterise.corners import Corner
 from exlatch.characterise.search import SearchError, bisect
 from exlatch.characterise.stimulus import Stimulus, StimulusError, ramp_of, walk
@@ -21,11 +21,20 @@ STEP = 2 * NS
 SETTLE_PER_PF = 25 * NS
 MAX_STEP = 20 * PS
 
+# a released output is held for this share of a step and let go this share before the input ramp
+PULL_SHARE = 0.8
+RELEASE_SHARE = 0.02
+
 # constraint and pulse searches
 SEARCH_STEPS = 12
 LIGHT_LOAD = 0.001 * PF
 START_SHARE = 0.1
 GLITCH_SHARE = 0.5
+
+# three-state release: current shares that count as letting go and as let go, and the least enabled current
+RELEASE_START_SHARE = 0.9
+RELEASE_SHARE = 0.1
+ON_CURRENT = 1e-6
 
 
 class CharacteriseError(RuntimeError):
@@ -44,9 +53,14 @@ class Setup:
     root: Path
     folder: Path
 
-    def deck(self, title, stimulus, stop, load_pin, loads, saves) -> ngspice.Deck:
+    def deck(self, title, stimulus, stop, load_pin, loads, saves, held=None, pulls=()) -> ngspice.Deck:
+        # give every output that no source drives the measured pin's load
+        held = dict(held or {})
+        driven = set(stimulus.initial) | set(held)
+        others = tuple(pin for pin in self.kind.output_pins if pin != load_pin and pin not in driven)
         return ngspice.Deck(f"{self.cell} {title} at {self.corner.name}", self.corner, self.netlist, self.cell,
-                            stimulus, stop, MAX_STEP, load_pin, list(loads), saves)
+                            stimulus, stop, MAX_STEP, None if load_pin in driven else load_pin, list(loads), saves,
+                            others, held=held, pulls=tuple(pulls))
 
 
 def step_for(load: float) -> float:
@@ -70,8 +84,11 @@ def waveforms(folder: Path, index: int, run: str) -> measure.Waveforms:
 
 
 def check_start(run: str, wave: measure.Waveforms, pin: str, level: int, before: float, vdd: float) -> None:
+    """Fail when the pin stands too far from its rail towards the other one.
+
+    A floating three-state output can be kicked past its rail when an input moves, which is still its level."""
     volts = measure.value_at(wave.time, wave[f"v({pin})"], before)
-    if abs(volts - level * vdd) > START_SHARE * vdd:
+    if (level * vdd - volts if level else volts) > START_SHARE * vdd:
         raise CharacteriseError(f"{run}: {pin} is at {volts:.3f} V before the edge, not at logic {level}")
 
 
@@ -85,9 +102,17 @@ def arc_row(setup: Setup, arc: Arc, slew: float, loads: list[float], energy: boo
     stop = edge + ramp + step_for(max(loads))
     what = "energy" if energy else "delay"
     run = f"{setup.folder.name}/{what}_{arc.name}_{slew / NS:.4g}ns"
-    saves = [f"v({arc.related})", f"v({arc.pin})"] + (["i(vdd_supply)"] if energy else [])
+    others = [pin for pin in setup.kind.output_pins if pin != arc.pin] if energy else []
+    saves = ([f"v({arc.related})", f"v({arc.pin})"] + [f"v({pin})" for pin in others]
+             + (["i(vdd_supply)"] if energy else []))
     try:
-        folder = ngspice.run(setup.deck(f"{what} {arc.name}", stimulus, stop, arc.pin, loads, saves),
+        # a released three-state output is switched to the other rail and let go just before the edge
+        pulls = []
+        if arc.released:
+            ramp_start = edge - 0.5 * ramp
+            pulls.append((arc.pin, (0 if arc.output_rising else 1) * vdd, ramp_start - PULL_SHARE * step_for(max(loads)),
+                          ramp_start - RELEASE_SHARE * step_for(max(loads))))
+        folder = ngspice.run(setup.deck(f"{what} {arc.name}", stimulus, stop, arc.pin, loads, saves, pulls=pulls),
                              setup.folder / run.split("/", 1)[1], setup.root)
         rows = []
         for index, load in enumerate(loads):
@@ -95,11 +120,13 @@ def arc_row(setup: Setup, arc: Arc, slew: float, loads: list[float], energy: boo
             start = edge - 0.5 * ramp
             check_start(run, wave, arc.pin, 0 if arc.output_rising else 1, start, vdd)
             if energy:
-                rows.append((supply_energy(wave, start, vdd) - (load * vdd * vdd if arc.output_rising else 0.0),))
+                rows.append((internal_energy(wave, start, vdd, load, arc.output_rising, others),))
             else:
                 source, target = wave[f"v({arc.related})"], wave[f"v({arc.pin})"]
                 rising = dict(arc.edge)[arc.related] == 1
-                rows.append((measure.delay(wave.time, source, target, vdd, rising, arc.output_rising, start),
+                # an output can cross before a slow input does, which is a negative delay
+                rows.append((measure.delay(wave.time, source, target, vdd, rising, arc.output_rising, start,
+                                           early=True),
                              measure.transition(wave.time, target, vdd, arc.output_rising, start)))
         return rows
     except FAILURES as error:
@@ -113,6 +140,23 @@ def supply_energy(wave: measure.Waveforms, start: float, vdd: float) -> float:
     standing = measure.value_at(wave.time, current, start)
     drawn = measure.integral(wave.time, current, start, stop) - standing * (stop - start)
     return -drawn * vdd
+
+
+def internal_energy(wave: measure.Waveforms, start: float, vdd: float, load: float, rising: bool,
+                    others: list[str]) -> float:
+    """Supply energy of an edge less the charge put on each rising output's load.
+
+    An edge that moves several outputs fires the internal_power group of each, so the energy is shared equally
+    among the outputs that moved."""
+    energy = supply_energy(wave, start, vdd) - (load * vdd * vdd if rising else 0.0)
+    moved = 1
+    for pin in others:
+        before, after = measure.value_at(wave.time, wave[f"v({pin})"], start), wave[f"v({pin})"][-1]
+        if round(before / vdd) != round(after / vdd):
+            moved += 1
+            if after > before:
+                energy -= load * vdd * vdd
+    return energy / moved
 
 
 def race_works(setup: Setup, race: Race, offset: float, related_slew: float, constrained_slew: float,
@@ -205,7 +249,8 @@ def pin_charge(setup: Setup, charge: Charge) -> dict[str, float]:
     run = f"{setup.folder.name}/{charge.name}"
     saves = [f"i(v_{pin})" for pin in charge.pins]
     try:
-        folder = ngspice.run(setup.deck(charge.name, stimulus, stop, setup.kind.output, [LIGHT_LOAD], saves),
+        folder = ngspice.run(setup.deck(charge.name, stimulus, stop, setup.kind.output_pins[0], [LIGHT_LOAD],
+                                        saves),
                              setup.folder / charge.name, setup.root)
         wave = waveforms(folder, 0, run)
         found = {}
@@ -231,12 +276,14 @@ def input_energy(setup: Setup, charge: Charge, slew: float) -> float:
     name = f"energy_{charge.pins[0]}_{'rise' if charge.rising[0] else 'fall'}_{slew / NS:.4g}ns"
     run = f"{setup.folder.name}/{name}"
     try:
-        folder = ngspice.run(setup.deck(name, stimulus, stop, setup.kind.output, [LIGHT_LOAD],
-                                        [f"v({setup.kind.output})", "i(vdd_supply)"]),
+        pins = setup.kind.output_pins
+        folder = ngspice.run(setup.deck(name, stimulus, stop, pins[0], [LIGHT_LOAD],
+                                        [f"v({pin})" for pin in pins] + ["i(vdd_supply)"]),
                              setup.folder / name, setup.root)
         wave = waveforms(folder, 0, run)
-        if measure.excursion(wave[f"v({setup.kind.output})"], vdd, round(wave[f"v({setup.kind.output})"][0] / vdd)) > START_SHARE:
-            raise CharacteriseError(f"{run}: the output moved on an edge that should leave it standing")
+        for pin in pins:
+            if measure.excursion(wave[f"v({pin})"], vdd, round(wave[f"v({pin})"][0] / vdd)) > START_SHARE:
+                raise CharacteriseError(f"{run}: {pin} moved on an edge that should leave it standing")
         return supply_energy(wave, start, vdd)
     except FAILURES as error:
         raise CharacteriseError(f"{run}: {error}") from None
@@ -249,13 +296,14 @@ def leakage(setup: Setup, state: State) -> float:
     stimulus = walk(path, STEP, QUICK_SLEW)
     stop = len(path) * STEP + STEP
     nets = [f"xcell.{net}" for net in ngspice.internal_nets(setup.netlist, setup.cell)]
+    pins = list(setup.kind.output_pins)
     run = f"{setup.folder.name}/{state.name}"
     try:
-        folder = ngspice.run(setup.deck(state.name, stimulus, stop, setup.kind.output, [LIGHT_LOAD],
-                                        [f"v({net})" for net in nets + [setup.kind.output]]),
+        folder = ngspice.run(setup.deck(state.name, stimulus, stop, pins[0], [LIGHT_LOAD],
+                                        [f"v({net})" for net in nets + pins]),
                              setup.folder / state.name / "reach", setup.root)
         wave = waveforms(folder, 0, run)
-        guesses = {net: wave[f"v({net})"][-1] for net in nets + [setup.kind.output]}
+        guesses = {net: wave[f"v({net})"][-1] for net in nets + pins}
         levels = path[-1]
         sources = ["vdd_supply"] + [f"v_{pin}" for pin in levels]
         point = ngspice.OperatingPoint(state.name, setup.corner, setup.netlist, setup.cell, levels, guesses,
@@ -270,3 +318,44 @@ def leakage(setup: Setup, state: State) -> float:
     if power <= 0:
         raise CharacteriseError(f"{run}: leakage power {power:.3g} W is not positive")
     return power
+
+
+def disable_timing(setup: Setup, disable: Disable, slew: float) -> tuple[float, float]:
+    """Delay and transition of a three-state output letting go, at one input slew.
+
+    A source holds the output at VDD/2 while the enables move to off. The delay runs from the 50% crossing of the
+    related enable to the time when the current that the cell takes through the output has fallen to a tenth of
+    its enabled value. The transition is the time that current takes to fall from 90% to 10% of its enabled
+    value, at the last crossing of each level, and is written as measured because the slew derate is 1. The
+    output's voltage is fixed, so neither figure depends on the load."""
+    vdd = setup.corner.vdd
+    step = step_for(LIGHT_LOAD)
+    stimulus = walk([vector_of(vector) for vector in disable.path], step, QUICK_SLEW)
+    edge = len(disable.path) * step + ramp_of(slew)
+    stimulus.move(edge, vector_of(disable.edge), slew)
+    start = edge - 0.5 * ramp_of(slew)
+    stop = edge + ramp_of(slew) + step
+    name = f"{disable.name}_{slew / NS:.4g}ns"
+    run = f"{setup.folder.name}/{name}"
+    saves = [f"v({disable.related})", f"i(v_{disable.pin})"]
+    try:
+        folder = ngspice.run(setup.deck(disable.name, stimulus, stop, disable.pin, [LIGHT_LOAD], saves,
+                                        held={disable.pin: 0.5 * vdd}),
+                             setup.folder / name, setup.root)
+        wave = waveforms(folder, 0, run)
+
+        # take the current into the cell, which ngspice gives as the source's current from its + node
+        current = [-value for value in wave[f"i(v_{disable.pin})"]]
+        on = measure.value_at(wave.time, current, start)
+        pulling = on if disable.from_low else -on
+        if pulling < ON_CURRENT:
+            raise CharacteriseError(f"{run}: the driver does not pull {disable.pin} "
+                                    f"{'low' if disable.from_low else 'high'} before the edge ({on:.3g} A in)")
+
+        # measure the transition first, since the delay's own check would hide a current that rebounds
+        transition = measure.release_transition(wave.time, current, start, RELEASE_START_SHARE, RELEASE_SHARE)
+        rising = dict(disable.edge)[disable.related] == 1
+        delay = measure.release(wave.time, wave[f"v({disable.related})"], current, vdd, rising, start, RELEASE_SHARE)
+        return delay, transition
+    except FAILURES as error:
+        raise CharacteriseError(f"{run}: {error}") from None

@@ -24,6 +24,19 @@ FIXED_ROLE_ORDER = {
     "inverter": 0,
     "stack": 1,
     "keeper": 2,
+
+    # clock gate
+    "clock": 3,
+    "pass": 4,
+    "feedback": 4,
+    "store": 4,
+    "nand": 5,
+    "output": 6,
+
+    # word-line driver, whose pass gate shares rank 4 with the input inverter
+    "drive_w": 3,
+    "input": 4,
+    "drive_w_n": 5,
 }
 CHAIN_ROLE = re.compile(r"chain(\d+)$")
 CHAIN_BASE = 10

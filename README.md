@@ -59,10 +59,13 @@ Where signoff itself cannot serve the design, the row in `signoff/pending` start
 | exl_celem2_1 | inverting two-input C-element with a conditional keeper | draw |
 | exl_gglatch_d2_1 | guard-gate latch bit, delay depth 2 | draw |
 | exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | draw |
+| exl_wcgate_1 | latch-based write-enable clock gate | draw |
+| exl_wldrv_1 | word-line driver with W and W_N switching together | draw |
+| exl_rdrv_1 | three-state read driver, inverting | draw |
 | exl_tap_1 | well and substrate tie column, two sites | draw |
 | exl_fill_1, exl_fill_2, exl_fill_4 | fill of one, two and four sites | draw |
 
-doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes the three cells with transistors too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them. The tap and fills have no transistor for lclayout to place.
+doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes the C-element and the bits too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them. The same holds for the two drivers, and lclayout's router does not close the clock gate. The tap and fills have no transistor for lclayout to place.
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
