@@ -563,7 +563,7 @@ def test_disable_delay_against_a_dc_sweep(tmp_path):
     setup = runs.Setup(CORNER, netlist, "exl_rdrv_1", cells.rdrv(), root, tmp_path / "work")
     slew = 10 * tables.SLEWS_NS[-1] * NS
     for disable in cells.rdrv().disables:
-        transient, _ = runs.disable_timing(setup, disable, slew)
+        transient, transition = runs.disable_timing(setup, disable, slew)
 
         # sweep OE down with OE_N its complement, Z held at mid-rail
         data = dict(disable.path[-1])["A"]
@@ -577,12 +577,19 @@ def test_disable_delay_against_a_dc_sweep(tmp_path):
         rows = [[float(word) for word in line.split()] for line in (folder / "sweep.txt").read_text().splitlines()]
         volts = [row[1] for row in rows]
         share = [row[-1] / rows[0][-1] for row in rows]
-        index = next(index for index, value in enumerate(share) if value <= runs.RELEASE_SHARE)
-        fraction = (share[index - 1] - runs.RELEASE_SHARE) / (share[index - 1] - share[index])
-        tenth = volts[index - 1] + fraction * (volts[index] - volts[index - 1])
 
-        # OE falls at VDD per ramp; the delay runs from its 50% point to the 10% voltage
+        def crossing(level):
+            index = next(index for index, value in enumerate(share) if value <= level)
+            fraction = (share[index - 1] - level) / (share[index - 1] - share[index])
+            return volts[index - 1] + fraction * (volts[index] - volts[index - 1])
+
+        tenth, ninetieth = crossing(runs.RELEASE_SHARE), crossing(runs.RELEASE_START_SHARE)
+
+        # OE falls at VDD per ramp; the delay runs from its 50% point to the 10% voltage, the transition from 90% to 10%
         swept = (VDD / 2 - tenth) / VDD * ramp_of(slew)
-        print(f"{disable.name}: transient {transient / NS * 1000:.2f} ps, DC sweep {swept / NS * 1000:.2f} ps "
-              f"(OE at {tenth:.4f} V)")
+        swept_transition = (ninetieth - tenth) / VDD * ramp_of(slew)
+        print(f"{disable.name}: delay transient {transient / NS * 1000:.2f} ps, DC sweep {swept / NS * 1000:.2f} ps "
+              f"(OE at {tenth:.4f} V); transition transient {transition / NS * 1000:.2f} ps, "
+              f"DC sweep {swept_transition / NS * 1000:.2f} ps (OE from {ninetieth:.4f} V)")
         assert transient == pytest.approx(swept, rel=0.1)
+        assert transition == pytest.approx(swept_transition, rel=0.1)

@@ -21,9 +21,9 @@ STEP = 2 * NS
 SETTLE_PER_PF = 25 * NS
 MAX_STEP = 20 * PS
 
-# a released output is held for this share of a step and let go this share before the input ramp
+# a released output is held from this share of a step before the input ramp until this share before it
 PULL_SHARE = 0.8
-RELEASE_SHARE = 0.02
+LET_GO_SHARE = 0.1
 
 # constraint and pulse searches
 SEARCH_STEPS = 12
@@ -111,7 +111,7 @@ def arc_row(setup: Setup, arc: Arc, slew: float, loads: list[float], energy: boo
         if arc.released:
             ramp_start = edge - 0.5 * ramp
             pulls.append((arc.pin, (0 if arc.output_rising else 1) * vdd, ramp_start - PULL_SHARE * step_for(max(loads)),
-                          ramp_start - RELEASE_SHARE * step_for(max(loads))))
+                          ramp_start - LET_GO_SHARE * step_for(max(loads))))
         folder = ngspice.run(setup.deck(f"{what} {arc.name}", stimulus, stop, arc.pin, loads, saves, pulls=pulls),
                              setup.folder / run.split("/", 1)[1], setup.root)
         rows = []
