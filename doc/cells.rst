@@ -47,7 +47,7 @@ exl_rdrv_1      three-state inverter, two fingers of each of its four devices   
 
 In the clock gate, EN passes a transmission gate into the storage node while CLK is low, and a clocked inverter holds that node while CLK is high. A NAND gate of CLK and the stored enable drives GCLK through an inverter. GCLK can therefore rise only with CLK, and an EN that moves while CLK is high changes nothing until CLK has fallen. The Liberty marks the cell as an integrated clock gate (``latch_posedge``), and EN has its setup and hold against the rising edge of CLK.
 
-The word-line driver takes W through an inverter and a two-finger output stage. W_N takes the same number of stages, with an always-on transmission gate (its nMOS gate on VDD and its pMOS gate on VSS) in the place of the inverter, so that the two outputs switch together. The transmission gate was narrowed from 0.64/1.00 um to 0.44/0.66 um until W_N and W crossed 50% within 1 ps of each other, at 0.035 pF on both outputs and at both corners, on the extracted cell. The load is that of the W and W_N pins of eight bits (1.9 fF each in the Liberty) and about 20 fF of wire along one word row. A single-output kit buffer cannot give both polarities without a skew of one stage.
+The word-line driver takes W through an inverter and a two-finger output stage. W_N takes the same number of stages, with an always-on transmission gate (its nMOS gate on VDD and its pMOS gate on VSS) in the place of the inverter, so that the two outputs switch together. The transmission gate was narrowed from 0.64/1.00 um to 0.44/0.66 um in a scan of six widths, each drawn, extracted and simulated at 0.035 pF on both outputs by a throw-away deck that is not part of the project. At the first width W_N led W by 14 to 27 ps. The libraries now put the two 50% crossings within 1 ps of each other at both corners (the timing tables below), and ``tests/test_drivers.py`` fails past 10 ps. The load is that of the W and W_N pins of eight bits (1.9 fF each in the Liberty) and about 20 fF of wire along one word row. A single-output kit buffer cannot give both polarities without a skew of one stage.
 
 The read driver's data devices sit next to Z and its enable devices next to the rails, as in sg13g2_einvn_2, with two fingers of 0.74 um nMOS and 1.12 um pMOS. OE and OE_N must be driven as a complementary pair, as the read word-line driver does. The load is the off-state Z of eight read drivers on one bit line (about 6 fF each) and its wire. While the driver is off, the input pair whose gate is on joins its inner node to Z, so the Z capacitance in the Liberty, which is measured with the driver off, is about twice the capacitance of Z's own junctions and wiring.
 
@@ -95,7 +95,7 @@ Timing
 
 The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64 with the characteriser of this change, which are equal to the ones in ``views/lib``. The libraries of the bits and the C-element are byte-equal to those that ``.ci/run`` built in a clean clone of commit 0a992c2. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
+The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64 with the characteriser of this change, which are equal to the ones in ``views/lib``. The cells of the bits and the C-element in them are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 
