@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from exlatch.characterise.corners import kit_root, model_lines, osdi_lines, read_corners
+from exlatch.characterise.measure import MeasureError, integral, read_wrdata
 from exlatch.characterise.ngspice import RunError, printed, run_text
 from exlatch.liberty_tables import Liberty, LibertyError
 
@@ -50,25 +51,13 @@ def spice_number(text):
 
 
 def simulate(text, folder):
-    """Run one deck and return its out.txt columns, failing the test with the run folder on any fault."""
+    """Run one deck and return its time and saved columns, failing the test with the run folder on any fault."""
     try:
         run_text(text, folder, "deck")
-    except RunError as error:
+        wave = read_wrdata(folder / "out.txt", str(folder))
+    except (RunError, MeasureError) as error:
         pytest.fail(str(error))
-    output = folder / "out.txt"
-    if not output.is_file():
-        pytest.fail(f"{folder}: ngspice wrote no out.txt")
-    lines = [line.split() for line in output.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        pytest.fail(f"{folder}: out.txt holds no waveform")
-    names = lines[0]
-    try:
-        rows = [[float(word) for word in line] for line in lines[1:]]
-    except ValueError as error:
-        pytest.fail(f"{folder}: out.txt cannot be read as numbers ({error})")
-    if any(len(row) != len(names) for row in rows):
-        pytest.fail(f"{folder}: out.txt has rows of the wrong length")
-    return [list(column) for column in zip(*rows)]
+    return [wave.time, *wave.columns.values()]
 
 
 def header(title, corner, netlist, root):
@@ -378,14 +367,6 @@ def driver_deck(netlist, corner, root, level):
     return "\n".join(lines) + "\n"
 
 
-def integral(times, values, start, end):
-    total = 0.0
-    for index in range(1, len(times)):
-        if start <= times[index - 1] and times[index] <= end:
-            total += 0.5 * (values[index] + values[index - 1]) * (times[index] - times[index - 1])
-    return total
-
-
 def simulated_capacitances(netlist, corner, root):
     """Greatest charge over VDD of either Z edge, for A low and for A high."""
     found = {}
@@ -398,21 +379,6 @@ def simulated_capacitances(netlist, corner, root):
         print(f"  ngspice A={level}: Z rise {edges['rise'] / FF:.3f} fF, fall {edges['fall'] / FF:.3f} fF")
         found[level] = max(edges.values())
     return found
-
-
-def liberty_capacitance(path, cell, pin):
-    """Pin capacitance in farads, or None when the file or the cell is absent."""
-    if not path.is_file():
-        return None
-    text = path.read_text(errors="replace")
-    if not re.search(rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)", text):
-        return None
-    unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
-    scale = float(unit.group(1)) * SUFFIXES[unit.group(2)[0].lower()] if unit else 1e-12
-    try:
-        return Liberty(path).attribute(cell, "capacitance", pin) * scale
-    except LibertyError as error:
-        pytest.fail(str(error))
 
 
 def total(terms, leave_out=()):
@@ -483,13 +449,28 @@ def test_driver_off_capacitance_matches_hand(corner_name):
     assert not within(missing, greatest), \
         f"the greatest hand figure without junctions is still within {TOLERANCE:.0%} of ngspice"
 
-    # compare the Liberty pin capacitance with the greatest hand figure
-    liberty = ROOT / f"build/lib/{corner.name}/exlatch_{corner.name}.lib"
-    listed = liberty_capacitance(liberty, "exl_rdrv_1", "Z")
-    if listed is None:
-        print(f"  Liberty comparison not run: {liberty} is absent or holds no exl_rdrv_1")
-        return
+    # compare the committed Liberty's pin capacitance, in pF, with the greatest hand figure
+    liberty = ROOT / f"views/lib/exlatch_{corner.name}.lib"
+    try:
+        listed = Liberty(liberty).attribute("exl_rdrv_1", "capacitance", "Z") * 1e-12
+    except LibertyError as error:
+        pytest.fail(str(error))
     print(f"  Liberty {listed / FF:.3f} fF, hand {hand / FF:.3f} fF, ratio {listed / hand:.3f}")
     assert abs(listed / hand - 1.0) <= TOLERANCE, \
         f"{liberty}: exl_rdrv_1 pin Z capacitance {listed / FF:.3f} fF is not within {TOLERANCE:.0%} " \
         f"of the hand figure {hand / FF:.3f} fF"
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(gclk)\n0 0\n1e-12 not\n"])
+def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, text):
+    def fake_run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        if text is not None:
+            (folder / "out.txt").write_text(text)
+        return folder
+
+    monkeypatch.setitem(globals(), "run_text", fake_run)
+    with pytest.raises(pytest.fail.Exception) as raised:
+        simulate("* no deck\n", tmp_path / "run")
+    print(raised.value)
+    assert str(tmp_path / "run") in str(raised.value)

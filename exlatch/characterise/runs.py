@@ -84,9 +84,7 @@ def waveforms(folder: Path, index: int, run: str) -> measure.Waveforms:
 
 
 def check_start(run: str, wave: measure.Waveforms, pin: str, level: int, before: float, vdd: float) -> None:
-    """Fail when the pin stands too far from its rail towards the other one.
-
-    A floating three-state output can be kicked past its rail when an input moves, which is still its level."""
+    """Fail when the pin stands too far from its rail towards the other one; past its own rail is still its level."""
     volts = measure.value_at(wave.time, wave[f"v({pin})"], before)
     if (level * vdd - volts if level else volts) > START_SHARE * vdd:
         raise CharacteriseError(f"{run}: {pin} is at {volts:.3f} V before the edge, not at logic {level}")
