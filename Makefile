@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block views datasheet study-table bit-d4 study-checks unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -44,6 +44,10 @@ bit-d4: $(VENV)/installed
 study-checks: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
 	@$(call timed,$(PYTHON) -m exlatch study stages && $(PYTHON) -m exlatch.study.kitchain,guard-delay checks)
+
+# every setup, hold and pulse width tried in ngspice at the value that the library gives between its points
+between: $(VENV)/installed
+	@$(call timed,$(PYTHON) -m exlatch.characterise.between,constraints between points)
 
 # delays from the typical Liberty
 verilog: lib
@@ -84,6 +88,7 @@ test:
 	rm -rf build
 	$(MAKE) all
 	$(MAKE) study-checks
+	$(MAKE) between
 	$(MAKE) unit
 	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)

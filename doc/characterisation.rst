@@ -61,16 +61,78 @@ The read driver's enable arc starts with Z at the rail opposite to where it goes
 Setup, hold and pulse width
 ---------------------------
 
-Setup and hold of D are taken against the falling edge of W (with W_N rising), on a 4 by 4 table of W slew by D slew (0.0186, 0.51636, 1.263 and 2.5074 ns, the kit's constraint grid). Each is found by bisection with 12 steps between a failing and a working end, and both ends are simulated first, so an answer outside the range stops the command.
+Setup and hold of D are taken against the falling edge of W (with W_N rising), and those of the clock gate's EN against the rising edge of CLK. The bits also have a least high pulse of W. Each of these figures is the time at which the output's delay has grown by 10% over its value with the data well clear of the clock edge, or at which the output fails, whichever comes first, as library characterisers customarily define them. On the legal side of a stated figure, the output therefore comes at most 10% later than it does with the data well clear, at the table points and at the points of the check below.
 
-- Setup is the least time from D to the closing edge of W at which the bit stores the new value, with Q_N ending within 10% of its rail.
-- Hold is the least time from the closing edge of W to D at which the bit keeps the old value, with Q_N ending within 10% of its rail and never moving more than half the swing.
+=========================  ======  =============================================================  ==================
+Figure                     Output  The output must                                                Delay timed from
+=========================  ======  =============================================================  ==================
+Setup of D (bits)          Q_N     take the new value                                             D
+Hold of D (bits)           Q_N     keep the old value, moving no more than 10% of the swing
+Setup of EN rising         GCLK    rise with CLK                                                  CLK
+Setup of EN falling        GCLK    stay low, moving no more than 10% of the swing
+Hold of EN rising          GCLK    stay low, moving no more than 10% of the swing
+Hold of EN falling         GCLK    rise with CLK                                                  CLK
+Least W high pulse (bits)  Q_N     take the new value                                             W rising
+=========================  ======  =============================================================  ==================
 
-Both are measured for a rising and a falling D. A hold below zero means that D may change that long before W closes, because the C-element restores the old value once W is low.
+An output that must move fails when it ends more than 10% of the swing from its rail, or when it crosses back through half the supply after its edge. Its reference delay is taken with the data 1.5 ns clear of the clock, counted from the end of one ramp to the start of the other, and that of the pulse width with a pulse 1.5 ns longer than its ramp. Each figure is stated for a rising and a falling D or EN, and the pulse width for writing 0 and writing 1, of which the larger is stated.
 
-The clock gate's EN has its setup and hold against the rising edge of CLK on the same grid. Setup with a rising EN must let GCLK rise with CLK, and setup with a falling EN must keep GCLK within half the swing of 0 throughout. Hold with a rising EN must keep GCLK low throughout, and hold with a falling EN must leave GCLK high at the end of the run. The clock gate has no pulse-width table.
+The criterion was changed because the earlier one put each figure at the very edge of capture. It asked only that the output end at the right level, and let a standing output move up to half the swing. A second simulation of the extracted clock gate, with 30 ps slews on CLK and EN, found these cases on the legal side of the earlier library:
 
-The minimum pulse width of W is the least high pulse, from 50% to 50%, that writes the other value into the bit, found by the same bisection for each W slew. It is measured for writing 0 and for writing 1, and the larger is stated. Where the shortest pulse that the ramp allows already writes, that pulse is stated.
+============================================  ========================================  ====================================================
+Case                                          Earlier library                           Simulation
+============================================  ========================================  ====================================================
+EN rising 45 ps before CLK, typical corner    setup 42.3 ps (interpolated), in time     GCLK stays low for that cycle
+EN rising 50 ps before CLK, typical corner    in time                                   GCLK rises 185 ps after CLK instead of 79 ps
+EN falling 20 ps before CLK, typical corner   hold -22.6 ps, in time                    GCLK is 109 ps late
+EN falling 30 ps before CLK, slow corner      hold -34.0 ps, in time                    GCLK is 216 ps late and its pulse 843 ps, not 1048 ps
+============================================  ========================================  ====================================================
+
+The libraries now put all four cases on the illegal side, which ``tests/test_constraints.py`` checks on the committed libraries at the same slews. The tables then had no point between 0.0186 and 0.51636 ns, where the arrays' own slews lie.
+
+Each stated figure is the search's limit plus a guard of 2 ps and 1% of the limit. A timer reads these tables between their points, and at a capture boundary the cell turns from working to failing within a fraction of a ps. Without the guard, the check between points (below) failed at 21 of its 108 points, where a window search at the same slews put the limit up to 2.8 ps beyond the interpolated value. At four of them the clock gate let GCLK rise where it had to stay low.
+
+Search
+~~~~~~
+
+One search for each edge of D or EN gives both its setup and its hold. Each trial puts the data edge at some time against the clock edge (50% points), and setup works up to a limit while hold works from a later one. No trial can pass both, because the two expect opposite output levels. The search starts with the data 1.5 ns plus the mean of the two ramps before and after the clock, which must pass setup and hold respectively and also give the reference delays. It then bisects the wider of the two open intervals, so that its first trials narrow both, until each is 1/4096 of the range (0.75 ps at the fastest slews and 2.8 ps at the slowest). The working end of each interval is stated. A trial that contradicts an earlier one (setup passing later than where it failed, or hold failing later than where it passed) stops the command with an error. The pulse width is found by 12-step bisection between no pulse and 1.5 ns more than the ramp. A pulse narrower than its ramp turns back where its two ramps meet, short of the rail, so at slow slews the least width lies below the ramp time (0.89 ns at 2.5 ns slew at the slow corner, a pulse that peaks at 0.6 of the supply).
+
+Every search runs in one ngspice process that is fed through its pipe, so the models are read once. Each trial sets new waveforms on the inputs and runs its own transient, which starts its first edge 0.3 ns after the DC solution (the bits' pulses walk to their start state in 1 ns steps) and stops 1 ns after the last ramp has ended. A trial judges only levels and crossings of half the supply, so its time step may grow to 100 ps between edges. On six searches of the clock gate at the slow corner, 100 ps gave the same figures as 20 ps, and on four searches of the depth-2 bit at the typical corner, 50 ps and 200 ps both gave figures within 0.5 ps of those with 20 ps.
+
+Grid
+~~~~
+
+Constraint and pulse-width tables start from the slews 0.0186, 0.05, 0.1, 0.51636, 1.263 and 2.5074 ns on both axes, the kit's constraint grid with two points added where the arrays' clock and enable slews lie. As for the delays, a middle point that lies more than 10% of its value off the line through its neighbours is a bend, but for a constraint it must also lie more than 2 ps off, because a share of a value near zero means nothing. On each axis the sharpest bend over a cell's constraint tables adds the midpoints on either side of it, and every constraint of the cell is then searched at the new rows and columns. The pulse-width table takes its own bends. In the run of this change every table became 8 by 8:
+
+================  ===============  =====================================  =====================================  ====================
+Cell              Corner           Slews added, related pin               Slews added, constrained pin           Pulse slews added
+================  ===============  =====================================  =====================================  ====================
+exl_gglatch_d*_1  typ_1p20V_25C    0.075, 0.30818                         0.30818, 0.88968                       0.30818, 0.88968
+exl_gglatch_d*_1  slow_1p08V_125C  0.30818, 0.88968                       0.30818, 0.88968                       0.30818, 0.88968
+exl_wcgate_1      typ_1p20V_25C    0.30818, 0.88968                       0.30818, 0.88968                       none
+exl_wcgate_1      slow_1p08V_125C  0.075, 0.30818                         0.075, 0.30818                         none
+================  ===============  =====================================  =====================================  ====================
+
+Check between points
+~~~~~~~~~~~~~~~~~~~~
+
+signoff simulates each constraint at one grid point only, so ``make test`` runs ``python -m exlatch.characterise.between`` on the libraries it has just built. It reads every setup, hold and pulse-width table of the bits and the clock gate at each corner at four points between table points, interpolated as a timer does, and tries the cell in ngspice at exactly that value, with a reference trial at the same slews. Each axis takes the middle of the table interval that holds one of these slews:
+
+=================  ====================  ====================================================
+Related pin (ns)   Constrained pin (ns)  Stands for
+=================  ====================  ====================================================
+0.03               0.03                  the clock and enable slews of the arrays, fast end
+0.075              0.075                 the clock and enable slews of the arrays, slow end
+0.075              0.35                  a column's D, driven by one flip-flop into eight bits
+0.35               0.075                 a slow clock against fast data
+=================  ====================  ====================================================
+
+The pulse widths are tried at the first slew of each row. A point passes when the cell works there by the criterion above. A point that fails makes ``make test`` fail, unless it is listed in signoff/pending as ``between:CELL/CORNER/TIMING_TYPE/TABLE/PIN/near_SLEWS`` with its figures. A listed point that passes fails the check too, so that the list stays true. All 108 points passed on the libraries of this change.
+
+Known weaknesses
+~~~~~~~~~~~~~~~~
+
+With a slow W and a fast D, the 10% push-out of D to Q_N is reached while W has barely begun to fall, long before data is lost. In the review's simulation of the depth-2 bit at the typical corner, with a 2.5074 ns W slew and a 0.0186 ns D slew, D to Q_N grew from 66 ps to 72 ps with D 1.9 ns before W's 50% point, and the data was lost only with D 0.40 ns before it. The library states 1.91 ns there. This is what the criterion asks, because a timer that reads the D to Q_N arc would not see the slower write, but the figure is far more pessimistic than the data loss. In the arrays W comes from the word-line driver, whose output slew at its sized load of 0.035 pF is about 75 ps at the typical corner.
 
 Capacitance, leakage and energy
 -------------------------------
@@ -84,4 +146,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2. With the clock gate and the two drivers it took 692 s on 8 cores, run on its own from the extracted cells of commit 508bb64. The setup and hold searches take most of it, and the clock gate's alone take about two minutes at each corner.
+Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2, and 729 s with the clock gate and the two drivers in that of commit 5151665, most of it in the setup and hold searches. With the shared searches, the short trials in one ngspice process each and the 8 by 8 constraint tables, all six cells at both corners take 1688 measurements, in 557 s on 8 cores from the extracted cells of commit 5151665 with nothing else running. The check between points takes about 10 s.

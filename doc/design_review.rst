@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,38 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - low
      - The router gets 40 passes and the drawn path takes further device orders, three at a time, until one routes at the pitch. The three earlier cells come out byte-equal to their layouts before the change, because they converge within 12 passes on their first orders.
      - ``tests/test_draw.py``, which draws every cell with transistors, and signoff's drc, lvs, lef and abutment checks in ``make test``.
+   * - 16
+     - The search as the change first stated it, with trials as long as the earlier ones, took 15 to 69 s of ngspice time for one data edge at one point (22 to 29 trials). The 216 searches of each corner would need about 28 minutes on 8 cores, against the 12 minutes of the characterise stage.
+     - high
+     - Each trial starts its first edge 0.3 ns after the DC solution, stops 1 ns after its last ramp, may take 100 ps steps between edges, and runs in one ngspice process for the whole search, which reads the models once. The search has 12 steps. All six cells at both corners, with 8 by 8 constraint tables, took 557 s on 8 cores.
+     - The characterise stage's time, which ``make test`` prints, and the run time in doc/characterisation.rst.
+   * - 17
+     - The check points at 30 to 100 ps on both pins miss the arrays' D, which one flip-flop drives into eight bits at about 0.35 ns (typical) and 0.53 ns (slow). At W 0.1 ns, typical corner, the depth-2 bit needs 191.5 ps of setup at D 0.3 ns, and the 6 by 6 table interpolates 179.6 ps there.
+     - medium
+     - The check also tries (W or CLK near 0.075 ns, D or EN near 0.35 ns) and the reverse. The bend rule adds 0.30818 and 0.88968 ns to the bits' D axis at both corners, so D 0.3 ns lies next to a table point.
+     - ``make between`` in ``make test``, which passed at all 108 points.
+   * - 18
+     - At slow W slews the least pulse lies below one ramp. The depth-2 bit at the slow corner with a 2.5074 ns W slew is written with 10% push-out by a pulse of 0.9 ns, which peaks near 0.6 of the supply, so a search that starts at the ramp time (4.18 ns) never finds a failing end.
+     - medium
+     - A pulse narrower than its ramp turns back where its two ramps meet, short of the rail, and the search runs from no pulse to 1.5 ns beyond the ramp. The slow library states 0.89 ns there.
+     - ``tests/test_constraints.py`` (the turning point by hand, and an overlap refused outside a pulse), and the pulse-width points of ``make between``.
+   * - 19
+     - With W at 2.5074 ns and D at 0.0186 ns, typical corner, D to Q_N reaches 10% push-out (72 ps against 66 ps) with D 1.9 ns before W's 50% point, while the data is lost only at 0.40 ns. The setup is 1.47 ns more pessimistic than the data loss.
+     - medium
+     - None, because the push-out is real. A timer that reads the D to Q_N arc would not see a write slowed by a closing W. doc/characterisation.rst states the pessimism, and the arrays drive W at about 75 ps.
+     - doc/characterisation.rst, Known weaknesses.
+   * - 20
+     - The reference delay changes with slew (66.2 ps at 0.0186 ns and 98.4 ps at 0.1 ns on both pins of the depth-2 bit), so a check between points that took its reference from a grid point would judge the push-out wrongly in either direction.
+     - low
+     - Each check point has its own reference trial at its own slews, in the same ngspice session.
+     - ``make between``, whose report gives both delays of every point.
+   * - 21
+     - A point that fails the check between points only gets a row in signoff/pending, and the optimistic table ships as it is.
+     - low
+     - A failing point fails ``make test`` unless it is listed, and row 22 adds the guard that made every point pass. A listed point that passes fails the check too.
+     - ``make between``, and ``tests/test_constraints.py`` (pass, fail, listed miss, listed pass and a listed key that is no point).
+   * - 22
+     - The first libraries of the change failed the check between points at 21 of 108 points. At CLK and EN 0.0343 ns, typical corner, the clock gate's hold of EN rising interpolated to -48.94 ps, but a window search there put it at -48.66 ps, and EN rising 48.94 ps before CLK let GCLK rise to the rail. At a capture boundary the cell goes from working to failing within a fraction of a ps, and the interpolation fell up to 2.8 ps short of the limit.
+     - high
+     - Every stated setup, hold and pulse width is the search's limit plus 2 ps and 1% of the limit.
+     - ``make between`` in ``make test``, and ``tests/test_constraints.py`` for the guard by hand.

@@ -1,4 +1,4 @@
-"""Extracted clock gate and read driver checks."""
+"""Extracted clock gate, bit and read driver checks."""
 
 import ast
 import math
@@ -474,3 +474,116 @@ def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, text):
         simulate("* no deck\n", tmp_path / "run")
     print(raised.value)
     assert str(tmp_path / "run") in str(raised.value)
+
+
+# setup and hold against a sweep of plain runs, apart from the characteriser's search and its ngspice session
+
+SWEEP_SLEW_NS = 0.0186
+SWEEP_STEP = 1 * PS
+SWEEP_CLOCK = 2.0 * NS
+SWEEP_STOP = 3.2 * NS
+# the characteriser's push-out and glitch limits, and the guard added to what its search finds
+PUSH_OUT, GLITCH = 0.1, 0.1
+GUARD_NS, GUARD_SHARE = 0.002, 0.01
+
+
+def unguarded(stated_ns):
+    """The search's limit behind a stated setup or hold."""
+    return (stated_ns - GUARD_NS) / (1 + GUARD_SHARE if stated_ns - GUARD_NS >= 0 else 1 - GUARD_SHARE)
+
+
+def ramp_source(name, node, start_level, edge_50, vdd):
+    ramp = SWEEP_SLEW_NS * NS / 0.6
+    points = [(0.0, start_level), (edge_50 - ramp / 2, start_level), (edge_50 + ramp / 2, 1 - start_level)]
+    return f"{name} {node} 0 pwl({' '.join(f'{time:.6e} {level * vdd:g}' for time, level in points)})"
+
+
+def gate_race(corner, netlist, root, enable_before, folder):
+    """EN rising `enable_before` ahead of CLK rising: the CLK to GCLK delay, or None where GCLK stays low."""
+    vdd = corner.vdd
+    lines = header("exl_wcgate_1 EN before CLK", corner, netlist, root)
+    lines += [ramp_source("v_clk", "CLK", 0, SWEEP_CLOCK, vdd), ramp_source("v_en", "EN", 0, SWEEP_CLOCK - enable_before, vdd),
+              "xcell CLK EN GCLK VDD VSS exl_wcgate_1", "cload GCLK 0 1e-15"]
+    lines += footer(root, f"tran {2 * PS:.4e} {SWEEP_STOP:.4e} 0 {2 * PS:.4e}", "v(CLK) v(GCLK)")
+    times, clock, gated = simulate("\n".join(lines) + "\n", folder)
+    if gated[-1] < 0.9 * vdd:
+        return None
+    def half(values):
+        index = next(index for index, time in enumerate(times) if time > SWEEP_CLOCK - 0.1 * NS and values[index] >= vdd / 2)
+        share = (vdd / 2 - values[index - 1]) / (values[index] - values[index - 1])
+        return times[index - 1] + share * (times[index] - times[index - 1])
+    return half(gated) - half(clock)
+
+
+def latch_race(corner, netlist, root, data_after, folder):
+    """D rising `data_after` behind W falling, with 0 stored: the largest move of Q_N as a share of the swing,
+    or None where Q_N does not end high."""
+    vdd = corner.vdd
+    lines = header("exl_gglatch_d2_1 D after W", corner, netlist, root)
+    lines += [ramp_source("v_w", "W", 1, SWEEP_CLOCK, vdd), ramp_source("v_w_n", "W_N", 0, SWEEP_CLOCK, vdd),
+              ramp_source("v_d", "D", 0, SWEEP_CLOCK + data_after, vdd),
+              "xcell D W W_N Q_N VDD VSS exl_gglatch_d2_1", "cload Q_N 0 1e-15"]
+    lines += footer(root, f"tran {2 * PS:.4e} {SWEEP_STOP:.4e} 0 {2 * PS:.4e}", "v(Q_N)")
+    times, output = simulate("\n".join(lines) + "\n", folder)
+    if output[-1] < 0.9 * vdd:
+        return None
+    return max(vdd - value for time, value in zip(times, output) if time >= 0.5 * NS) / vdd
+
+
+def sweep_down(stated, trial, folder):
+    """Step a figure down from its stated value until the cell fails, and give the last value that worked."""
+    found = None
+    for step in range(16):
+        works, text = trial(stated - step * SWEEP_STEP, folder / f"{step:02d}")
+        print(f"  {text}")
+        if not works:
+            break
+        found = stated - step * SWEEP_STEP
+    assert found is not None, "the cell fails at the stated value itself"
+    return found
+
+
+def assert_near(found, limit, what):
+    # the sweep's boundary lies within one step below the last value that worked
+    assert found - SWEEP_STEP < limit + 1.5 * PS and limit < found + 1.5 * PS, \
+        f"the sweep puts the {what} at {found / PS:.2f} ps, the library's search at {limit / PS:.2f} ps"
+
+
+def test_clock_gate_setup_against_a_sweep():
+    corner = corner_named("typ_1p20V_25C")
+    netlist, root = extracted("exl_wcgate_1"), kit_root()
+    library = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
+    stated = library.entry("exl_wcgate_1", "EN", "CLK", "setup_rising", "rise_constraint",
+                           (SWEEP_SLEW_NS, SWEEP_SLEW_NS)) * NS
+    limit = unguarded(stated / NS) * NS
+    clear = gate_race(corner, netlist, root, 1.5 * NS, SCRATCH / "setup_sweep/clear")
+    print(f"setup of EN rising: stated {stated / PS:.2f} ps, search limit {limit / PS:.2f} ps; "
+          f"GCLK {clear / PS:.2f} ps after CLK with EN 1.5 ns early")
+
+    def trial(before, folder):
+        delay = gate_race(corner, netlist, root, before, folder)
+        late = delay is None or delay > (1 + PUSH_OUT) * clear
+        text = "GCLK stays low" if delay is None else f"GCLK {delay / PS:.2f} ps after CLK"
+        return not late, f"EN {before / PS:.2f} ps before CLK: {text}" + (", late" if late else "")
+
+    found = sweep_down(stated, trial, SCRATCH / "setup_sweep")
+    assert_near(found, limit, "setup")
+
+
+def test_bit_hold_against_a_sweep():
+    corner = corner_named("typ_1p20V_25C")
+    netlist, root = extracted("exl_gglatch_d2_1"), kit_root()
+    library = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
+    stated = library.entry("exl_gglatch_d2_1", "D", "W", "hold_falling", "rise_constraint",
+                           (SWEEP_SLEW_NS, SWEEP_SLEW_NS)) * NS
+    limit = unguarded(stated / NS) * NS
+    print(f"hold of D rising: stated {stated / PS:.2f} ps, search limit {limit / PS:.2f} ps")
+
+    def trial(after, folder):
+        moved = latch_race(corner, netlist, root, after, folder)
+        disturbed = moved is None or moved > GLITCH
+        text = "Q_N flips" if moved is None else f"Q_N moves {moved:.1%} of the swing"
+        return not disturbed, f"D {after / PS:.2f} ps after W: {text}" + (", disturbed" if disturbed else "")
+
+    found = sweep_down(stated, trial, SCRATCH / "hold_sweep")
+    assert_near(found, limit, "hold")

@@ -447,8 +447,14 @@ def made_up(task, bigger):
         arc, slew, loads = rest
         return [(0.05 * NS + 1000 * load + 0.5 * slew, 0.7 * (0.05 * NS + 1000 * load))
                 if what == "delay" else (0.004e-12,) for load in loads]
-    if what == "race":
-        return 0.02 * NS
+    if what == "window":
+        # one sharp bend in the setup at a related slew of 0.1 ns
+        found, related, constrained = rest
+        bent = 0.04 * NS if abs(related - 0.1 * NS) < 1e-15 else 0.0
+        return 0.08 * NS + 0.3 * related + bent, -0.03 * NS - 0.2 * constrained
+    if what == "pulse":
+        pulse, slew = rest
+        return 0.06 * NS + slew
     if what == "disable":
         disable, slew = rest
         return 0.01 * NS + 0.2 * slew, 0.02 * NS + 0.1 * slew
@@ -543,6 +549,24 @@ def test_new_cells_liberty(monkeypatch, tmp_path):
     powers = driver.get_group("pin", "Z").get_groups("internal_power")
     assert [str(power["related_pin"]).strip('"') for power in powers] == ["A", "OE"]
     assert float(driver.get_group("pin", "OE_N")["capacitance"]) > 0
+
+
+def test_constraint_bend_adds_rows(monkeypatch, tmp_path):
+    from exlatch.liberty_tables import Liberty
+
+    text = made_up_library(monkeypatch, tmp_path, made_up_a0, ["exl_wcgate_1"])
+    path = tmp_path / "made_up.lib"
+    path.write_text(text)
+    indices, values, _ = Liberty(path).grid("exl_wcgate_1", "EN", "CLK", "setup_rising", "rise_constraint", 2)
+    print(f"related slews {indices[0]}, constrained slews {indices[1]}")
+
+    # the sharpest bend lies at 0.1 ns of the clock, so the midpoints on each side of it are added
+    assert indices[0] == [0.0186, 0.05, 0.075, 0.1, 0.30818, 0.51636, 1.263, 2.5074]
+    assert indices[1] == list(tables.CONSTRAINT_SLEWS_NS)
+    assert values[2][0] == pytest.approx(library.guarded(0.08 + 0.3 * 0.075))
+    assert values[3][0] == pytest.approx(library.guarded(0.08 + 0.03 + 0.04))
+    hold = Liberty(path).grid("exl_wcgate_1", "EN", "CLK", "hold_rising", "fall_constraint", 2)[1]
+    assert hold[0][1] == pytest.approx(library.guarded(-0.03 - 0.2 * 0.05))
 
 
 def test_old_cells_leave_the_header_alone(monkeypatch, tmp_path):

@@ -51,7 +51,10 @@ class Disable:
 
 @dataclass(frozen=True)
 class Race:
-    """Data and clock edges a given time apart; the cell must end with the output at `level`."""
+    """Data and clock edges a given time apart; the cell must end with the output at `level`.
+
+    An output that holds must stand still throughout; one that moves is timed from the edge of `launch`
+    ("data" or "clock")."""
 
     kind: str
     data: str
@@ -63,15 +66,37 @@ class Race:
     pin: str
     level: int
     holds: bool
+    launch: str = ""
 
     @property
     def name(self) -> str:
         return f"{self.kind}_{self.data}_{'rise' if self.data_rising else 'fall'}"
 
+    @property
+    def launch_edge(self) -> tuple[str, bool]:
+        """Pin and direction of the edge that the output's delay is timed from."""
+        if self.launch == "data":
+            return self.data, self.data_rising
+        if self.launch == "clock":
+            return self.clock, dict(self.clock_edge)[self.clock] == 1
+        raise ValueError(f"{self.name}: an output that moves needs launch 'data' or 'clock', not {self.launch!r}")
+
+
+@dataclass(frozen=True)
+class Window:
+    """The setup and hold races of one data edge, which share one stimulus and expect opposite levels."""
+
+    setup: Race
+    hold: Race
+
+    @property
+    def name(self) -> str:
+        return f"window_{self.setup.data}_{'rise' if self.setup.data_rising else 'fall'}"
+
 
 @dataclass(frozen=True)
 class Pulse:
-    """A high pulse on the clock that must write the new value."""
+    """A high pulse on the clock that must write the new value; the output is timed from the rising clock."""
 
     clock: str
     path: tuple
@@ -159,9 +184,10 @@ def latch() -> Kind:
         Arc("W", "Q_N", "rising_edge", "non_unate", False, store_zero, opens),
         Arc("W", "Q_N", "rising_edge", "non_unate", True, store_one, opens),
     )
+    # Q_N follows D while W is high, so setup is timed from D
     races = (
-        Race("setup", "D", "W", True, (vector(0, 1),), frozen({"D": 1}), closes, "Q_N", 0, False),
-        Race("setup", "D", "W", False, (vector(1, 1),), frozen({"D": 0}), closes, "Q_N", 1, False),
+        Race("setup", "D", "W", True, (vector(0, 1),), frozen({"D": 1}), closes, "Q_N", 0, False, "data"),
+        Race("setup", "D", "W", False, (vector(1, 1),), frozen({"D": 0}), closes, "Q_N", 1, False, "data"),
         Race("hold", "D", "W", True, (vector(0, 1),), frozen({"D": 1}), closes, "Q_N", 1, True),
         Race("hold", "D", "W", False, (vector(1, 1),), frozen({"D": 0}), closes, "Q_N", 0, True),
     )
@@ -237,12 +263,12 @@ def wcgate() -> Kind:
         Arc("CLK", "GCLK", "combinational", "positive_unate", True, (vector(0, 1),), rise),
         Arc("CLK", "GCLK", "combinational", "positive_unate", False, (vector(0, 1), vector(1, 1)), fall),
     )
-    # GCLK moves on the clock edge of the last race, so only its final level is judged
+    # GCLK follows CLK, so a race that lets it rise is timed from CLK
     races = (
-        Race("setup", "EN", "CLK", True, (vector(0, 0),), frozen({"EN": 1}), rise, "GCLK", 1, False),
+        Race("setup", "EN", "CLK", True, (vector(0, 0),), frozen({"EN": 1}), rise, "GCLK", 1, False, "clock"),
         Race("setup", "EN", "CLK", False, (vector(0, 1),), frozen({"EN": 0}), rise, "GCLK", 0, True),
         Race("hold", "EN", "CLK", True, (vector(0, 0),), frozen({"EN": 1}), rise, "GCLK", 0, True),
-        Race("hold", "EN", "CLK", False, (vector(0, 1),), frozen({"EN": 0}), rise, "GCLK", 1, False),
+        Race("hold", "EN", "CLK", False, (vector(0, 1),), frozen({"EN": 0}), rise, "GCLK", 1, False, "clock"),
     )
     charges = (
         Charge(("CLK",), (True,), True, (vector(0, 1),), rise),
@@ -331,6 +357,26 @@ def rdrv() -> Kind:
     )
     return Kind("rdrv", ("A", "OE", "OE_N"), (Output("Z", "!A", three_state="!OE"),), arcs, charges=tuple(charges),
                 states=states, pairs={"OE_N": "OE"}, disables=disables)
+
+
+def windows(kind: Kind) -> tuple[Window, ...]:
+    """Setup and hold races of a kind paired by data edge, in the order of their setup races."""
+    pairs = {}
+    for race in kind.races:
+        pairs.setdefault((race.data, race.clock, race.data_rising), {})[race.kind] = race
+    found = []
+    for key, pair in pairs.items():
+        if set(pair) != {"setup", "hold"}:
+            raise ValueError(f"{kind.name}: the races of {key[0]} {'rising' if key[2] else 'falling'} are "
+                             f"{', '.join(sorted(pair))}, not one setup and one hold")
+        setup, hold = pair["setup"], pair["hold"]
+        if (setup.path, setup.data_edge, setup.clock_edge, setup.pin) != (hold.path, hold.data_edge,
+                                                                          hold.clock_edge, hold.pin):
+            raise ValueError(f"{kind.name}: {setup.name} and {hold.name} do not share one stimulus")
+        if setup.level == hold.level:
+            raise ValueError(f"{kind.name}: {setup.name} and {hold.name} expect the same level")
+        found.append(Window(setup, hold))
+    return tuple(found)
 
 
 def kind_of(cell: str) -> Kind:

@@ -12,6 +12,16 @@ from exlatch.characterise.corners import Corner
 
 NS, PF = 1e-9, 1e-12
 
+# A timer reads setup, hold and pulse width between table points, and at a capture boundary the cell turns from
+# working to failing within a fraction of a ps, so each stated figure is the search's limit plus this guard.
+GUARD_NS = 0.002
+GUARD_SHARE = 0.01
+
+
+def guarded(limit_ns: float) -> float:
+    """A setup, hold or pulse width as stated: later, and so harder to meet, by the guard."""
+    return limit_ns + GUARD_NS + GUARD_SHARE * abs(limit_ns)
+
 
 @dataclass
 class Table:
@@ -76,9 +86,9 @@ def run_task(task: tuple):
     if what == "energy":
         arc, slew, loads = rest
         return runs.arc_row(setup, arc, slew, loads, energy=True)
-    if what == "race":
-        race, related, constrained = rest
-        return runs.race_limit(setup, race, related, constrained)
+    if what == "window":
+        window, related, constrained = rest
+        return runs.window_limits(setup, window, related, constrained)
     if what == "pulse":
         pulse, slew = rest
         return runs.pulse_limit(setup, pulse, slew)
@@ -126,8 +136,12 @@ class Characteriser:
                                                             work / corner.name / name)
         self.base_slews = tuple(slew * NS for slew in tables.SLEWS_NS)
         self.base_loads = tuple(load * PF for load in tables.LOADS_PF)
+        self.constraint_slews = tuple(slew * NS for slew in tables.CONSTRAINT_SLEWS_NS)
         self.results = {}
         self.axes = {}
+        # related and constrained slews of the constraint tables, and the slews of the pulse tables
+        self.constraint_axes = {}
+        self.pulse_axes = {}
 
     def first_round(self):
         for key, setup in self.setups.items():
@@ -137,13 +151,14 @@ class Characteriser:
                 for slew in self.base_slews:
                     yield key, ("delay", setup, arc, slew, list(self.base_loads))
                     yield key, ("energy", setup, arc, slew, list(self.base_loads))
-            constraint_slews = [slew * NS for slew in tables.CONSTRAINT_SLEWS_NS]
-            for race in kind.races:
-                for related in constraint_slews:
-                    for constrained in constraint_slews:
-                        yield key, ("race", setup, race, related, constrained)
+            self.constraint_axes[key] = (self.constraint_slews, self.constraint_slews)
+            self.pulse_axes[key] = self.constraint_slews
+            for window in cells.windows(kind):
+                for related in self.constraint_slews:
+                    for constrained in self.constraint_slews:
+                        yield key, ("window", setup, window, related, constrained)
             for pulse in kind.pulses:
-                for slew in constraint_slews:
+                for slew in self.constraint_slews:
                     yield key, ("pulse", setup, pulse, slew)
             for charge in kind.charges:
                 yield key, ("charge", setup, charge)
@@ -174,27 +189,62 @@ class Characteriser:
                 if wanted:
                     yield key, ("delay", setup, arc, slew, wanted)
 
+    def constraint_round(self, key):
+        """Rows and columns that the bends of the first round's constraints and pulse widths ask for."""
+        setup = self.setups[key]
+        related_axis, constrained_axis = self.constraint_axes[key]
+        found = [[[self.results[key, "window", window, related, constrained][side] / NS
+                   for constrained in constrained_axis] for related in related_axis]
+                 for window in cells.windows(setup.kind) for side in (0, 1)]
+        added_related, added_constrained = tables.added_points(
+            found, tuple(s / NS for s in related_axis), tuple(s / NS for s in constrained_axis), tables.CONSTRAINT_BEND_NS)
+        pulse_slews = self.pulse_axes[key]
+        widths = [[[self.results[key, "pulse", pulse, slew] / NS] for slew in pulse_slews] for pulse in setup.kind.pulses]
+        added_pulses, _ = tables.added_points(widths, tuple(s / NS for s in pulse_slews), (0.0,),
+                                              tables.CONSTRAINT_BEND_NS)
+        if added_related or added_constrained or added_pulses:
+            self.log(f"{key[1]} at {key[0]}: constraints bend, adding related slews {added_related} ns, "
+                     f"constrained slews {added_constrained} ns and pulse slews {added_pulses} ns")
+        new_related = tuple(sorted(set(related_axis) | {slew * NS for slew in added_related}))
+        new_constrained = tuple(sorted(set(constrained_axis) | {slew * NS for slew in added_constrained}))
+        self.constraint_axes[key] = (new_related, new_constrained)
+        for window in cells.windows(setup.kind):
+            for related in new_related:
+                for constrained in new_constrained:
+                    if related not in related_axis or constrained not in constrained_axis:
+                        yield key, ("window", setup, window, related, constrained)
+        new_pulses = tuple(sorted(set(pulse_slews) | {slew * NS for slew in added_pulses}))
+        self.pulse_axes[key] = new_pulses
+        for pulse in setup.kind.pulses:
+            for slew in new_pulses:
+                if slew not in pulse_slews:
+                    yield key, ("pulse", setup, pulse, slew)
+
     def run(self):
         start = time.monotonic()
         count = 0
         pool = ProcessPoolExecutor(max_workers=self.jobs)
         try:
             waiting = {}
+            # first-round tasks still out, by cell and by the round that follows them
             first_left = {}
             for key, task in self.first_round():
                 waiting[pool.submit(run_task, task)] = (key, task, 1)
-                if task[0] == "delay":
-                    first_left[key] = first_left.get(key, 0) + 1
+                group = self.follow_up(task[0])
+                if group:
+                    first_left[key, group] = first_left.get((key, group), 0) + 1
             while waiting:
                 done, _ = wait(waiting, return_when=FIRST_COMPLETED)
                 for future in done:
                     key, task, round_number = waiting.pop(future)
                     self.store(key, task, future.result())
                     count += 1
-                    if task[0] == "delay" and round_number == 1:
-                        first_left[key] -= 1
-                        if first_left[key] == 0:
-                            for again, extra in self.second_round(key):
+                    group = self.follow_up(task[0])
+                    if group and round_number == 1:
+                        first_left[key, group] -= 1
+                        if first_left[key, group] == 0:
+                            more = self.second_round(key) if group == "delays" else self.constraint_round(key)
+                            for again, extra in more:
                                 waiting[pool.submit(run_task, extra)] = (again, extra, 2)
         finally:
             # drop queued runs once one has failed
@@ -203,6 +253,11 @@ class Characteriser:
                  f"{count} measurements in {time.monotonic() - start:.0f} s")
         return {key: self.figures(key) for key in self.setups}
 
+    @staticmethod
+    def follow_up(what: str) -> str:
+        """The second round that a first-round task feeds, if any."""
+        return {"delay": "delays", "window": "constraints", "pulse": "constraints"}.get(what, "")
+
     def store(self, key, task, result):
         what, setup, *rest = task
         if what in ("delay", "energy"):
@@ -210,9 +265,9 @@ class Characteriser:
             row = self.results.setdefault((key, what, arc, slew), {})
             for load, values in zip(loads, result):
                 row[load] = values
-        elif what == "race":
-            race, related, constrained = rest
-            self.results[key, what, race, related, constrained] = result
+        elif what == "window":
+            window, related, constrained = rest
+            self.results[key, what, window, related, constrained] = result
         elif what in ("pulse", "disable"):
             item, slew = rest
             self.results[key, what, item, slew] = result
@@ -254,26 +309,29 @@ class Characteriser:
                                           delay_table(fall, 0), delay_table(fall, 1),
                                           energy_table(rise), energy_table(fall)))
 
-        # constraints and pulse widths in ns
-        constraint_slews = tuple(tables.CONSTRAINT_SLEWS_NS)
-        races = {}
-        for race in kind.races:
-            races.setdefault((race.kind, race.data, race.clock), {})[race.data_rising] = race
-        for (kind_name, data, clock), edges in races.items():
-            closing = "falling" if dict(edges[True].clock_edge)[clock] == 0 else "rising"
+        # constraints and pulse widths in ns, setup before hold
+        related_axis, constrained_axis = self.constraint_axes[key]
+        groups = {}
+        for window in cells.windows(kind):
+            for side, race in enumerate((window.setup, window.hold)):
+                groups.setdefault((race.kind, race.data, race.clock), {})[race.data_rising] = (window, side)
+        for (kind_name, data, clock), edges in sorted(groups.items(), key=lambda item: item[0][0] != "setup"):
+            closing = "falling" if dict(edges[True][0].setup.clock_edge)[clock] == 0 else "rising"
 
-            def constraint(race):
-                return Table(constraint_slews, constraint_slews,
-                             [[self.results[key, "race", race, related * NS, constrained * NS] / NS
-                               for constrained in constraint_slews] for related in constraint_slews])
+            def constraint(window, side):
+                return Table(tuple(s / NS for s in related_axis), tuple(s / NS for s in constrained_axis),
+                             [[guarded(self.results[key, "window", window, related, constrained][side] / NS)
+                               for constrained in constrained_axis] for related in related_axis])
             figures.constraints.append(Constraint(f"{kind_name}_{closing}", data, clock,
-                                                  constraint(edges[True]), constraint(edges[False])))
+                                                  constraint(*edges[True]), constraint(*edges[False])))
+        pulse_slews = self.pulse_axes.get(key, ())
         for pulse in kind.pulses:
             figures.pulses.setdefault(pulse.clock, []).append(
-                [self.results[key, "pulse", pulse, slew * NS] / NS for slew in constraint_slews])
+                [self.results[key, "pulse", pulse, slew] / NS for slew in pulse_slews])
         for clock, rows in figures.pulses.items():
-            figures.pulses[clock] = Table(constraint_slews, None,
-                                          [slowest([row[index] for row in rows]) for index in range(len(constraint_slews))])
+            figures.pulses[clock] = Table(tuple(s / NS for s in pulse_slews), None,
+                                          [guarded(slowest([row[index] for row in rows]))
+                                           for index in range(len(pulse_slews))])
 
         # disable delays and transitions in ns, over the input slew alone
         releases = {}

@@ -14,7 +14,11 @@ from exlatch.characterise.stimulus import Stimulus
 
 # lines of an ngspice log that void a run
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|could not find|no such vector|"
+                    r"no such (command|device)|simulation\(s\) aborted|"
                     r"unknown (subckt|model|parameter)|measurement .* failed", re.IGNORECASE)
+
+# prompt that ngspice prints before each command it reads from a pipe
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 # switch that sets a floating output before an enable edge
@@ -82,6 +86,22 @@ class Deck:
     pulls: tuple = ()
 
     def text(self, root: Path) -> str:
+        lines = self.circuit_lines(root)
+        for index, load in enumerate(self.loads):
+            if index:
+                if self.load_pin is not None:
+                    lines.append(f"alter cload {load:.6e}")
+                lines += [f"alter cother_{pin} {load:.6e}" for pin in self.outputs]
+            lines.append(f"tran {self.max_step:.4e} {self.stop:.6e} 0 {self.max_step:.4e}")
+            lines.append(f"wrdata out{index}.txt {' '.join(self.saves)}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def session_text(self, root: Path) -> str:
+        """The circuit at the first load, with no analysis: a Session runs them one by one."""
+        return "\n".join(self.circuit_lines(root) + [".endc", ".end"]) + "\n"
+
+    def circuit_lines(self, root: Path) -> list[str]:
         ports = subckt_ports(self.netlist, self.cell)
         lines = [f"* {self.title}", *model_lines(self.corner, root), f".include {self.netlist.resolve()}",
                  f".option {self.options}", f"vdd_supply VDD 0 {self.corner.vdd:g}", "vss_supply VSS 0 0"]
@@ -104,15 +124,7 @@ class Deck:
 
         lines += [".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=9"]
-        for index, load in enumerate(self.loads):
-            if index:
-                if self.load_pin is not None:
-                    lines.append(f"alter cload {load:.6e}")
-                lines += [f"alter cother_{pin} {load:.6e}" for pin in self.outputs]
-            lines.append(f"tran {self.max_step:.4e} {self.stop:.6e} 0 {self.max_step:.4e}")
-            lines.append(f"wrdata out{index}.txt {' '.join(self.saves)}")
-        lines += ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        return lines
 
 
 @dataclass
@@ -162,6 +174,81 @@ def run(deck, folder: Path, root: Path) -> Path:
     if folder.exists():
         shutil.rmtree(folder)
     return run_text(deck.text(root), folder, "deck")
+
+
+class Session:
+    """One ngspice process fed through its pipe, which reads the models once and runs many transients of a deck.
+
+    Each transient gets new input waveforms and writes its own file into the session's folder."""
+
+    def __init__(self, deck: Deck, folder: Path, root: Path):
+        if shutil.which("ngspice") is None:
+            raise RunError(f"{folder}: ngspice is not on PATH")
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        self.deck, self.folder, self.count = deck, folder, 0
+        (folder / "deck.sp").write_text(deck.session_text(root))
+        self.log = (folder / "deck.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.send([], "loading the deck")
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, kind, error, trace) -> None:
+        self.close(kill=error is not None)
+
+    def transient(self, stimulus: Stimulus, stop: float, name: str) -> Path:
+        """Run one transient with new waveforms on every input of the deck, and return its wrdata file."""
+        vdd = self.deck.corner.vdd
+        missing = set(self.deck.stimulus.initial) - set(stimulus.initial)
+        if missing:
+            raise RunError(f"{self.folder}/{name}: no waveform for {', '.join(sorted(missing))}")
+        lines = [f"alter @v_{pin}[pwl] = [ {stimulus.pwl(pin, vdd)} ]" for pin in self.deck.stimulus.initial]
+        lines += [f"tran {self.deck.max_step:.4e} {stop:.6e} 0 {self.deck.max_step:.4e}",
+                  f"wrdata {name}.txt {' '.join(self.deck.saves)}", "destroy all"]
+        self.send(lines, name)
+        return self.folder / f"{name}.txt"
+
+    def send(self, commands: list[str], what: str) -> None:
+        """Send commands and read the output up to a marker; any line that voids a run fails it."""
+        self.count += 1
+        marker = f"exlatch_mark_{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands + [f"echo {marker}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise RunError(f"{self.folder}: ngspice stopped before {what}") from None
+        failure = None
+        for line in self.process.stdout:
+            self.log.write(line)
+            text = PROMPT.sub("", line.rstrip("\n")).strip()
+            if text == marker:
+                break
+            if failure is None and FAILED.search(text):
+                failure = text
+        else:
+            raise RunError(f"{self.folder}: ngspice stopped during {what}")
+        if failure is not None:
+            raise RunError(f"{self.folder}/{what}: {failure}")
+
+    def close(self, kill: bool = False) -> None:
+        if kill and self.process.poll() is None:
+            self.process.kill()
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            self.log.write(self.process.stdout.read())
+        except (BrokenPipeError, ValueError):
+            pass
+        status = self.process.wait()
+        self.log.close()
+        if status != 0 and not kill:
+            raise RunError(f"{self.folder}: ngspice stopped with status {status}")
 
 
 def printed(folder: Path, names: list[str]) -> dict[str, float]:

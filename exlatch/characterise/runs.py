@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from exlatch.characterise import measure, ngspice
-from exlatch.characterise.cells import Arc, Charge, Disable, Kind, Pulse, Race, State
+from exlatch.characterise import measure, ngspice, search
+from exlatch.characterise.cells import Arc, Charge, Disable, Kind, Pulse, Race, State, Window
 from exlatch.characterise.corners import Corner
 from exlatch.characterise.search import SearchError, bisect
 from exlatch.characterise.stimulus import Stimulus, StimulusError, ramp_of, walk
@@ -27,9 +27,22 @@ LET_GO_SHARE = 0.1
 
 # constraint and pulse searches
 SEARCH_STEPS = 12
+WINDOW_STEPS = 12
 LIGHT_LOAD = 0.001 * PF
 START_SHARE = 0.1
-GLITCH_SHARE = 0.5
+
+# a race fails once its output is this share later than with the data well clear, or a standing output moves
+# this share of the swing
+PUSH_OUT_SHARE = 0.1
+GLITCH_SHARE = 0.1
+
+# search trials: first edge after the DC solution, walk step, data well clear of the clock, settling after the last
+# edge; a trial judges levels and 50% crossings alone, so its time step may grow beyond MAX_STEP between edges
+TRIAL_MAX_STEP = 100 * PS
+TRIAL_LEAD = 0.3 * NS
+TRIAL_STEP = 1 * NS
+CLEAR = 1.5 * NS
+SETTLE = 1 * NS
 
 # three-state release: current shares that count as letting go and as let go, and the least enabled current
 RELEASE_START_SHARE = 0.9
@@ -53,13 +66,14 @@ class Setup:
     root: Path
     folder: Path
 
-    def deck(self, title, stimulus, stop, load_pin, loads, saves, held=None, pulls=()) -> ngspice.Deck:
+    def deck(self, title, stimulus, stop, load_pin, loads, saves, held=None, pulls=(),
+             max_step=MAX_STEP) -> ngspice.Deck:
         # give every output that no source drives the measured pin's load
         held = dict(held or {})
         driven = set(stimulus.initial) | set(held)
         others = tuple(pin for pin in self.kind.output_pins if pin != load_pin and pin not in driven)
         return ngspice.Deck(f"{self.cell} {title} at {self.corner.name}", self.corner, self.netlist, self.cell,
-                            stimulus, stop, MAX_STEP, None if load_pin in driven else load_pin, list(loads), saves,
+                            stimulus, stop, max_step, None if load_pin in driven else load_pin, list(loads), saves,
                             others, held=held, pulls=tuple(pulls))
 
 
@@ -157,81 +171,224 @@ def internal_energy(wave: measure.Waveforms, start: float, vdd: float, load: flo
     return energy / moved
 
 
-def race_works(setup: Setup, race: Race, offset: float, related_slew: float, constrained_slew: float,
-               trial: str) -> bool:
-    """One race: for setup the clock edge follows the data by offset, for hold the data follows the clock."""
-    vdd = setup.corner.vdd
-    step = step_for(LIGHT_LOAD)
-    stimulus = walk([vector_of(vector) for vector in race.path], step, QUICK_SLEW)
-    # leave room for the earliest data edge that the search can ask for
-    base = len(race.path) * step + 2 * NS + ramp_of(related_slew) + ramp_of(constrained_slew) + 1.5 * NS
-    data_time, clock_time = (base, base + offset) if race.kind == "setup" else (base + offset, base)
+@dataclass(frozen=True)
+class Expected:
+    """What a trial must do to an output: stand at `level` throughout, or move to it, timed from an edge."""
+
+    pin: str
+    level: int
+    holds: bool
+    launch: tuple = ()
+
+    @classmethod
+    def of_race(cls, race: Race) -> "Expected":
+        return cls(race.pin, race.level, race.holds, () if race.holds else race.launch_edge)
+
+    @classmethod
+    def of_pulse(cls, pulse: Pulse) -> "Expected":
+        return cls(pulse.pin, pulse.level, False, (pulse.clock, dict(pulse.on)[pulse.clock] == 1))
+
+
+@dataclass(frozen=True)
+class Seen:
+    """What one trial did to an output: whether it ended right, and its delay or its largest move."""
+
+    right: bool
+    delay: float | None = None
+    moved: float | None = None
+    why: str = ""
+
+
+def observe(run: str, expected: Expected, wave: measure.Waveforms, first: float, vdd: float) -> Seen:
+    """Read one trial; `first` is the start of its first measured edge."""
+    output = wave[f"v({expected.pin})"]
+    level = expected.level
+    if expected.holds:
+        moved = measure.excursion([value for time, value in zip(wave.time, output) if time >= first], vdd, level)
+        if not measure.settled(output, vdd, level):
+            return Seen(False, moved=moved, why=f"{expected.pin} ends at {output[-1]:.3f} V, not at logic {level}")
+        return Seen(True, moved=moved)
+
+    check_start(run, wave, expected.pin, 1 - level, first, vdd)
+    if not measure.settled(output, vdd, level):
+        return Seen(False, why=f"{expected.pin} ends at {output[-1]:.3f} V, not at logic {level}")
+    rising = level == 1
+    try:
+        edge = measure.crossing(wave.time, output, 0.5 * vdd, rising, first)
+    except measure.MeasureError:
+        return Seen(False, why=f"{expected.pin} never crosses half the supply")
+    try:
+        back = measure.crossing(wave.time, output, 0.5 * vdd, not rising, edge)
+        return Seen(False, why=f"{expected.pin} crosses back through half the supply at {back:.4g} s")
+    except measure.MeasureError:
+        pass
+    pin, pin_rising = expected.launch
+    return Seen(True, delay=edge - measure.crossing(wave.time, wave[f"v({pin})"], 0.5 * vdd, pin_rising, first))
+
+
+def judged(expected: Expected, seen: Seen, reference: float | None) -> bool:
+    """True when an output stood within the glitch share, or moved no later than the push-out allows."""
+    if not seen.right:
+        return False
+    if expected.holds:
+        return seen.moved <= GLITCH_SHARE
+    if reference is None or reference <= 0:
+        raise measure.MeasureError(f"{expected.pin}: no positive reference delay to judge a push-out against")
+    return seen.delay <= reference * (1 + PUSH_OUT_SHARE)
+
+
+def trial_start(path: tuple) -> float:
+    """Start of the first measured edge: after the DC solution, or a step after the walk's last vector."""
+    return TRIAL_LEAD if len(path) == 1 else len(path) * TRIAL_STEP
+
+
+def race_trial(window: Window, offset: float, related_slew: float, constrained_slew: float):
+    """Stimulus with the data edge `offset` after the clock edge (50% points), its first edge start and its stop."""
+    race = window.setup
+    stimulus = walk([vector_of(vector) for vector in race.path], TRIAL_STEP, QUICK_SLEW)
+    data_ramp, clock_ramp = ramp_of(constrained_slew), ramp_of(related_slew)
+    first = trial_start(race.path)
+    clock_time = first + max(0.5 * clock_ramp, 0.5 * data_ramp - offset)
+    data_time = clock_time + offset
     for time, vector, slew in sorted([(data_time, race.data_edge, constrained_slew),
                                       (clock_time, race.clock_edge, related_slew)], key=lambda item: item[0]):
         stimulus.move(time, vector_of(vector), slew)
-    first = min(data_time, clock_time) - ramp_of(max(related_slew, constrained_slew))
-    stop = max(data_time, clock_time) + ramp_of(max(related_slew, constrained_slew)) + step
-    run = f"{setup.folder.name}/{trial}"
-    folder = ngspice.run(setup.deck(race.name, stimulus, stop, race.pin, [LIGHT_LOAD], [f"v({race.pin})"]),
-                         setup.folder / trial, setup.root)
-    wave = waveforms(folder, 0, run)
-    output = wave[f"v({race.pin})"]
-    if not measure.settled(output, vdd, race.level):
-        return False
-    if race.holds:
-        after = [value for time, value in zip(wave.time, output) if time >= first]
-        return measure.excursion(after, vdd, race.level) < GLITCH_SHARE
-    return True
+    stop = max(data_time + 0.5 * data_ramp, clock_time + 0.5 * clock_ramp) + SETTLE
+    return stimulus, first, stop
 
 
-def race_limit(setup: Setup, race: Race, related_slew: float, constrained_slew: float) -> float:
-    """Least setup or hold at which the race still stores (setup) or keeps (hold) the right value."""
-    ramps = 0.5 * (ramp_of(related_slew) + ramp_of(constrained_slew))
-    if race.kind == "setup":
-        failing, working = -ramps - 0.3 * NS, ramps + 1.5 * NS
-    else:
-        failing, working = -ramps - 1.5 * NS, ramps + 0.5 * NS
-    name = f"{race.name}_{related_slew / NS:.4g}ns_{constrained_slew / NS:.4g}ns"
-    count = iter(range(1000))
+class Trials:
+    """Trials of one search in one ngspice session, each simulated once and read for every expectation."""
 
-    def works(offset):
-        return race_works(setup, race, offset, related_slew, constrained_slew, f"{name}/trial{next(count):02d}")
+    def __init__(self, setup: Setup, name: str, title: str, make, expectations: tuple, pins: tuple, start: float):
+        self.setup, self.make, self.expectations = setup, make, expectations
+        self.run = f"{setup.folder.name}/{name}"
+        self.seen = {}
+        stimulus, _, stop = make(start)
+        saves = [f"v({pin})" for pin in dict.fromkeys(pins)]
+        self.deck = setup.deck(title, stimulus, stop, expectations[0].pin, [LIGHT_LOAD], saves,
+                               max_step=TRIAL_MAX_STEP)
+        self.folder = setup.folder / name
+        self.session = None
 
+    def __enter__(self) -> "Trials":
+        self.session = ngspice.Session(self.deck, self.folder, self.setup.root)
+        return self
+
+    def __exit__(self, kind, error, trace) -> None:
+        self.session.__exit__(kind, error, trace)
+
+    def look(self, offset: float) -> list[Seen]:
+        if offset not in self.seen:
+            stimulus, first, stop = self.make(offset)
+            label = f"trial{len(self.seen):02d}"
+            wave = measure.read_wrdata(self.session.transient(stimulus, stop, label), f"{self.run}/{label}")
+            self.seen[offset] = [observe(f"{self.run}/{label}", expected, wave, first, self.setup.corner.vdd)
+                                 for expected in self.expectations]
+        return self.seen[offset]
+
+
+def window_trials(setup: Setup, window: Window, related_slew: float, constrained_slew: float, name: str):
+    """Trials of one data edge against the clock, and the data offset that is well clear of the clock."""
+    reach = 0.5 * (ramp_of(related_slew) + ramp_of(constrained_slew)) + CLEAR
+
+    def make(offset):
+        return race_trial(window, offset, related_slew, constrained_slew)
+
+    trials = Trials(setup, name, window.name, make, (Expected.of_race(window.setup), Expected.of_race(window.hold)),
+                    (window.setup.pin, window.setup.data, window.setup.clock), -reach)
+    return trials, reach
+
+
+def window_limits(setup: Setup, window: Window, related_slew: float, constrained_slew: float) -> tuple[float, float]:
+    """Setup and hold of one data edge, from one search whose trials serve both."""
+    name = f"{window.name}_{related_slew / NS:.4g}ns_{constrained_slew / NS:.4g}ns"
     try:
-        return bisect(works, failing, working, SEARCH_STEPS, f"{setup.cell} {name}").value
+        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name)
+        with trials:
+            # reference delays with the data well clear, before the clock for setup and after it for hold
+            references = [trials.look(offset)[index].delay for index, offset in ((0, -reach), (1, reach))]
+
+            def trial(offset):
+                return tuple(judged(expected, found, reference) for expected, found, reference
+                             in zip(trials.expectations, trials.look(offset), references))
+
+            found = search.window(trial, -reach, reach, WINDOW_STEPS, f"{setup.cell} {name}")
+    except (SearchError, *FAILURES) as error:
+        raise CharacteriseError(f"{setup.folder.name}/{name}: {error}") from None
+    return -found.setup, found.hold
+
+
+@dataclass(frozen=True)
+class Checked:
+    """One trial judged against its reference trial."""
+
+    works: bool
+    seen: Seen
+    reference: Seen
+
+
+def race_at(setup: Setup, window: Window, side: int, limit: float, related_slew: float, constrained_slew: float,
+            name: str) -> Checked:
+    """The setup (side 0) or hold (side 1) race of a data edge tried at exactly a stated limit."""
+    try:
+        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name)
+        offset = -limit if side == 0 else limit
+        with trials:
+            reference = trials.look(-reach if side == 0 else reach)[side]
+            seen = trials.look(offset)[side]
+            return Checked(judged(trials.expectations[side], seen, reference.delay), seen, reference)
+    except FAILURES as error:
+        raise CharacteriseError(f"{setup.folder.name}/{name}: {error}") from None
+
+
+def pulse_trial(pulse: Pulse, width: float, slew: float):
+    """Stimulus of a clock pulse of a width (50% points) after the walk, its first edge start and its stop.
+
+    A pulse narrower than its ramp turns back short of the rail."""
+    stimulus = walk([vector_of(vector) for vector in pulse.path], TRIAL_STEP, QUICK_SLEW)
+    stimulus.runts = True
+    rise = trial_start(pulse.path) + 0.5 * ramp_of(slew)
+    stimulus.move(rise, vector_of(pulse.on), slew)
+    stimulus.move(rise + width, vector_of(pulse.off), slew)
+    return stimulus, rise - 0.5 * ramp_of(slew), rise + width + 0.5 * ramp_of(slew) + SETTLE
+
+
+def pulse_trials(setup: Setup, pulse: Pulse, slew: float, name: str):
+    """Trials of one pulse, and the width that is well clear of the shortest."""
+    widest = ramp_of(slew) + CLEAR
+
+    def make(width):
+        return pulse_trial(pulse, width, slew)
+
+    return Trials(setup, name, pulse.name, make, (Expected.of_pulse(pulse),), (pulse.pin, pulse.clock), widest), widest
+
+
+def pulse_limit(setup: Setup, pulse: Pulse, slew: float) -> float:
+    """Least high pulse that writes the new value no later than the push-out allows."""
+    name = f"{pulse.name}_{slew / NS:.4g}ns"
+    try:
+        trials, widest = pulse_trials(setup, pulse, slew, name)
+        with trials:
+            reference = trials.look(widest)[0].delay
+
+            def works(width):
+                return judged(trials.expectations[0], trials.look(width)[0], reference)
+
+            return bisect(works, 0.0, widest, SEARCH_STEPS, f"{setup.cell} {name}").value
     except (SearchError, *FAILURES) as error:
         raise CharacteriseError(f"{setup.folder.name}/{name}: {error}") from None
 
 
-def pulse_works(setup: Setup, pulse: Pulse, width: float, slew: float, trial: str) -> bool:
-    vdd = setup.corner.vdd
-    step = step_for(LIGHT_LOAD)
-    stimulus = walk([vector_of(vector) for vector in pulse.path], step, QUICK_SLEW)
-    rise = len(pulse.path) * step
-    stimulus.move(rise, vector_of(pulse.on), slew)
-    stimulus.move(rise + width, vector_of(pulse.off), slew)
-    stop = rise + width + ramp_of(slew) + step
-    folder = ngspice.run(setup.deck(pulse.name, stimulus, stop, pulse.pin, [LIGHT_LOAD], [f"v({pulse.pin})"]),
-                         setup.folder / trial, setup.root)
-    wave = waveforms(folder, 0, f"{setup.folder.name}/{trial}")
-    return measure.settled(wave[f"v({pulse.pin})"], vdd, pulse.level)
-
-
-def pulse_limit(setup: Setup, pulse: Pulse, slew: float) -> float:
-    """Least high pulse that writes the new value; a ramp-limited pulse is stated as its ramp."""
-    ramp = ramp_of(slew)
-    shortest = ramp * 1.001
-    name = f"{pulse.name}_{slew / NS:.4g}ns"
-    count = iter(range(1000))
-
-    def works(width):
-        return pulse_works(setup, pulse, width, slew, f"{name}/trial{next(count):02d}")
-
+def pulse_at(setup: Setup, pulse: Pulse, width: float, slew: float, name: str) -> Checked:
+    """A pulse tried at exactly a stated width."""
     try:
-        if works(shortest):
-            return shortest
-        return bisect(works, shortest, ramp + 1.5 * NS, SEARCH_STEPS, f"{setup.cell} {name}").value
-    except (SearchError, *FAILURES) as error:
+        trials, widest = pulse_trials(setup, pulse, slew, name)
+        with trials:
+            reference = trials.look(widest)[0]
+            seen = trials.look(width)[0]
+            return Checked(judged(trials.expectations[0], seen, reference.delay), seen, reference)
+    except FAILURES as error:
         raise CharacteriseError(f"{setup.folder.name}/{name}: {error}") from None
 
 

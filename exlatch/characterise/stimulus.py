@@ -27,10 +27,14 @@ class Move:
 
 @dataclass
 class Stimulus:
-    """Input levels at time zero and every later move, each timed at its 50% crossing."""
+    """Input levels at time zero and every later move, each timed at its 50% crossing.
+
+    With `runts`, a move that starts before the last one has ended turns back where the two ramps meet, short of
+    the rail, as a pulse narrower than its ramps does."""
 
     initial: dict[str, int]
     moves: list[Move] = field(default_factory=list)
+    runts: bool = False
 
     def move(self, time: float, vector: dict[str, int], slew: float) -> None:
         current = self.levels(time)
@@ -50,12 +54,26 @@ class Stimulus:
         points = [(0.0, level * vdd)]
         for move in sorted((move for move in self.moves if move.pin == pin), key=lambda move: move.time):
             half = 0.5 * ramp_of(move.slew)
-            start = move.time - half
-            if start <= points[-1][0]:
+            start, end = move.time - half, move.time + half
+            if start > points[-1][0]:
+                points += [(start, level * vdd), (end, move.level * vdd)]
+            elif self.runts and len(points) > 2:
+                points[-1] = runt_peak(points[-2], points[-1], (start, level * vdd), (end, move.level * vdd), pin)
+                points.append((end, move.level * vdd))
+            else:
                 raise StimulusError(f"{pin} moves at {move.time:.4g} s before its last move has ended")
-            points += [(start, level * vdd), (move.time + half, move.level * vdd)]
             level = move.level
         return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+def runt_peak(first_start, first_end, second_start, second_end, pin: str) -> tuple[float, float]:
+    """Point where a ramp meets the next one, which sets off back towards the first rail before it has ended."""
+    (t0, v0), (t1, v1), (t2, v2), (t3, v3) = first_start, first_end, second_start, second_end
+    slope_first, slope_second = (v1 - v0) / (t1 - t0), (v3 - v2) / (t3 - t2)
+    time = (v2 - v0 + slope_first * t0 - slope_second * t2) / (slope_first - slope_second)
+    if not t0 < time < t1:
+        raise StimulusError(f"{pin} turns back at {time:.4g} s, outside its last ramp from {t0:.4g} to {t1:.4g} s")
+    return time, v0 + slope_first * (time - t0)
 
 
 def walk(path: list[dict[str, int]], step: float, slew: float) -> Stimulus:

@@ -17,7 +17,7 @@ module exl_wcgate_1 (CLK, EN, GCLK);
 
   specify
     (CLK => GCLK) = (0.1584, 0.1376);
-    $setup(EN, posedge CLK, 0.03813);
-    $hold(posedge CLK, EN, -0.01974);
+    $setup(EN, posedge CLK, 0.08543);
+    $hold(posedge CLK, EN, 0.00351);
   endspecify
 endmodule

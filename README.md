@@ -50,6 +50,8 @@ Sign-off is the `signoff` command, installed on the machine. `make test` runs `s
 
 Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `exlatch area`.
 
+signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
+
 `signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
 
 ## What is built
