@@ -102,7 +102,7 @@ Every search runs in one ngspice process that is fed through its pipe, so the mo
 Grid
 ~~~~
 
-Constraint and pulse-width tables start from the slews 0.0186, 0.05, 0.1, 0.51636, 1.263 and 2.5074 ns on both axes, the kit's constraint grid with two points added where the arrays' clock and enable slews lie. As for the delays, a middle point that lies more than 10% of its value off the line through its neighbours is a bend, but for a constraint it must also lie more than 2 ps off, because a share of a value near zero means nothing. On each axis the sharpest bend over a cell's constraint tables adds the midpoints on either side of it, and every constraint of the cell is then searched at the new rows and columns. The pulse-width table takes its own bends. In the run of this change every table became 8 by 8:
+Constraint and pulse-width tables start from the slews 0.0186, 0.05, 0.1, 0.51636, 1.263 and 2.5074 ns on both axes, the kit's constraint grid with two points added where the arrays' clock and enable slews lie. As for the delays, a middle point that lies more than 10% of its value off the line through its neighbours is a bend, but for a constraint it must also lie more than 2 ps off, because a share of a value near zero means nothing. On each axis the sharpest bend over a cell's constraint tables adds the midpoints on either side of it, and every constraint of the cell is then searched at the new rows and columns. The pulse-width table takes its own bends. In the ``.ci/run`` of commit 1c28097 every table became 8 by 8:
 
 ================  ===============  =====================================  =====================================  ====================
 Cell              Corner           Slews added, related pin               Slews added, constrained pin           Pulse slews added
@@ -127,7 +127,7 @@ Related pin (ns)   Constrained pin (ns)  Stands for
 0.35               0.075                 a slow clock against fast data
 =================  ====================  ====================================================
 
-The pulse widths are tried at the first slew of each row. A point passes when the cell works there by the criterion above. A point that fails makes ``make test`` fail, unless it is listed in signoff/pending as ``between:CELL/CORNER/TIMING_TYPE/TABLE/PIN/near_SLEWS`` with its figures. A listed point that passes fails the check too, so that the list stays true. All 108 points passed on the libraries of this change.
+The pulse widths are tried near each of the three related-pin slews, once for writing 0 and once for writing 1. A point passes when the cell works there by the criterion above. A point that fails makes ``make test`` fail, unless it is listed in signoff/pending as ``between:CELL/CORNER/TIMING_TYPE/TABLE/PIN/near_SLEWS`` with its figures. A listed point that passes fails the check too, so that the list stays true. All 108 points passed in the ``.ci/run`` of commit 1c28097.
 
 Known weaknesses
 ~~~~~~~~~~~~~~~~
@@ -146,4 +146,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2, and 729 s with the clock gate and the two drivers in that of commit 5151665, most of it in the setup and hold searches. With the shared searches, the short trials in one ngspice process each and the 8 by 8 constraint tables, all six cells at both corners take 1688 measurements, in 557 s on 8 cores from the extracted cells of commit 5151665 with nothing else running. The check between points takes about 10 s.
+Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2, and 729 s with the clock gate and the two drivers in that of commit 5151665, most of it in the setup and hold searches. With the shared searches, the short trials in one ngspice process each and the 8 by 8 constraint tables, all six cells at both corners take 1688 measurements. They took 557 s on 8 cores from the extracted cells of commit 5151665 with nothing else running, and 617 s in the ``.ci/run`` of commit 1c28097 on a clean clone, where the check between points took 11 s.

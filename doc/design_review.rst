@@ -90,13 +90,13 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 16
      - The search as the change first stated it, with trials as long as the earlier ones, took 15 to 69 s of ngspice time for one data edge at one point (22 to 29 trials). The 216 searches of each corner would need about 28 minutes on 8 cores, against the 12 minutes of the characterise stage.
      - high
-     - Each trial starts its first edge 0.3 ns after the DC solution, stops 1 ns after its last ramp, may take 100 ps steps between edges, and runs in one ngspice process for the whole search, which reads the models once. The search has 12 steps. All six cells at both corners, with 8 by 8 constraint tables, took 557 s on 8 cores.
+     - Each trial starts its first edge 0.3 ns after the DC solution, stops 1 ns after its last ramp, may take 100 ps steps between edges, and runs in one ngspice process for the whole search, which reads the models once. The search has 12 steps. All six cells at both corners, with 8 by 8 constraint tables, took 557 s on 8 cores with nothing else running, and 617 s in the ``.ci/run`` of commit 1c28097.
      - The characterise stage's time, which ``make test`` prints, and the run time in doc/characterisation.rst.
    * - 17
      - The check points at 30 to 100 ps on both pins miss the arrays' D, which one flip-flop drives into eight bits at about 0.35 ns (typical) and 0.53 ns (slow). At W 0.1 ns, typical corner, the depth-2 bit needs 191.5 ps of setup at D 0.3 ns, and the 6 by 6 table interpolates 179.6 ps there.
      - medium
      - The check also tries (W or CLK near 0.075 ns, D or EN near 0.35 ns) and the reverse. The bend rule adds 0.30818 and 0.88968 ns to the bits' D axis at both corners, so D 0.3 ns lies next to a table point.
-     - ``make between`` in ``make test``, which passed at all 108 points.
+     - ``make between`` in ``make test``, which passed at all 108 points in the ``.ci/run`` of commit 1c28097.
    * - 18
      - At slow W slews the least pulse lies below one ramp. The depth-2 bit at the slow corner with a 2.5074 ns W slew is written with 10% push-out by a pulse of 0.9 ns, which peaks near 0.6 of the supply, so a search that starts at the ramp time (4.18 ns) never finds a failing end.
      - medium

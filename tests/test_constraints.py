@@ -214,6 +214,19 @@ def test_session_that_dies_fails(tmp_path):
     session.close(kill=True)
 
 
+def test_session_that_cannot_load_its_deck_fails_and_stops(tmp_path):
+    setup = gate_setup(tmp_path)
+    window_rise = cells.windows(cells.wcgate())[0]
+    stimulus, first, stop = runs.race_trial(window_rise, -0.5 * NS, 0.0186 * NS, 0.0186 * NS)
+    broken = runs.Setup(CORNER, tmp_path / "broken.spice", "exl_wcgate_1", cells.wcgate(), setup.root, setup.folder)
+    (tmp_path / "broken.spice").write_text(setup.netlist.read_text().replace("sg13_lv_nmos", "nokit_nmos"))
+    deck = broken.deck("broken", stimulus, stop, "GCLK", [runs.LIGHT_LOAD], ["v(GCLK)"])
+    with pytest.raises(ngspice.RunError) as raised:
+        ngspice.Session(deck, tmp_path / "broken", setup.root)
+    print(raised.value)
+    assert "loading the deck" in str(raised.value)
+
+
 def test_window_on_the_schematic_gate(tmp_path):
     # the schematic clock gate needs EN before CLK by about the extracted figure, and GCLK can be pushed out
     setup = gate_setup(tmp_path)

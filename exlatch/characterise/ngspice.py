@@ -193,7 +193,11 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-        self.send([], "loading the deck")
+        try:
+            self.send([], "loading the deck")
+        except RunError:
+            self.close(kill=True)
+            raise
 
     def __enter__(self) -> "Session":
         return self
