@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from exlatch.characterise import library, runs
 from exlatch.characterise.corners import kit_root, model_lines, osdi_lines, read_corners
 from exlatch.characterise.measure import MeasureError, integral, read_wrdata
 from exlatch.characterise.ngspice import RunError, printed, run_text
@@ -482,14 +483,12 @@ SWEEP_SLEW_NS = 0.0186
 SWEEP_STEP = 1 * PS
 SWEEP_CLOCK = 2.0 * NS
 SWEEP_STOP = 3.2 * NS
-# the characteriser's push-out and glitch limits, and the guard added to what its search finds
-PUSH_OUT, GLITCH = 0.1, 0.1
-GUARD_NS, GUARD_SHARE = 0.002, 0.01
 
 
 def unguarded(stated_ns):
     """The search's limit behind a stated setup or hold."""
-    return (stated_ns - GUARD_NS) / (1 + GUARD_SHARE if stated_ns - GUARD_NS >= 0 else 1 - GUARD_SHARE)
+    less = stated_ns - library.GUARD_NS
+    return less / (1 + library.GUARD_SHARE if less >= 0 else 1 - library.GUARD_SHARE)
 
 
 def ramp_source(name, node, start_level, edge_50, vdd):
@@ -552,8 +551,8 @@ def assert_near(found, limit, what):
 def test_clock_gate_setup_against_a_sweep():
     corner = corner_named("typ_1p20V_25C")
     netlist, root = extracted("exl_wcgate_1"), kit_root()
-    library = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
-    stated = library.entry("exl_wcgate_1", "EN", "CLK", "setup_rising", "rise_constraint",
+    liberty = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
+    stated = liberty.entry("exl_wcgate_1", "EN", "CLK", "setup_rising", "rise_constraint",
                            (SWEEP_SLEW_NS, SWEEP_SLEW_NS)) * NS
     limit = unguarded(stated / NS) * NS
     clear = gate_race(corner, netlist, root, 1.5 * NS, SCRATCH / "setup_sweep/clear")
@@ -562,7 +561,7 @@ def test_clock_gate_setup_against_a_sweep():
 
     def trial(before, folder):
         delay = gate_race(corner, netlist, root, before, folder)
-        late = delay is None or delay > (1 + PUSH_OUT) * clear
+        late = delay is None or delay > (1 + runs.PUSH_OUT_SHARE) * clear
         text = "GCLK stays low" if delay is None else f"GCLK {delay / PS:.2f} ps after CLK"
         return not late, f"EN {before / PS:.2f} ps before CLK: {text}" + (", late" if late else "")
 
@@ -573,15 +572,15 @@ def test_clock_gate_setup_against_a_sweep():
 def test_bit_hold_against_a_sweep():
     corner = corner_named("typ_1p20V_25C")
     netlist, root = extracted("exl_gglatch_d2_1"), kit_root()
-    library = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
-    stated = library.entry("exl_gglatch_d2_1", "D", "W", "hold_falling", "rise_constraint",
+    liberty = Liberty(ROOT / "views/lib/exlatch_typ_1p20V_25C.lib")
+    stated = liberty.entry("exl_gglatch_d2_1", "D", "W", "hold_falling", "rise_constraint",
                            (SWEEP_SLEW_NS, SWEEP_SLEW_NS)) * NS
     limit = unguarded(stated / NS) * NS
     print(f"hold of D rising: stated {stated / PS:.2f} ps, search limit {limit / PS:.2f} ps")
 
     def trial(after, folder):
         moved = latch_race(corner, netlist, root, after, folder)
-        disturbed = moved is None or moved > GLITCH
+        disturbed = moved is None or moved > runs.GLITCH_SHARE
         text = "Q_N flips" if moved is None else f"Q_N moves {moved:.1%} of the swing"
         return not disturbed, f"D {after / PS:.2f} ps after W: {text}" + (", disturbed" if disturbed else "")
 
