@@ -5,13 +5,16 @@ VENV := .venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/exlatch.toml
+LIBRARY_CELLS = $(shell $(BASE_PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+ARRAYS = exlatch_array_d2 exlatch_array_d4
+BLOCKS = "sampler" "array --depth 2" "array --depth 4"
 
 export PYTHONPATH := $(CURDIR)
 
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block views datasheet study-table bit-d4 study-checks between unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block array-skew views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -31,7 +34,7 @@ lef: gds
 
 # flat netlists with wiring capacitance, the ones that signoff simulates
 extract: gds
-	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(LIBRARY_CELLS)
 
 lib: extract
 	@$(call timed,$(PYTHON) -m exlatch characterise --out build/lib,characterise)
@@ -53,9 +56,14 @@ between: $(VENV)/installed
 verilog: lib
 	$(PYTHON) -m exlatch verilog --out build/verilog
 
-# sampler block of every row cell, placed and routed for signoff's routed check
+# sampler block of every row cell for signoff's routed check, and the two 8x8 arrays, side by side
 block: gds lef
-	@$(call timed,$(PYTHON) -m exlatch block sampler --out build/block,place and route)
+	@$(call timed,status=0; pids=; for block in $(BLOCKS); do $(PYTHON) -m exlatch block $$block --threads 3 --out build/block & pids="$$pids $$!"; done; for pid in $$pids; do wait $$pid || status=1; done; (exit $$status),place and route)
+
+# word-line skew in the extracted arrays, each written from its own clock gate
+array-skew: $(VENV)/installed
+	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
+	@$(call timed,$(PYTHON) -m exlatch.array.skew $(ARRAYS),word-line skew)
 
 # copy the built views over the committed ones
 views: all
@@ -89,6 +97,7 @@ test:
 	$(MAKE) all
 	$(MAKE) study-checks
 	$(MAKE) between
+	$(MAKE) array-skew
 	$(MAKE) unit
 	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)

@@ -3,7 +3,7 @@ Blocks
 
 The block generator in ``exlatch/array/`` places exlatch cells in rows of the kit's CoreSite (0.48 um by 3.78 um) and has OpenROAD route them. It computes the position of every instance itself, so the bit columns of a block line up and a rebuild places each cell on the same site. OpenROAD then adds the supply grid and the block ports and routes the signal nets. KLayout streams the routed DEF into a GDS that holds every cell's own layout. Nothing that is routed is committed.
 
-The first block that it builds is the sampler, which holds one instance or more of every row cell of the library and which signoff's routed check judges. The 8x8 register files will be built by the same generator.
+The first block that it builds is the sampler, which holds one instance or more of every row cell of the library and which signoff's routed check judges. The same generator builds the 8x8 register files (doc/array.rst), with the same script and the same routing settings.
 
 Building the sampler
 --------------------

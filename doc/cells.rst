@@ -15,7 +15,7 @@ exl_celem2_1      4.32 x 3.78     16.33        12          draw          none
 exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw          sg13g2_dlhq_1 (30.84)
 exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw          sg13g2_dlhq_1 (30.84)
 exl_wcgate_1      5.76 x 3.78     21.77        16          draw          sg13g2_lgcp_1 (27.22)
-exl_wldrv_1       4.80 x 3.78     18.14        12          draw          sg13g2_buf_2 (9.07)
+exl_wldrv_1       5.76 x 3.78     21.77        14          draw          sg13g2_buf_2 (9.07)
 exl_rdrv_1        3.84 x 3.78     14.52        8           draw          sg13g2_einvn_2 (16.33)
 exl_tap_1         0.96 x 3.78     3.63         0           draw          none
 exl_fill_1        0.48 x 3.78     1.81         0           draw          sg13g2_fill_1 (1.81)
@@ -41,13 +41,13 @@ Each word of an array has one clock gate, two word-line drivers and one read dri
 Cell            Design                                                             Sized for
 ==============  =================================================================  ==========================================
 exl_wcgate_1    latch-based clock gate of 16 devices, drive of sg13g2_inv_1        the A input of one word-line driver
-exl_wldrv_1     two stages to each output, each output stage of two fingers        0.035 pF on each of W and W_N
+exl_wldrv_1     three stages to each output, each output stage of two fingers      0.035 pF on each of W and W_N
 exl_rdrv_1      three-state inverter, two fingers of each of its four devices      0.040 pF on Z
 ==============  =================================================================  ==========================================
 
 In the clock gate, EN passes a transmission gate into the storage node while CLK is low, and a clocked inverter holds that node while CLK is high. A NAND gate of CLK and the stored enable drives GCLK through an inverter. GCLK can therefore rise only with CLK, and an EN that moves while CLK is high changes nothing until CLK has fallen. The Liberty marks the cell as an integrated clock gate (``latch_posedge``), and EN has its setup and hold against the rising edge of CLK.
 
-The word-line driver takes W through an inverter and a two-finger output stage. W_N takes the same number of stages, with an always-on transmission gate (its nMOS gate on VDD and its pMOS gate on VSS) in the place of the inverter, so that the two outputs switch together. The transmission gate was narrowed from 0.64/1.00 um to 0.44/0.66 um in a scan of six widths, each drawn, extracted and simulated at 0.035 pF on both outputs by a throw-away deck that is not part of the project. At the first width W_N led W by 14 to 27 ps. The libraries now put the two 50% crossings within 1 ps of each other at both corners (the timing tables below), and ``tests/test_drivers.py`` fails past 10 ps. The load is that of the W and W_N pins of eight bits (1.9 fF each in the Liberty) and about 20 fF of wire along one word row. A single-output kit buffer cannot give both polarities without a skew of one stage.
+The word-line driver takes A into one input inverter, whose output feeds both paths. W is reached through an always-on transmission gate (its nMOS gate on VDD and its pMOS gate on VSS) and a two-finger output stage, and W_N through a second inverter and its own two-finger output stage, so that both outputs are three stages from A and switch together. An earlier driver took W_N's transmission gate straight from A. Its libraries put W and W_N within 1 ps, but in the routed array, where the clock gate drives A instead of an ideal ramp, W_N came 18 ps after W at the typical corner and 32 ps at the slow corner (design review row 24). The transmission gate is 0.54/1.00 um, chosen in schematic trials that ran each width from the ideal ramp and from the extracted clock gate. The libraries put the two 50% crossings within 4.4 ps of each other at 0.035 pF at both corners, and within 5.5 ps at 0.045 pF, above the 0.043 pF that OE and OE_N of one word of the 8x8 array carry (the timing tables below). ``tests/test_drivers.py`` fails past 10 ps at either load. The load is that of the W and W_N pins of eight bits (1.9 fF each in the Liberty) and about 20 fF of wire along one word row. In the routed arrays the wire is 24 to 41 fF on each line, and doc/array.rst gives the skew that the routed rows then show. A single-output kit buffer cannot give both polarities without a skew of one stage.
 
 The read driver's data devices sit next to Z and its enable devices next to the rails, as in sg13g2_einvn_2, with two fingers of 0.74 um nMOS and 1.12 um pMOS. OE and OE_N must be driven as a complementary pair, as the read word-line driver does. The load is the off-state Z of eight read drivers on one bit line (about 6 fF each) and its wire. While the driver is off, the input pair whose gate is on joins its inner node to Z, so the Z capacitance in the Liberty, which is measured with the driver off, is about twice the capacitance of Z's own junctions and wiring.
 
@@ -58,7 +58,7 @@ Every cell is drawn with klayout.db by ``exlatch/layout/draw.py``, the cells wit
 
 lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``exlatch layout --path lclayout`` still builds any cell with it.
 
-The clock gate and the two drivers were tried on lclayout first, on a copy of commit 508bb64 with the role ranks that ``exlatch/layout/placement.py`` now holds. The read driver and the word-line driver were built (3.36 um and 4.80 um wide), but the pin check refused A and OE of the read driver and A of the word-line driver. lclayout's router gave up on the clock gate after 200 iterations. All three are therefore drawn. The drawn path ties the word-line driver's always-on gates to the rails by routing each gate contact to a diffusion strip of its rail.
+The clock gate and the two drivers were tried on lclayout first, with the word-line driver's earlier two-stage schematic, on a copy of commit 508bb64 with the role ranks that ``exlatch/layout/placement.py`` now holds. The read driver and the word-line driver were built (3.36 um and 4.80 um wide), but the pin check refused A and OE of the read driver and A of the word-line driver. lclayout's router gave up on the clock gate after 200 iterations. All three are therefore drawn. The drawn path ties the word-line driver's always-on gates to the rails by routing each gate contact to a diffusion strip of its rail.
 
 The device order is computed from each device's role at every build on both paths. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end.
 
@@ -95,7 +95,7 @@ Timing
 
 The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
+The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout, in which every other cell's tables came out equal to the committed ones. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 
@@ -103,6 +103,6 @@ The bits switch Q_N in 53% to 67% of the kit latch's delay at both corners. D re
 
 The clock gate switches GCLK in about 90% of sg13g2_lgcp_1's delay and needs half its setup, with the same hold, in 80% of its area. Its EN and CLK load their drivers more, because they drive the latch's transmission gate and the NAND directly where the kit cell buffers them.
 
-The word-line driver puts W and W_N within 1 ps of each other at 0.035 pF at both corners, and each output switches about as fast as sg13g2_buf_2 at the same load. It takes twice the buffer's area, because it has two outputs and the transmission gate and each of its four output devices need columns of their own. A loads its driver with 13 fF, since it drives the input inverter and, through the transmission gate, the W_N output stage.
+The word-line driver puts W and W_N within 4.4 ps of each other at 0.035 pF at both corners. Each output is about 40 ps slower than sg13g2_buf_2 at the same load, because it has three stages to the buffer's two. It takes 2.4 times the buffer's area, because it has two outputs and the transmission gate and each of its four output devices need columns of their own. A loads its driver with 2.9 fF, the input inverter alone. The driver is drawn at the 0.54 um gate pitch, since at 0.52 um its A pad lay between Metal2 of its own where the block router could not leave it cleanly (design review row 25).
 
-The read driver drives the bit line faster than sg13g2_ebufn_2 at 0.040 pF, with the same off-state Z capacitance, in 80% of its area. Its disable figures are small, because OE and OE_N reach the output stack directly where the kit cell passes TE_B through an inverter first. Because OE_N is a pin of its own, you must drive OE and OE_N as a complementary pair, as the read word-line driver does.
+The read driver drives the bit line faster than sg13g2_ebufn_2 at 0.040 pF and at the array's 0.055 pF, with the same off-state Z capacitance, in 80% of its area. Its disable figures are small, because OE and OE_N reach the output stack directly where the kit cell passes TE_B through an inverter first. Because OE_N is a pin of its own, you must drive OE and OE_N as a complementary pair, as the read word-line driver does.

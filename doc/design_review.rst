@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,73 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - Every stated setup, hold and pulse width is the search's limit plus 2 ps and 1% of the limit.
      - ``make between`` in ``make test``, and ``tests/test_constraints.py`` for the guard by hand.
+   * - A1
+     - Eight sg13g2_dfrbpq_1 (12.96 um each) cannot sit under data columns of 9.12 um (depth 2) or 11.04 um (depth 4). A capture row of the eight flip-flops and the decoders is about 158 um long, wider than every word row, so all three arrays would get the same core area and both area ratios would come out 1.00.
+     - high
+     - The shared cells sit in a row head at the left end of each word row, one flip-flop and one gate of each decoder per row, and every head is filled to the same 20.16 um.
+     - ``tests/test_register_file.py`` (every row as wide as the others, a shared row one site wider refused, a capture row of eight flip-flops and sixteen decoders refused, one flip-flop for each bit). The area ratio itself comes with the kit-cell array and the array_area bench, which are listed in signoff/pending.
+   * - A2
+     - signoff's logic check on an extracted array of about 2,100 devices, with about 29 vectors at the default 6 ns, takes about an hour a run, and four runs would overrun the sign-off stage.
+     - high
+     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A run of 25 vectors of 1.5 ns on both arrays took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20.
+     - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
+   * - A5
+     - The enabled read driver sees about 0.055 pF on its bit line against the 0.040 pF it was sized for, and OE and OE_N carry about 0.043 pF against the word-line driver's 0.035 pF.
+     - low
+     - The cell guide gives the read driver's delay at 0.055 pF, and the word-line skew is held at 0.045 pF too.
+     - ``tests/test_drivers.py`` at both loads and both corners, the 0.055 pF rows of doc/timing.rst and ``tests/test_datasheet.py``, and ``make array-skew`` in the routed arrays.
+   * - 23
+     - The word-line driver's Verilog model lets W fall 2 ps after W_N rises. The bit's model stored x for any pair of W and W_N that was not complementary, so every word of the array read x in the gate-level capture test.
+     - medium
+     - While the pair is not complementary, the bit's model keeps its value unless D differs from it, as a write gate with one device on does.
+     - ``tests/test_verilog.py`` (the bit through both overlaps, with the same and with other data), and ``tests/test_array_capture.py``.
+   * - 24
+     - In the routed depth-2 array, driven by its clock gate instead of the ideal ramp of the libraries, W_N came 18 ps after W at the typical corner and 32 ps at the slow corner as the write opened, against the 10 ps of the driver's own tables. The transmission gate passed GCLK's edge straight on, slowed by the clock gate's output resistance and the W_N stage's gate load. With that fixed, the skew of a routed row follows its load balance: the bits load W with more gate than W_N, and the router gives W and W_N of one row up to 9 fF of wire apart. Word 7 of the depth-2 array and every measured word of the depth-4 array part by 10 to 27 ps, W_N leading.
+     - medium
+     - The driver's input inverter now drives both paths, so A carries 2.9 fF instead of 13.6 fF and the driving cell no longer moves W against W_N. The cell grows from 4.80 um to 5.76 um. Lumped trials of schematic drivers with two, three and four output fingers, each driven by the extracted clock gate into eight extracted bits with 10 fF more wire on one line than on the other, still parted W and W_N by 24 to 38 ps at the slow corner, so no sizing alone holds every routed row within 10 ps while the libraries' own skew stays within it. The late edges are listed in signoff/pending. Matched routing of W and W_N, or a load on W_N inside the bit that equals the extra gate on W, are the fixes left.
+     - ``make array-skew``, with ``tests/test_array_skew.py`` (limit in both senses, listed and stale edges, a second simulation of word 0 with the routed row's wire lumped, within 2 ps of the bench).
+   * - 25
+     - Drawn at the 0.52 um gate pitch, the new word-line driver's A pad lies off the Metal2 tracks between Metal2 of its own, and OpenROAD left one Metal2 spacing fault at it in the sampler block.
+     - medium
+     - The word-line driver is drawn at the 0.54 um pitch, where the sampler and both arrays route with no violation. A pin landing that also keeps an exit clear belongs to the pin landings of the layout generator, which are not built yet.
+     - signoff's routed check on the sampler and its drc check on both arrays.
+   * - 26
+     - The write decoder's NOR4 raises its output through four pMOS in series. With WA changed 0.5 ns before CLK rose, the enable of word 7 crossed half the supply only at the edge at the slow corner, and the word was not written.
+     - medium
+     - None in the cells. The user guide says so, and the skew bench changes WA 0.9 ns ahead. The array's setup times come with its static timing.
+     - The array's static timing, which is not built yet.
+   * - 27
+     - The first 19 vectors read most words only in their own write cycle. A decoder that also writes word b when word a is written passed all compared vectors for 46 of the 56 pairs of words.
+     - high
+     - Partly fixed. A read of every word after the first pass (25 vectors) saw such a fault for 31 of the 56 pairs, but 25 vectors of 2 ns do not fit the sign-off stage. The 20 vectors read words 2, 4 and 7 again and see 8 pairs. The decoders' function is checked on the netlist, and LVS ties the layout to it.
+     - ``tests/test_register_file.py`` (each address enables one decoder of each kind, and the pairs that the vectors see, a listed miss until the reads fit the stage).
+   * - 28
+     - D, WA and WE changed only with the falling edge of CLK in the vectors, so an array that writes while CLK is high, or at the falling edge, passed every vector.
+     - medium
+     - One vector raises WE and moves WA and D while CLK stays high after a write with WE low, and the word at the new address is read after CLK falls. The positive case, a word that keeps the data of its edge while D moves, is held at gate level.
+     - ``tests/test_register_file.py``, and the gate-level capture test in ``tests/test_array_capture.py``.
+   * - 29
+     - With a short CLK high phase W has not settled before it falls, and the closing skew grows: at the slow corner 4.5 ps at 1.0 ns, 16.3 ps at 0.40 ns and 39.1 ps at 0.30 ns, and 0.25 ns fails to write.
+     - medium
+     - None yet. The user guide asks for a high phase well above 0.4 ns at the slow corner. The least high phase comes with the array's static timing.
+     - The array's static timing, which is not built yet.
+   * - 30
+     - After the driver changed, the committed views of exl_wldrv_1 were still the old driver's, so the rebuilt check would fail and the Verilog delays were stale.
+     - medium
+     - The libraries were characterised again and every view was copied from the build. Only exl_wldrv_1's tables changed.
+     - signoff's rebuilt check.
+   * - 31
+     - The read word line's skew follows the balance of its own loads. With sg13g2_nor3_1 driving the driver and 43 fF on OE against 48 fF on OE_N, OE_N lagged OE by 10.2 ps (typical) and 14.4 ps (slow).
+     - low
+     - None. A skew on OE and OE_N only delays the read, and the logic check holds Q within its step.
+     - signoff's logic check on both arrays.
+   * - 32
+     - The read select makes before it breaks. When RA changes, the new word's OE rises 97 ps (typical) and 150 ps (slow) before the old word's falls, and two read drivers fight on every bit line where the words differ.
+     - low
+     - Accepted. Q settled in 0.52 to 0.57 ns (typical) and 0.92 to 0.94 ns (slow) in the review's runs, and the user guide says so.
+     - signoff's logic check on both arrays.
+   * - 33
+     - A short CLK low phase loses the next write. At the slow corner a 0.15 ns low phase left the word unwritten, because the clock gate's latch needs the low phase to pass EN.
+     - low
+     - None yet. The user guide asks for a low phase long enough for the clock gate, and the least low phase comes with the array's static timing.
+     - The array's static timing, which is not built yet.

@@ -14,7 +14,7 @@ STEPS = {
     "verilog": ("exlatch.verilog", "Verilog models with delays from the typical Liberty (build/verilog)"),
     "area": ("exlatch.area", "cell areas inside the boundary against the specification"),
     "study": ("exlatch.study.__main__", "guard delay of a bit, and the stage-sum check of the guard-delay bench"),
-    "block": ("exlatch.array.__main__", "sampler block, placed and routed (build/block)"),
+    "block": ("exlatch.array.__main__", "sampler block or a register file, placed and routed (build/block)"),
 }
 
 USAGE = "usage: exlatch STEP [options]"

@@ -31,12 +31,15 @@ STACK_PMOS_UM = 1.12
 KEEPER_NMOS_UM = 0.30
 KEEPER_PMOS_UM = 0.30
 
-# word-line driver sizing in um, each output stage in two fingers. The pass gate is
-# narrowed until W_N arrives with W at the stated load, within 1 ps at both corners.
+# word-line driver sizing in um, each output stage in two fingers. A drives one input
+# inverter alone, so that the driving cell's strength does not move W against W_N; the
+# pass gate is sized so that W_N switches with W both from an ideal ramp and from the clock gate.
 WLDRV_INPUT_NMOS_UM = 0.64
 WLDRV_INPUT_PMOS_UM = 1.00
-WLDRV_PASS_NMOS_UM = 0.44
-WLDRV_PASS_PMOS_UM = 0.66
+WLDRV_INVERT_NMOS_UM = 0.64
+WLDRV_INVERT_PMOS_UM = 1.00
+WLDRV_PASS_NMOS_UM = 0.54
+WLDRV_PASS_PMOS_UM = 1.00
 WLDRV_OUTPUT_NMOS_UM = 0.74
 WLDRV_OUTPUT_PMOS_UM = 1.12
 WLDRV_FINGERS = 2
@@ -242,26 +245,30 @@ def wcgate() -> Cell:
 
 
 def wldrv() -> Cell:
-    """Word-line driver: W follows A and W_N is its complement, each through two stages."""
+    """Word-line driver: W follows A and W_N is its complement, each three stages from A."""
     cell = Cell("exl_wldrv_1", ["A", "W", "W_N", "VDD", "VSS"], inputs=["A"], outputs=["W", "W_N"])
     add = cell.devices.append
 
-    # W path: input inverter, then the W stage
-    add(Device("MNI", "n", "A_N", "A", "VSS", WLDRV_INPUT_NMOS_UM, "input"))
-    add(Device("MPI", "p", "A_N", "A", "VDD", WLDRV_INPUT_PMOS_UM, "input"))
+    # input inverter, the only load on A
+    add(Device("MNA", "n", "A_N", "A", "VSS", WLDRV_INPUT_NMOS_UM, "input"))
+    add(Device("MPA", "p", "A_N", "A", "VDD", WLDRV_INPUT_PMOS_UM, "input"))
 
-    # W_N path: an always-on pass gate in place of the input inverter, so both outputs
-    # see one stage of delay before their output stage
-    add(Device("MNT", "n", "A_D", "VDD", "A", WLDRV_PASS_NMOS_UM, "pass"))
-    add(Device("MPT", "p", "A_D", "VSS", "A", WLDRV_PASS_PMOS_UM, "pass"))
+    # W path: an always-on pass gate in place of the W_N path's inverter, so that both
+    # outputs see the same number of stages
+    add(Device("MNT", "n", "A_D", "VDD", "A_N", WLDRV_PASS_NMOS_UM, "pass"))
+    add(Device("MPT", "p", "A_D", "VSS", "A_N", WLDRV_PASS_PMOS_UM, "pass"))
+
+    # W_N path: a second inverter
+    add(Device("MNI", "n", "A_B", "A_N", "VSS", WLDRV_INVERT_NMOS_UM, "invert"))
+    add(Device("MPI", "p", "A_B", "A_N", "VDD", WLDRV_INVERT_PMOS_UM, "invert"))
 
     # output stages
     for finger in range(1, WLDRV_FINGERS + 1):
-        add(Device(f"MNW{finger}", "n", "W", "A_N", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w"))
-        add(Device(f"MPW{finger}", "p", "W", "A_N", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w"))
+        add(Device(f"MNW{finger}", "n", "W", "A_D", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w"))
+        add(Device(f"MPW{finger}", "p", "W", "A_D", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w"))
     for finger in range(1, WLDRV_FINGERS + 1):
-        add(Device(f"MNB{finger}", "n", "W_N", "A_D", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w_n"))
-        add(Device(f"MPB{finger}", "p", "W_N", "A_D", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w_n"))
+        add(Device(f"MNB{finger}", "n", "W_N", "A_B", "VSS", WLDRV_OUTPUT_NMOS_UM, "drive_w_n"))
+        add(Device(f"MPB{finger}", "p", "W_N", "A_B", "VDD", WLDRV_OUTPUT_PMOS_UM, "drive_w_n"))
     return cell
 
 

@@ -95,11 +95,12 @@ module {name} (D, W, W_N, Q_N);
   output Q_N;
   reg stored;
 
-  // transparent while W is high, W_N must be its complement
+  // transparent while W is high and W_N low; while the pair is not complementary, as in the
+  // picoseconds between the driver's two edges, only other data makes the value unknown
   always @(D or W or W_N)
     if (W === 1'b1 && W_N === 1'b0)
       stored = D;
-    else if (!(W === 1'b0 && W_N === 1'b1))
+    else if (!(W === 1'b0 && W_N === 1'b1) && D !== stored)
       stored = 1'bx;
 
   assign Q_N = ~stored;

@@ -62,5 +62,24 @@ def test_kit_cells_beside_the_drivers_are_read(corner):
     buffer = datasheet.word_driver_figures(kit, datasheet.KIT_BUFFER)
     three_state = datasheet.read_driver_figures(kit, datasheet.KIT_THREE_STATE, datasheet.KIT_DRIVER_PINS)
     print(f"{corner}: lgcp_1 {gate[:4]}, buf_2 {buffer[:2]}, einvn_2 {three_state[:6]}")
-    assert all(value > 0 for value in gate[:3] + buffer[:2] + three_state[:4])
-    assert buffer[2:6] == [None] * 4 and three_state[9] is None
+    assert all(value > 0 for value in gate[:3] + buffer[:2] + three_state[:6])
+    assert buffer[2:6] == [None] * 4 and three_state[11] is None
+
+
+def test_read_driver_row_at_the_bit_line():
+    views = Path(__file__).resolve().parent.parent / "views/lib"
+    corners = ("typ_1p20V_25C", "slow_1p08V_125C")
+    libraries = {corner: views / f"exlatch_{corner}.lib" for corner in corners}
+
+    # interpolate by hand between the typical table's A to Z rising entries at 0.0966 ns
+    low, high = 178.955, 238.699
+    expected = low + (0.055 - 0.0441) / (0.0648 - 0.0441) * (high - low)
+
+    # compare the figure and the row of the page, typical corner first
+    typical = Liberty(libraries[corners[0]])
+    figures = datasheet.read_driver_figures(typical, datasheet.READ_DRIVER, datasheet.DRIVER_PINS)
+    text = datasheet.page(libraries, {corner: datasheet.kit_liberty(corner) for corner in corners})
+    rows = [line for line in text.splitlines() if line.startswith("A to Z, Z rising, 0.055 pF (ps)")]
+    print(f"by hand {expected:.2f} ps, figure {figures[2]:.2f} ps, rows {rows}")
+    assert figures[2] == pytest.approx(expected, abs=0.01)
+    assert len(rows) == len(corners) and rows[0].split()[-2] == f"{expected:.0f}"

@@ -9,17 +9,20 @@ from exlatch.liberty_tables import Liberty, LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = {corner: ROOT / f"views/lib/exlatch_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C")}
-POINT = (0.0966, netlists.WLDRV_LOAD_PF)
+SLEW_NS = 0.0966
+# OE and OE_N of one word of the 8x8 array carry about 0.043 pF, more than the driver is sized for
+ARRAY_LOAD_PF = 0.045
+LOADS_PF = (netlists.WLDRV_LOAD_PF, ARRAY_LOAD_PF)
 SKEW_LIMIT_PS = 10.0
 CASES = ROOT / "tests/cases/drivers"
 
 
-def skews_ps(path: Path) -> dict[str, float]:
+def skews_ps(path: Path, load_pf: float = netlists.WLDRV_LOAD_PF) -> dict[str, float]:
     """W_N's 50% crossing less W's, for A rising (W rises, W_N falls) and A falling."""
     liberty = Liberty(path)
 
     def delay(pin, table):
-        return 1000 * liberty.interpolated("exl_wldrv_1", pin, "A", "combinational", table, POINT)
+        return 1000 * liberty.interpolated("exl_wldrv_1", pin, "A", "combinational", table, (SLEW_NS, load_pf))
 
     return {"A rising": delay("W_N", "cell_fall") - delay("W", "cell_rise"),
             "A falling": delay("W_N", "cell_rise") - delay("W", "cell_fall")}
@@ -29,11 +32,14 @@ def late(skews: dict[str, float]) -> list[str]:
     return [f"{edge} {value:+.1f} ps" for edge, value in skews.items() if abs(value) > SKEW_LIMIT_PS]
 
 
+@pytest.mark.parametrize("load_pf", LOADS_PF)
 @pytest.mark.parametrize("corner", LIBRARIES)
-def test_word_line_outputs_switch_together(corner):
-    skews = skews_ps(LIBRARIES[corner])
-    print(f"{corner}: W_N after W " + ", ".join(f"{edge} {value:+.1f} ps" for edge, value in skews.items()))
-    assert not late(skews), f"{LIBRARIES[corner]}: outputs apart by more than {SKEW_LIMIT_PS} ps: {late(skews)}"
+def test_word_line_outputs_switch_together(corner, load_pf):
+    skews = skews_ps(LIBRARIES[corner], load_pf)
+    print(f"{corner} at {load_pf:g} pF: W_N after W "
+          + ", ".join(f"{edge} {value:+.1f} ps" for edge, value in skews.items()))
+    assert not late(skews), (f"{LIBRARIES[corner]} at {load_pf:g} pF: outputs apart by more than "
+                             f"{SKEW_LIMIT_PS} ps: {late(skews)}")
 
 
 @pytest.mark.parametrize("values, caught", [
@@ -51,6 +57,18 @@ def test_skew_reads_each_edge_from_its_own_table():
     skews = skews_ps(CASES / "wldrv.lib")
     print(skews)
     assert skews == pytest.approx({"A rising": 3.0, "A falling": -5.0})
+
+
+def test_skew_load_just_past_the_table():
+    # read at the case tables' last load
+    skews = skews_ps(CASES / "wldrv.lib", 0.0648)
+    print(f"0.0648 pF: {skews}")
+    assert skews == pytest.approx({"A rising": 3.0, "A falling": -5.0})
+
+    # refuse one step past it rather than extrapolate
+    with pytest.raises(LibertyError, match="index_2"):
+        skews_ps(CASES / "wldrv.lib", 0.0649)
+    print("0.0649 pF is refused")
 
 
 def test_missing_driver_fails(tmp_path):

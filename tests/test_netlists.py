@@ -108,7 +108,7 @@ def test_other_fill_widths_are_refused(sites):
 
 @pytest.mark.parametrize("make, name, ports, inputs, outputs, count", [
     (netlists.wcgate, "exl_wcgate_1", ["CLK", "EN", "GCLK", "VDD", "VSS"], ["CLK", "EN"], ["GCLK"], 16),
-    (netlists.wldrv, "exl_wldrv_1", ["A", "W", "W_N", "VDD", "VSS"], ["A"], ["W", "W_N"], 12),
+    (netlists.wldrv, "exl_wldrv_1", ["A", "W", "W_N", "VDD", "VSS"], ["A"], ["W", "W_N"], 14),
     (netlists.rdrv, "exl_rdrv_1", ["A", "OE", "OE_N", "Z", "VDD", "VSS"], ["A", "OE", "OE_N"], ["Z"], 8),
 ])
 def test_peripheral_cells_pins_and_devices(make, name, ports, inputs, outputs, count):
@@ -135,7 +135,12 @@ def test_word_line_driver_pass_gate_is_always_on():
     print(f"pass gate gates {passing}")
     assert passing == {"n": "VDD", "p": "VSS"}
     stages = {d.gate for d in cell.devices if d.drain == "W"}, {d.gate for d in cell.devices if d.drain == "W_N"}
-    assert stages == ({"A_N"}, {"A_D"})
+    assert stages == ({"A_D"}, {"A_B"})
+
+    # A drives the input inverter alone, and both paths start from its output
+    assert [d.name for d in cell.devices if d.gate == "A"] == ["MNA", "MPA"]
+    assert {d.source for d in cell.devices if d.role == "pass"} == {"A_N"}
+    assert {d.gate for d in cell.devices if d.role == "invert"} == {"A_N"}
 
 
 def test_read_driver_enables_sit_at_the_rails():

@@ -208,6 +208,18 @@ def test_models_read_with_yosys_specify(tmp_path):
         assert result.returncode == 0, result.stdout + result.stderr
 
 
+def run_bench(folder: Path, options: list[str], sources: list[Path]) -> list[str]:
+    """Compile a testbench with its models in Icarus, run it and return what it printed."""
+    print(f"iverilog {' '.join(options)} {' '.join(source.name for source in sources)}")
+    result = subprocess.run(["iverilog", *options, "-o", str(folder / "bench.vvp"), *map(str, sources)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
 @pytest.mark.parametrize("options", [["-g2012"], ["-g2012", "-gspecify"]], ids=" ".join)
 def test_periphery_bench_with_icarus(tmp_path, options):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed for this test"
@@ -216,17 +228,8 @@ def test_periphery_bench_with_icarus(tmp_path, options):
         sources.append(tmp_path / f"{name}.v")
         sources[-1].write_text(text)
 
-    # compile and run the bench
-    print(f"iverilog {' '.join(options)} {BENCH.name}")
-    result = subprocess.run(["iverilog", *options, "-o", str(tmp_path / "bench.vvp"), *map(str, sources)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    result = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-
     # check the bench's own verdicts and the cases that matter most
-    lines = result.stdout.splitlines()
+    lines = run_bench(tmp_path, options, sources)
     assert "0 failures" in lines and not [line for line in lines if line.startswith("FAIL")]
     for line in ["ok GCLK after EN rose with CLK high = 0", "ok GCLK after EN fell with CLK high = 1",
                  "ok GCLK after CLK fell = 0", "ok Z with OE 0 and OE_N 1 = z",
@@ -243,3 +246,15 @@ def test_plain_cells_get_an_empty_module(cell, tmp_path):
     source = tmp_path / f"{cell.name}.v"
     source.write_text(text)
     assert subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model"), str(source)]).returncode == 0
+
+
+@pytest.mark.parametrize("options", [["-g2012"], ["-g2012", "-gspecify"]], ids=" ".join)
+def test_bit_model_through_a_word_line_overlap(tmp_path, options):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed for this test"
+    cell = next(cell for cell in CELLS if cell.name == "exl_gglatch_d2_1")
+    source = tmp_path / f"{cell.name}.v"
+    source.write_text(verilog.model_text(cell, Liberty(CASE)))
+    lines = run_bench(tmp_path, options, [CASE.with_name("bit_bench.v"), source])
+    assert "0 failures" in lines and not [line for line in lines if line.startswith("FAIL")]
+    assert "ok W and W_N high, same data = 1" in lines
+    assert "ok W and W_N high, other data = x" in lines

@@ -10,14 +10,17 @@ import sys
 import time
 from pathlib import Path
 
-from exlatch.array import flow, sampler
+from exlatch.array import flow, register_file, sampler
 from exlatch.array.plan import PlanError
 
 
 def main(argv=None, prog="exlatch.array") -> int:
     parser = argparse.ArgumentParser(prog=prog, description=__doc__)
-    parser.add_argument("block", nargs="?", default="sampler", choices=("sampler",),
+    parser.add_argument("block", nargs="?", default="sampler", choices=("sampler", "array"),
                         help="block to build (default sampler)")
+    parser.add_argument("--depth", type=int, default=2, help="bit depth of an array, 2 or 4")
+    parser.add_argument("--words", type=int, default=register_file.WORDS, help="words of an array")
+    parser.add_argument("--bits", type=int, default=register_file.BITS, help="bits of a word")
     parser.add_argument("--config", default="signoff/exlatch.toml", help="signoff configuration")
     parser.add_argument("--out", default="build/block", help="folder for the block's files")
     parser.add_argument("--threads", type=int, default=os.cpu_count() or 1,
@@ -30,10 +33,16 @@ def main(argv=None, prog="exlatch.array") -> int:
     start = time.monotonic()
     try:
         cells = sampler.row_cells(Path(arguments.config), Path.cwd())
-        block = sampler.sampler(cells)
+        if arguments.block == "array":
+            cells += register_file.kit_cells()
+            block = register_file.register_file(cells, arguments.depth, arguments.words, arguments.bits)
+        else:
+            block = sampler.sampler(cells)
         kit = flow.Kit.from_environment()
         folder = Path(arguments.out) / block.name
         files = flow.write_inputs(block, cells, kit, folder, arguments.threads)
+        if arguments.block == "array":
+            flow.write_schematic(block, cells, files)
     except PlanError as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 2

@@ -52,6 +52,8 @@ class Files:
     odb: Path
     definition: Path
     gds: Path
+    lef: Path
+    spice: Path
 
 
 def um(value_nm: int) -> str:
@@ -65,7 +67,9 @@ def script(block: Block, cells: list[LibraryCell], kit: Kit, netlist_path: Path,
     core = (MARGIN_X_NM, MARGIN_Y_NM, MARGIN_X_NM + width, MARGIN_Y_NM + height)
     die = (0, 0, width + 2 * MARGIN_X_NM, height + 2 * MARGIN_Y_NM)
     used = block.masters()
-    lefs = " ".join(str(cell.lef.resolve()) for cell in cells if cell.name in used)
+    # the kit's cell LEF is read once, as the site LEF
+    paths = dict.fromkeys(cell.lef.resolve() for cell in cells if cell.name in used)
+    lefs = " ".join(str(path) for path in paths if path != kit.site_lef.resolve())
 
     lines = [
         f"# {block.name} floorplan, written by exlatch.array",
@@ -93,13 +97,25 @@ def script(block: Block, cells: list[LibraryCell], kit: Kit, netlist_path: Path,
 
 def write_inputs(block: Block, cells: list[LibraryCell], kit: Kit, folder: Path, threads: int) -> Files:
     folder.mkdir(parents=True, exist_ok=True)
-    files = Files(folder / f"{block.name}.v", folder / f"{block.name}.tcl", folder / f"{block.name}.odb",
-                  folder / f"{block.name}.def", folder / f"{block.name}.gds")
-    for stale in (files.odb, files.definition, files.gds):
+    files = Files(*(folder / f"{block.name}.{suffix}" for suffix in ("v", "tcl", "odb", "def", "gds", "lef", "spice")))
+    for stale in (files.odb, files.definition, files.gds, files.lef, files.spice):
         stale.unlink(missing_ok=True)
     files.netlist.write_text(netlist.verilog(block))
     files.script.write_text(script(block, cells, kit, files.netlist, threads))
     return files
+
+
+def write_schematic(block: Block, cells: list[LibraryCell], files: Files) -> Path:
+    """The block's SPICE netlist, in the pin order of each cell's own subcircuit."""
+    used = block.masters()
+    pins = {}
+    for cell in cells:
+        if cell.name in used:
+            if cell.schematic is None:
+                raise PlanError(f"{block.name}: no schematic is given for {cell.name}")
+            pins[cell.name] = netlist.subcircuit_pins(cell.schematic, cell.name)
+    files.spice.write_text(netlist.spice(block, pins))
+    return files.spice
 
 
 def router_summary(log: Path) -> str:

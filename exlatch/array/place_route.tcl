@@ -48,9 +48,10 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 1.0 -min_dist
 set_routing_layers -signal Metal2-Metal5
 set_global_routing_layer_adjustment Metal2-Metal5 0.3
 global_route -congestion_iterations 30
-detailed_route -droute_end_iter 40 -or_seed 17 -verbose 0
+detailed_route -droute_end_iter 40 -or_seed 17 -verbose 0 -output_drc [file join $out_dir $design.drc.rpt]
 puts "detailed_route: [detailed_route_num_drvs] violations left"
 
 # results
 write_db [file join $out_dir $design.odb]
 write_def [file join $out_dir $design.def]
+write_abstract_lef -bloat_occupied_layers [file join $out_dir $design.lef]

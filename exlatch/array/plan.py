@@ -115,6 +115,14 @@ class Placement:
 class Port:
     name: str
     direction: str
+    width: int = 0
+
+    @property
+    def nets(self) -> list[str]:
+        """The port's bit nets, name[0] upwards for a bus, the name alone for a scalar."""
+        if self.width < 1:
+            return [self.name]
+        return [f"{self.name}[{index}]" for index in range(self.width)]
 
 
 @dataclass
@@ -135,7 +143,10 @@ class Block:
 
     @property
     def width_sites(self) -> int:
-        return max((sum(instance.macro.sites for instance in row) for row in self.rows), default=0)
+        return max(self.row_sites(), default=0)
+
+    def row_sites(self) -> list[int]:
+        return [sum(instance.macro.sites for instance in row) for row in self.rows]
 
     @property
     def instances(self) -> list[Instance]:
@@ -159,5 +170,6 @@ class Block:
                     raise PlanError(f"{self.name}: pin {pin} of {instance.name} has no net")
         reached = {net for instance in self.instances for net in instance.nets.values()}
         for port in self.ports:
-            if port.name not in reached:
-                raise PlanError(f"{self.name}: the port {port.name} reaches no pin")
+            for net in port.nets:
+                if net not in reached:
+                    raise PlanError(f"{self.name}: the port {net} reaches no pin")

@@ -22,6 +22,7 @@ class LibraryCell:
     name: str
     lef: Path
     gds: Path
+    schematic: Path | None = None
 
 
 def expand(pattern: str, cell: str, root: Path) -> Path:
@@ -55,7 +56,9 @@ def row_cells(config: Path, root: Path | None = None) -> list[LibraryCell]:
         if not lefs or not layout:
             raise PlanError(f"{config} gives {name} no lef or no layout")
         lefs = [lefs] if isinstance(lefs, str) else lefs
-        cells.append(LibraryCell(name, expand(lefs[0], name, root), expand(layout, name, root)))
+        schematic = entry.get("schematic", library.get("schematic"))
+        cells.append(LibraryCell(name, expand(lefs[0], name, root), expand(layout, name, root),
+                                 expand(schematic, name, root) if schematic else None))
     if not cells:
         raise PlanError(f"{config} names no row cell")
     return cells

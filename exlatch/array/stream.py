@@ -12,18 +12,21 @@ from exlatch.array.plan import PlanError
 def stream(definition: Path, top: str, lefs: list[Path], layouts: dict[str, Path],
            layer_map: Path, out: Path) -> Path:
     """Read the DEF over the LEFs, take every cell from its GDS and write one GDS."""
+    lefs = list(dict.fromkeys(lefs))
     for path in [definition, layer_map, *lefs, *layouts.values()]:
         if not path.is_file():
             raise PlanError(f"{top}: no file {path}")
 
-    # load each cell's layout under its own name
-    sources = []
+    # load each layout file once, and find every cell in its own file
+    loaded: dict[Path, db.Layout] = {}
+    for path in layouts.values():
+        if path not in loaded:
+            loaded[path] = db.Layout()
+            loaded[path].read(str(path))
     for name, path in layouts.items():
-        layout = db.Layout()
-        layout.read(str(path))
-        if not layout.has_cell(name):
+        if not loaded[path].has_cell(name):
             raise PlanError(f"{top}: {path} holds no cell {name}")
-        sources.append(layout)
+    sources = list(loaded.values())
 
     # the DEF reader puts each macro's layout in place of its LEF geometry
     options = db.LoadLayoutOptions()
@@ -40,10 +43,10 @@ def stream(definition: Path, top: str, lefs: list[Path], layouts: dict[str, Path
     if not layout.has_cell(top):
         raise PlanError(f"{top}: {definition} gives no cell {top}")
     called = {layout.cell(index).name for index in layout.cell(top).called_cells()}
-    for name, source in zip(layouts, sources):
+    for name, path in layouts.items():
         if name not in called:
             continue
-        if not equal_cells(layout.cell(name), source.cell(name)):
+        if not equal_cells(layout.cell(name), loaded[path].cell(name)):
             raise PlanError(f"{top}: {name} in the streamed block is not the layout of {layouts[name]}")
 
     out.parent.mkdir(parents=True, exist_ok=True)

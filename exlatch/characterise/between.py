@@ -14,6 +14,7 @@ from exlatch.characterise.corners import CornerError, kit_root, read_corners
 from exlatch.characterise.liberty import library_name
 from exlatch.characterise.ngspice import RunError, subckt_ports
 from exlatch.liberty_tables import Liberty, LibertyError
+from exlatch.pending import PendingError, listed_keys
 
 NS = 1e-9
 
@@ -150,14 +151,10 @@ def verdicts(results: dict[str, list[tuple[str, runs.Checked]] | str], listed: s
 
 
 def pending_keys(path: Path) -> set[str]:
-    if not path.is_file():
-        raise BetweenError(f"no pending list {path}")
-    keys = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith(PENDING_PREFIX):
-            keys.add(words[0])
-    return keys
+    try:
+        return listed_keys(path, PENDING_PREFIX)
+    except PendingError as error:
+        raise BetweenError(str(error)) from None
 
 
 def run_point(task):

@@ -34,6 +34,10 @@ KIT_GATE_PINS = {"clock": "CLK", "enable": "GATE", "output": "GCLK"}
 # the drivers are read at the load that each is sized for, between the table points
 WORD_DRIVER_POINT = (DELAY_POINT[0], netlists.WLDRV_LOAD_PF)
 READ_DRIVER_POINT = (DELAY_POINT[0], netlists.RDRV_LOAD_PF)
+# the read driver is also read at the bit line of the 8x8 array (seven disabled drivers' Z,
+# about 30 um of Metal2 and the Q port), which is heavier than the load it is sized for
+BIT_LINE_LOAD_PF = 0.055
+BIT_LINE_POINT = (DELAY_POINT[0], BIT_LINE_LOAD_PF)
 DRIVER_PINS = {"input": "A", "enable": "OE", "output": "Z", "enable_type": "three_state_enable",
                "disable_type": "three_state_disable", "disable_point": (DELAY_POINT[0],)}
 KIT_DRIVER_PINS = {"input": "A", "enable": "TE_B", "output": "Z", "enable_type": "three_state_enable",
@@ -152,8 +156,8 @@ WORD_DRIVER_ROWS = (
 
 def read_driver_figures(liberty: Liberty, cell: str, pins: dict) -> list[float | None]:
     data, enable, output = pins["input"], pins["enable"], pins["output"]
-    figures = [1000 * liberty.interpolated(cell, output, data, "combinational", table, READ_DRIVER_POINT)
-               for table in ("cell_rise", "cell_fall")]
+    figures = [1000 * liberty.interpolated(cell, output, data, "combinational", table, point)
+               for point in (READ_DRIVER_POINT, BIT_LINE_POINT) for table in ("cell_rise", "cell_fall")]
     figures += [1000 * liberty.interpolated(cell, output, enable, pins["enable_type"], table, READ_DRIVER_POINT)
                 for table in ("cell_rise", "cell_fall")]
     figures += [1000 * liberty.interpolated(cell, output, enable, pins["disable_type"], table, pins["disable_point"])
@@ -167,6 +171,8 @@ def read_driver_figures(liberty: Liberty, cell: str, pins: dict) -> list[float |
 READ_DRIVER_ROWS = (
     ("A to Z, Z rising (ps)", "{:.0f}"),
     ("A to Z, Z falling (ps)", "{:.0f}"),
+    (f"A to Z, Z rising, {BIT_LINE_LOAD_PF:g} pF (ps)", "{:.0f}"),
+    (f"A to Z, Z falling, {BIT_LINE_LOAD_PF:g} pF (ps)", "{:.0f}"),
     ("Enable to Z rising (ps)", "{:.0f}"),
     ("Enable to Z falling (ps)", "{:.0f}"),
     ("Disable from Z low (ps)", "{:.0f}"),

@@ -24,6 +24,9 @@ SITE_WIDTH = 480
 ROW_HEIGHT = 3780
 RAIL_HALF = 220
 GATE_PITCHES = (520, 540)
+# At 520 nm the word-line driver's A pad lands off the Metal2 tracks, between Metal2 of its
+# own, and OpenROAD left a Metal2 spacing fault at it in the sampler block, so it takes 540 nm.
+CELL_PITCHES = {"exl_wldrv_1": (540,)}
 
 # device rows in nm, set by pSD.d, pSD.i, pSD.j, NW.c and NW.d around the kit's well and implant edges
 NMOS_BOTTOM = 480
@@ -154,9 +157,12 @@ def role_blocks(cell: netlists.Cell):
         return [[(("inverter",), False), (("stack",), False), (("keeper",), False)],
                 [(("stack",), False), (("keeper",), False), (("inverter",), False)],
                 [(("inverter",), False), (("stack", "keeper"), False)]], None, None
-    if roles == {"input", "pass", "drive_w", "drive_w_n"}:
-        return [[(("drive_w",), False), (("input",), False), (("pass",), False), (("drive_w_n",), False)],
-                [(("drive_w",), False), (("input", "pass"), False), (("drive_w_n",), False)]], None, None
+    if roles == {"input", "pass", "invert", "drive_w", "drive_w_n"}:
+        return [[(("drive_w",), False), (("pass",), False), (("input",), False), (("invert",), False),
+                 (("drive_w_n",), False)],
+                [(("drive_w",), False), (("pass", "input", "invert"), False), (("drive_w_n",), False)],
+                [(("drive_w",), False), (("pass", "input"), False), (("invert",), False), (("drive_w_n",), False)]], \
+            None, None
     if roles == {"stack"}:
         return [[(("stack",), False)]], None, None
     if roles == {"clock", "pass", "store", "feedback", "nand", "output"}:
@@ -741,7 +747,7 @@ def draw_cell(cell: netlists.Cell, iterations: int = 40, tries: int = 3) -> Draw
     routed = []
     tried = 0
     candidates = plans(cell)
-    for pitch in GATE_PITCHES:
+    for pitch in CELL_PITCHES.get(cell.name, GATE_PITCHES):
         # take the next few orders until one routes at this pitch
         for start in range(0, len(candidates), tries):
             for plan in candidates[start:start + tries]:

@@ -33,9 +33,10 @@ FIXED_ROLE_ORDER = {
     "nand": 5,
     "output": 6,
 
-    # word-line driver, whose pass gate shares rank 4 with the input inverter
+    # word-line driver, whose pass gate shares rank 4 with the two inverters
     "drive_w": 3,
     "input": 4,
+    "invert": 4,
     "drive_w_n": 5,
 }
 CHAIN_ROLE = re.compile(r"chain(\d+)$")

@@ -10,7 +10,7 @@ module exl_wldrv_1 (A, W, W_N);
   assign W_N = ~A;
 
   specify
-    (A => W) = (0.1209, 0.1226);
-    (A => W_N) = (0.1204, 0.1228);
+    (A => W) = (0.1684, 0.1808);
+    (A => W_N) = (0.1832, 0.1734);
   endspecify
 endmodule

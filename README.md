@@ -10,7 +10,7 @@ You need a Debian machine with the tools below on PATH and the IHP SG13G2 kit un
 |---|---|
 | `signoff` | sign-off of every cell: the kit's DRC and LVS, extraction, LEF, abutment and the specification |
 | Python 3.11 (`python3.11`) | the generator, in its own environment `.venv` |
-| OpenROAD | placement and routing of the sampler block |
+| OpenROAD | placement and routing of the sampler block and the 8x8 register files |
 | ngspice | characterisation, and `signoff` |
 | Magic, netgen, KLayout | called by `signoff` |
 | Icarus Verilog, Yosys | the Verilog model tests, and `signoff` |
@@ -40,7 +40,7 @@ The Makefile runs the generator one step at a time through the `exlatch` command
 | `verilog` | writes the Verilog model of every cell into `build/verilog`, with path delays and timing checks read from the typical Liberty (`--lib`) |
 | `area` | holds the area inside each cell boundary to the specification's limits |
 | `study` | measures the guard delay of a bit (`study guard --cell CELL`), or checks it stage by stage (`study stages`) |
-| `block` | places and routes the sampler block into `build/block` |
+| `block` | places and routes the sampler block (`block sampler`) or an 8x8 register file (`block array --depth 2` or `4`) into `build/block` |
 
 An unknown step, or a delay depth that the bit cell cannot be built with, is refused with one line naming the value and exit status 2, and nothing is written.
 
@@ -49,6 +49,8 @@ An unknown step, or a delay depth that the bit cell cannot be built with, is ref
 Sign-off is the `signoff` command, installed on the machine. `make test` runs `signoff run signoff/exlatch.toml` on what it has just built and fails when signoff fails. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints. That file is the one list of what the library does not meet yet, together with every cell, specification row and planted fault that is not built yet.
 
 Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `exlatch area`.
+
+signoff also judges both register files as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), and an edge past 10 ps fails unless it is listed in `signoff/pending`.
 
 signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
 
@@ -67,9 +69,16 @@ signoff simulates each setup, hold and pulse width at one table point only, whil
 | exl_tap_1 | well and substrate tie column, two sites | draw |
 | exl_fill_1, exl_fill_2, exl_fill_4 | fill of one, two and four sites | draw |
 
+| Block | Function |
+|---|---|
+| exlatch_array_d2 | 8x8 register file of depth-2 bits, 112.32 um by 30.24 um of rows |
+| exlatch_array_d4 | 8x8 register file of depth-4 bits, 127.68 um by 30.24 um of rows |
+
+doc/array.rst is the user guide of the register files: how you generate one, its ports, rows, area, write and read timing, and the word-line skew that `make array-skew` measures in the routed arrays.
+
 doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes the C-element and the bits too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them. The same holds for the two drivers, and lclayout's router does not close the clock gate. The tap and fills have no transistor for lclayout to place.
 
-Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, is built into `build/block` (doc/block.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
+Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, and the two register files are built into `build/block` (doc/block.rst, doc/array.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
 doc/study.rst describes the guard-delay, critical-charge and node-spacing benches that signoff runs on the extracted bits, their figures at both corners and the checks of their methods, and doc/characterisation.rst how the libraries are measured.
 
