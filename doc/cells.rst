@@ -95,7 +95,7 @@ Timing
 
 The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout, in which every other cell's tables came out equal to the committed ones. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
+The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout on the working copy that became commit 480965e, in which every other cell's tables came out equal to the committed ones. signoff's rebuilt check found them equal to those that the clean-clone ``.ci/run`` of commit 480965e built. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 

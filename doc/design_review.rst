@@ -130,7 +130,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - A2
      - signoff's logic check on an extracted array of about 2,100 devices, with about 29 vectors at the default 6 ns, takes about an hour a run, and four runs would overrun the sign-off stage.
      - high
-     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A run of 25 vectors of 1.5 ns on both arrays took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20.
+     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commit 480965e the logic check took 703 s and the signoff stage 806 s of its 900 s.
      - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
    * - A5
      - The enabled read driver sees about 0.055 pF on its bit line against the 0.040 pF it was sized for, and OE and OE_N carry about 0.043 pF against the word-line driver's 0.035 pF.
@@ -143,7 +143,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - While the pair is not complementary, the bit's model keeps its value unless D differs from it, as a write gate with one device on does.
      - ``tests/test_verilog.py`` (the bit through both overlaps, with the same and with other data), and ``tests/test_array_capture.py``.
    * - 24
-     - In the routed depth-2 array, driven by its clock gate instead of the ideal ramp of the libraries, W_N came 18 ps after W at the typical corner and 32 ps at the slow corner as the write opened, against the 10 ps of the driver's own tables. The transmission gate passed GCLK's edge straight on, slowed by the clock gate's output resistance and the W_N stage's gate load. With that fixed, the skew of a routed row follows its load balance: the bits load W with more gate than W_N, and the router gives W and W_N of one row up to 9 fF of wire apart. Word 7 of the depth-2 array and every measured word of the depth-4 array part by 10 to 27 ps, W_N leading.
+     - In the first routed depth-2 array, with the earlier driver and driven by its clock gate instead of the ideal ramp of the libraries, W_N came 18 ps after W at the typical corner and 32 ps at the slow corner as the write opened, against the 10 ps of the driver's own tables. The transmission gate passed GCLK's edge straight on, slowed by the clock gate's output resistance and the W_N stage's gate load. With that fixed, the skew of a routed row follows its load balance: the bits load W with more gate than W_N, and the router gives W and W_N of one row up to 9 fF of wire apart. In the clean-clone ``.ci/run`` of commit 480965e, word 7 of the depth-2 array and every measured word of the depth-4 array part by 10 to 27 ps, W_N leading.
      - medium
      - The driver's input inverter now drives both paths, so A carries 2.9 fF instead of 13.6 fF and the driving cell no longer moves W against W_N. The cell grows from 4.80 um to 5.76 um. Lumped trials of schematic drivers with two, three and four output fingers, each driven by the extracted clock gate into eight extracted bits with 10 fF more wire on one line than on the other, still parted W and W_N by 24 to 38 ps at the slow corner, so no sizing alone holds every routed row within 10 ps while the libraries' own skew stays within it. The late edges are listed in signoff/pending. Matched routing of W and W_N, or a load on W_N inside the bit that equals the extra gate on W, are the fixes left.
      - ``make array-skew``, with ``tests/test_array_skew.py`` (limit in both senses, listed and stale edges, a second simulation of word 0 with the routed row's wire lumped, within 2 ps of the bench).
@@ -160,7 +160,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 27
      - The first 19 vectors read most words only in their own write cycle. A decoder that also writes word b when word a is written passed all compared vectors for 46 of the 56 pairs of words.
      - high
-     - Partly fixed. A read of every word after the first pass (25 vectors) saw such a fault for 31 of the 56 pairs, but 25 vectors of 2 ns do not fit the sign-off stage. The 20 vectors read words 2, 4 and 7 again and see 8 pairs. The decoders' function is checked on the netlist, and LVS ties the layout to it.
+     - Partly fixed. A read of every word after the first pass (25 vectors) saw such a fault for 31 of the 56 pairs, but five more vectors of 2 ns would add about 175 s to a sign-off stage that took 806 s of its 900 s. The 20 vectors read words 2, 4 and 7 again and see 8 pairs. The decoders' function is checked on the netlist, and LVS ties the layout to it.
      - ``tests/test_register_file.py`` (each address enables one decoder of each kind, and the pairs that the vectors see, a listed miss until the reads fit the stage).
    * - 28
      - D, WA and WE changed only with the falling edge of CLK in the vectors, so an array that writes while CLK is high, or at the falling edge, passed every vector.
