@@ -228,27 +228,36 @@ def test_plan_writes_the_netlists(tmp_path, monkeypatch, capsys):
     assert ".subckt exlatch_array_d4 CLK WE WA[0] WA[1] WA[2] RA[0]" in (folder / "exlatch_array_d4.spice").read_text()
 
 
-def replay(vectors: list[str]) -> tuple[list[int], list[tuple[int, int, int]]]:
-    """Words written at each rising edge with WE high, and each judged read with its data."""
-    levels = {"CLK": 0, "WE": 0} | {f"{bus}[{bit}]": 0 for bus in ("WA", "RA") for bit in range(3)} \
-        | {f"D[{bit}]": 0 for bit in range(8)}
-    stored, written, reads = {}, [], []
-
-    def bus(name, width):
-        return sum(levels[f"{name}[{bit}]"] << bit for bit in range(width))
-
-    for index, vector in enumerate(vectors):
-        clock_before = levels["CLK"]
+def steps(vectors: list[str]):
+    """Each vector with the input levels after it, buses as numbers, and whether CLK rose."""
+    state = dict.fromkeys(("CLK", "WE", "WA", "RA", "D"), 0)
+    for vector in vectors:
+        before = state["CLK"]
         for word in vector.removeprefix("? ").split():
             pin, level = word.split("=")
-            assert pin in levels, f"{vector}: no pin {pin}"
-            levels[pin] = int(level)
-        if levels["CLK"] and not clock_before and levels["WE"]:
-            stored[bus("WA", 3)] = bus("D", 8)
-            written.append(bus("WA", 3))
+            name, _, bit = pin.partition("[")
+            assert name in state, f"{vector}: no pin {pin}"
+            if bit:
+                state[name] = state[name] & ~(1 << int(bit[:-1])) | int(level) << int(bit[:-1])
+            else:
+                state[name] = int(level)
+        yield vector, dict(state), state["CLK"] and not before
+
+
+def replay(vectors: list[str], also: tuple[int, int] | None = None):
+    """Words written with WE high at each rising edge, and each judged read with its data.
+
+    With `also`, every write of the first word lands in the second word as well."""
+    stored, written, reads = {}, [], []
+    for index, (vector, state, rose) in enumerate(steps(vectors)):
+        if rose and state["WE"]:
+            stored[state["WA"]] = state["D"]
+            written.append(state["WA"])
+            if also and state["WA"] == also[0]:
+                stored[also[1]] = state["D"]
         if not vector.startswith("?"):
-            assert bus("RA", 3) in stored, f"{vector}: reads a word never written"
-            reads.append((index, bus("RA", 3), stored[bus("RA", 3)]))
+            assert state["RA"] in stored, f"{vector}: reads a word never written"
+            reads.append((index, state["RA"], stored[state["RA"]]))
     return written, reads
 
 
@@ -278,30 +287,9 @@ def test_vectors_write_every_word_and_read_it_back():
                                       "(design review row 27)")
 def test_vectors_catch_a_write_that_also_lands_in_another_word():
     vectors = register_file.logic_vectors()
-    caught = 0
+    _, expected = replay(vectors)
     pairs = [(first, second) for first in range(8) for second in range(8) if first != second]
-    for first, second in pairs:
-        # replay with every write of the first word also landing in the second
-        model, mutant, seen = {}, {}, False
-        state = {"CLK": 0, "WE": 0, "WA": 0, "RA": 0, "D": 0}
-        for vector in vectors:
-            before = state["CLK"]
-            for word in vector.removeprefix("? ").split():
-                pin, level = word.split("=")
-                name, _, bit = pin.partition("[")
-                if bit:
-                    bit = int(bit[:-1])
-                    state[name] = state[name] & ~(1 << bit) | int(level) << bit
-                else:
-                    state[name] = int(level)
-            if state["CLK"] and not before and state["WE"]:
-                model[state["WA"]] = state["D"]
-                mutant[state["WA"]] = state["D"]
-                if state["WA"] == first:
-                    mutant[second] = state["D"]
-            if not vector.startswith("?") and model.get(state["RA"]) != mutant.get(state["RA"]):
-                seen = True
-        caught += seen
+    caught = sum(replay(vectors, also=pair)[1] != expected for pair in pairs)
     print(f"a write landing in a second word as well is seen in {caught} of {len(pairs)} pairs")
     # a second word written after the first hides the fault, so half the pairs are out of reach of any read
     assert caught >= len(pairs) // 2

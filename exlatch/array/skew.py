@@ -69,20 +69,19 @@ def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path
              f"vdd_supply VDD 0 {vdd:g}", "vss_supply VSS 0 0", f"v_clk clk 0 pwl({' '.join(clock)})",
              f"v_we we 0 {vdd:g}"]
 
-    # address of the first word, then of the last
-    for port in ports:
-        match = re.fullmatch(r"WA\[(\d+)\]", port)
-        if match:
-            last = words[1] >> int(match[1]) & 1
-            high = vdd * (words[0] >> int(match[1]) & 1)
-            end = vdd * last
-            lines.append(f"v_{node(port)} {node(port)} 0 pwl(0 {high:g} {ADDRESS_CHANGE_NS}n {high:g} "
-                         f"{ADDRESS_CHANGE_NS + CLOCK_RAMP_NS}n {end:g})")
-        elif re.fullmatch(r"(RA|D)\[\d+\]", port):
-            lines.append(f"v_{node(port)} {node(port)} 0 0")
     missing = [port for port in ("CLK", "WE", "VDD", "VSS") if port not in ports]
     if missing or not any(port.startswith("WA[") for port in ports):
         raise SkewError(f"{netlist}: {array} has no {' or '.join(missing) or 'WA'} port")
+
+    # address of the first word, then of the last; reads and data held low
+    for port in ports:
+        match = re.fullmatch(r"WA\[(\d+)\]", port)
+        if match:
+            first, last = (vdd * (word >> int(match[1]) & 1) for word in words)
+            lines.append(f"v_{node(port)} {node(port)} 0 pwl(0 {first:g} {ADDRESS_CHANGE_NS}n {first:g} "
+                         f"{ADDRESS_CHANGE_NS + CLOCK_RAMP_NS}n {last:g})")
+        elif re.fullmatch(r"(RA|D)\[\d+\]", port):
+            lines.append(f"v_{node(port)} {node(port)} 0 0")
     lines.append(f"xarray {' '.join(port if port in ('VDD', 'VSS') else node(port) for port in ports)} {array}")
 
     # start every bit's storage node low; left free, the operating point of 64 latches
