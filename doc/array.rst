@@ -90,7 +90,7 @@ Q follows RA through the NOR3 read decoder, the read word-line driver, the read 
 Checks
 ------
 
-signoff judges each array as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s.
+signoff judges each array as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s, so a vector more needs time found elsewhere first.
 
 The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 35 s of ngspice time in each of the four runs (703 s for 20 vectors in that run). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
 

@@ -130,7 +130,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - A2
      - signoff's logic check on an extracted array of about 2,100 devices, with about 29 vectors at the default 6 ns, takes about an hour a run, and four runs would overrun the sign-off stage.
      - high
-     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commit 480965e the logic check took 703 s and the signoff stage 806 s of its 900 s.
+     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commits 480965e, f28d3df and ba64de1 the logic check took 703, 772 and 795 s and the signoff stage 806, 896 and 952 s, so the stage is at its 900 s budget and passed it once. Listing the logic items as pending would not shorten it, because signoff runs listed items too.
      - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
    * - A5
      - The enabled read driver sees about 0.055 pF on its bit line against the 0.040 pF it was sized for, and OE and OE_N carry about 0.043 pF against the word-line driver's 0.035 pF.
@@ -160,7 +160,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 27
      - The first 19 vectors read most words only in their own write cycle. A decoder that also writes word b when word a is written passed all compared vectors for 46 of the 56 pairs of words.
      - high
-     - Partly fixed. A read of every word after the first pass (25 vectors) saw such a fault for 31 of the 56 pairs, but five more vectors of 2 ns would add about 175 s to a sign-off stage that took 806 s of its 900 s. The 20 vectors read words 2, 4 and 7 again and see 8 pairs. The decoders' function is checked on the netlist, and LVS ties the layout to it.
+     - Partly fixed. A read of every word after the first pass (25 vectors) saw such a fault for 31 of the 56 pairs, but five more vectors of 2 ns would add about 175 s to a sign-off stage that already takes 806 to 952 s of its 900 s. The 20 vectors read words 2, 4 and 7 again and see 8 pairs. The decoders' function is checked on the netlist, and LVS ties the layout to it.
      - ``tests/test_register_file.py`` (each address enables one decoder of each kind, and the pairs that the vectors see, a listed miss until the reads fit the stage).
    * - 28
      - D, WA and WE changed only with the falling edge of CLK in the vectors, so an array that writes while CLK is high, or at the falling edge, passed every vector.
