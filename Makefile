@@ -7,14 +7,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/exlatch.toml
 LIBRARY_CELLS = $(shell $(BASE_PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
 ARRAYS = exlatch_array_d2 exlatch_array_d4
-BLOCKS = "sampler" "array --depth 2" "array --depth 4"
+KIT_ARRAY = exlatch_array_kit
+BLOCKS = "sampler" "array --depth 2" "array --depth 4" "array --kit"
 
 export PYTHONPATH := $(CURDIR)
 
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block array-skew views datasheet study-table bit-d4 study-checks between unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block array-skew array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -56,7 +57,7 @@ between: $(VENV)/installed
 verilog: lib
 	$(PYTHON) -m exlatch verilog --out build/verilog
 
-# sampler block of every row cell for signoff's routed check, and the two 8x8 arrays, side by side
+# sampler block of every row cell for signoff's routed check, the two 8x8 arrays and the kit-cell array, side by side
 block: gds lef
 	@$(call timed,status=0; pids=; for block in $(BLOCKS); do $(PYTHON) -m exlatch block $$block --threads 3 --out build/block & pids="$$pids $$!"; done; for pid in $$pids; do wait $$pid || status=1; done; (exit $$status),place and route)
 
@@ -64,6 +65,10 @@ block: gds lef
 array-skew: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
 	@$(call timed,$(PYTHON) -m exlatch.array.skew $(ARRAYS),word-line skew)
+
+# static timing and energy of the routed arrays at both corners, with OpenRCX parasitics
+array-timing: $(VENV)/installed
+	@$(call timed,$(PYTHON) -m exlatch.array.timing $(ARRAYS) $(KIT_ARRAY),array timing)
 
 # copy the built views over the committed ones
 views: all
@@ -98,6 +103,7 @@ test:
 	$(MAKE) study-checks
 	$(MAKE) between
 	$(MAKE) array-skew
+	$(MAKE) array-timing
 	$(MAKE) unit
 	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)

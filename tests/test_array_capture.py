@@ -21,11 +21,20 @@ OWN_CELLS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_tap_1", "exl_wcgate_1"
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
-@pytest.fixture(scope="module")
-def block():
+def build(depth):
     cells = [LibraryCell(name, ROOT / "views/lef" / f"{name}.lef", ROOT / "views/gds" / f"{name}.gds")
              for name in OWN_CELLS]
-    return register_file.register_file(cells + register_file.kit_cells(), depth=2)
+    return register_file.register_file(cells + register_file.kit_cells(), depth=depth)
+
+
+@pytest.fixture(scope="module")
+def block():
+    return build(2)
+
+
+@pytest.fixture(scope="module")
+def kit_block():
+    return build(register_file.KIT)
 
 
 def models(block) -> list[Path]:
@@ -38,7 +47,8 @@ def models(block) -> list[Path]:
 
 def compile_bench(design: Path, sources: list[Path], output: Path) -> subprocess.CompletedProcess:
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    command = ["iverilog", "-gspecify", "-s", TOP, "-o", str(output), str(BENCH), str(design), *map(str, sources)]
+    command = ["iverilog", "-gspecify", f"-DARRAY={design.stem}", "-s", TOP, "-o", str(output), str(BENCH),
+               str(design), *map(str, sources)]
     print("$", shlex.join(command))
     result = subprocess.run(command, capture_output=True, text=True)
 
@@ -76,6 +86,26 @@ def test_word_holds_the_data_of_its_edge(block, tmp_path):
     lines = simulate(netlist.verilog(block), block, tmp_path)
     assert not failures(lines)
     assert PASS in lines
+
+
+def test_kit_array_reads_back_every_word(kit_block, tmp_path):
+    assert kit_block.name == "exlatch_array_kit"
+    lines = simulate(netlist.verilog(kit_block), kit_block, tmp_path)
+    assert not failures(lines)
+    assert PASS in lines
+    assert sum(" reads " in line for line in lines) == 12
+
+
+def test_kit_array_with_a_buffer_on_the_read_select_fails(kit_block, tmp_path):
+    # deliberate test bug: TE_B driven through a buffer, so the selected word is the one disabled
+    text, count = re.subn(r"sg13g2_inv_2 (word\d+_read_line) \(\.A\((select\d+)\), \.Y\(",
+                          r"sg13g2_buf_2 \1 (.A(\2), .X(", netlist.verilog(kit_block))
+    assert count == register_file.WORDS
+    print(f"{count} read selects through a buffer")
+
+    lines = simulate(text, kit_block, tmp_path)
+    assert PASS not in lines
+    assert len(failures(lines)) >= 8
 
 
 def test_bits_fed_from_the_ports_take_late_data(block, tmp_path):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OWN_CELLS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_tap_1", "exl_wcgate_1", "exl_wldrv_1",
              "exl_rdrv_1", "exl_fill_1", "exl_fill_2", "exl_fill_4")
 WORD_ROW = ["exl_tap_1", "exl_wcgate_1", "exl_wldrv_1", "exl_wldrv_1"] + ["bit", "exl_rdrv_1"] * 8 + ["exl_tap_1"]
+KIT_WORD_ROW = ["sg13g2_lgcp_1", "sg13g2_buf_2", "sg13g2_inv_2"] + ["sg13g2_dlhq_1", "sg13g2_ebufn_2"] * 8
 
 
 def own_cells(folder: Path = ROOT / "views/lef") -> list[LibraryCell]:
@@ -49,12 +50,37 @@ def test_every_port_and_word_row_cell_in_the_netlist(depth):
         assert re.search(rf"^\s+{name} \w+ \(", text, re.M), f"{name} is not in the netlist"
 
 
-@pytest.mark.parametrize("depth", [2, 4])
+def test_kit_array_has_the_same_heads_and_a_word_of_kit_cells():
+    mine = register_file.register_file(cells(), 2)
+    block = register_file.register_file(cells(), register_file.KIT)
+    text = netlist.verilog(block)
+    print(f"{block.name}: {len(block.instances)} instances, rows {block.width_sites * 0.48:.2f} um")
+    assert block.name == "exlatch_array_kit"
+    assert [port.name for port in block.ports] == [port.name for port in mine.ports]
+
+    # heads equal to the released array's, then the kit word of 282 sites (135.36 um rows)
+    for row, own_row in zip(block.rows, mine.rows):
+        head = [(instance.name, instance.macro.name, instance.nets) for instance in row if instance.name.startswith("head")]
+        assert head == [(instance.name, instance.macro.name, instance.nets) for instance in own_row
+                        if instance.name.startswith("head")]
+        assert [instance.macro.name for instance in row if instance.name.startswith("word")] == KIT_WORD_ROW
+    assert block.row_sites() == [282] * 8
+
+    # TE_B of each read driver is the inverted read select of its own word
+    for word in range(8):
+        select = next(instance for instance in block.instances if instance.name == f"word{word}_read_line")
+        assert select.nets == {"A": f"select{word}", "Y": f"oe_n{word}"}
+        assert re.search(rf"sg13g2_ebufn_2 word{word}_read7 \(\.A\(stored{word}_7\), \.TE_B\(oe_n{word}\), "
+                         rf"\.Z\(Q\[7\]\)\);", text)
+
+
+@pytest.mark.parametrize("depth", [2, 4, "kit"])
 def test_bit_columns_line_up_and_rows_are_equal(depth):
     block = register_file.register_file(cells(), depth)
     widths = block.row_sites()
     columns = {tuple(placement.site for placement in block.placements()
-                     if placement.row == row and "gglatch" in placement.instance.macro.name) for row in range(8)}
+                     if placement.row == row and placement.instance.name.startswith(f"word{row}_bit"))
+               for row in range(8)}
     word_sites = [sum(instance.macro.sites for instance in row if instance.name.startswith("word"))
                   for row in block.rows]
     print(f"rows {widths[0] * 0.48:.2f} um, word part {word_sites[0] * 0.48:.2f} um, "
@@ -146,7 +172,7 @@ def subcircuits(*texts: str) -> dict[str, str]:
     return found
 
 
-@pytest.mark.parametrize("depth", [2, 4])
+@pytest.mark.parametrize("depth", [2, 4, "kit"])
 def test_spice_device_count_is_the_sum_of_its_cells(depth, tmp_path):
     block = register_file.register_file(cells(), depth)
     pins = {cell.name: netlist.subcircuit_pins(cell.schematic, cell.name) for cell in cells()
@@ -300,7 +326,7 @@ def test_vectors_in_the_configuration_are_the_generated_ones():
     data = tomllib.loads((ROOT / "signoff/exlatch.toml").read_text())
     arrays = [entry for entry in data["cell"] if entry["name"].startswith("exlatch_array")]
     print([entry["name"] for entry in arrays])
-    assert [entry["name"] for entry in arrays] == ["exlatch_array_d2", "exlatch_array_d4"]
+    assert [entry["name"] for entry in arrays] == ["exlatch_array_d2", "exlatch_array_d4", "exlatch_array_kit"]
     for entry in arrays:
         assert entry["vectors"] == register_file.logic_vectors()
         assert entry["row"] is False

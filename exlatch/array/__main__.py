@@ -19,6 +19,8 @@ def main(argv=None, prog="exlatch.array") -> int:
     parser.add_argument("block", nargs="?", default="sampler", choices=("sampler", "array"),
                         help="block to build (default sampler)")
     parser.add_argument("--depth", type=int, default=2, help="bit depth of an array, 2 or 4")
+    parser.add_argument("--kit", action="store_true",
+                        help="build the array of kit cells that the area ratio is taken against")
     parser.add_argument("--words", type=int, default=register_file.WORDS, help="words of an array")
     parser.add_argument("--bits", type=int, default=register_file.BITS, help="bits of a word")
     parser.add_argument("--config", default="signoff/exlatch.toml", help="signoff configuration")
@@ -35,7 +37,8 @@ def main(argv=None, prog="exlatch.array") -> int:
         cells = sampler.row_cells(Path(arguments.config), Path.cwd())
         if arguments.block == "array":
             cells += register_file.kit_cells()
-            block = register_file.register_file(cells, arguments.depth, arguments.words, arguments.bits)
+            depth = register_file.KIT if arguments.kit else arguments.depth
+            block = register_file.register_file(cells, depth, arguments.words, arguments.bits)
         else:
             block = sampler.sampler(cells)
         kit = flow.Kit.from_environment()

@@ -28,9 +28,17 @@ TIE_HIGH = "sg13g2_tiehi"
 DECODERS = {1: "sg13g2_inv_1", 2: "sg13g2_nor2_1", 3: "sg13g2_nor3_1", 4: "sg13g2_nor4_1"}
 DECODER_PINS = ("A", "B", "C", "D")
 
+# word row of the kit-cell array, the reference of the area ratio
+KIT = "kit"
+KIT_BIT = "sg13g2_dlhq_1"
+KIT_READ_DRIVER = "sg13g2_ebufn_2"
+KIT_CLOCK_GATE = "sg13g2_lgcp_1"
+KIT_WRITE_LINE = "sg13g2_buf_2"
+KIT_READ_SELECT = "sg13g2_inv_2"
 
-def name_of(depth: int, words: int = WORDS, bits: int = BITS) -> str:
-    base = f"exlatch_array_d{depth}"
+
+def name_of(depth: int | str, words: int = WORDS, bits: int = BITS) -> str:
+    base = "exlatch_array_kit" if depth == KIT else f"exlatch_array_d{depth}"
     return base if (words, bits) == (WORDS, BITS) else f"{base}_{words}x{bits}"
 
 
@@ -50,7 +58,9 @@ def check_bits(bits: int) -> int:
     return bits
 
 
-def check_depth(depth: int) -> str:
+def check_depth(depth: int | str) -> str:
+    if depth == KIT:
+        return KIT_BIT
     if depth not in DEPTHS:
         raise PlanError(f"the bit depth is 2 or 4, not {depth}")
     return DEPTHS[depth]
@@ -64,7 +74,8 @@ def kit_cells(root: Path | None = None) -> list[LibraryCell]:
     lef = library / "lef" / f"{KIT_LIBRARY}.lef"
     gds = library / "gds" / f"{KIT_LIBRARY}.gds"
     schematic = library / "spice" / f"{KIT_LIBRARY}.spice"
-    names = sorted({FLOP, INVERTER, TIE_HIGH, *DECODERS.values()})
+    names = sorted({FLOP, INVERTER, TIE_HIGH, *DECODERS.values(), KIT_BIT, KIT_READ_DRIVER, KIT_CLOCK_GATE,
+                    KIT_WRITE_LINE, KIT_READ_SELECT})
     return [LibraryCell(name, lef, gds, schematic) for name in names]
 
 
@@ -72,9 +83,10 @@ def kit_cells(root: Path | None = None) -> list[LibraryCell]:
 class Parts:
     """Every macro that a register file is built of."""
     bit: Macro
-    tap: Macro
+    tap: Macro | None
     clock_gate: Macro
     line_driver: Macro
+    read_line: Macro
     read_driver: Macro
     flop: Macro
     inverter: Macro
@@ -83,7 +95,7 @@ class Parts:
     fills: list[Macro]
 
 
-def parts(cells: list[LibraryCell], depth: int) -> Parts:
+def parts(cells: list[LibraryCell], depth: int | str) -> Parts:
     """Read each macro from the LEF that its library cell names."""
     by_name = {cell.name: cell for cell in cells}
 
@@ -99,9 +111,13 @@ def parts(cells: list[LibraryCell], depth: int) -> Parts:
     fills = sorted((read(name) for name in FILLS), key=lambda macro: -macro.sites)
     if fills[-1].sites != 1:
         raise PlanError(f"the narrowest fill {fills[-1].name} is not one site wide")
-    return Parts(read(check_depth(depth)), read(TAP), read(CLOCK_GATE), read(LINE_DRIVER),
-                 read(READ_DRIVER), read(FLOP), read(INVERTER), read(TIE_HIGH),
-                 {inputs: read(name) for inputs, name in DECODERS.items()}, fills)
+    head = (read(FLOP), read(INVERTER), read(TIE_HIGH), {inputs: read(name) for inputs, name in DECODERS.items()},
+            fills)
+    if depth == KIT:
+        return Parts(read(KIT_BIT), None, read(KIT_CLOCK_GATE), read(KIT_WRITE_LINE), read(KIT_READ_SELECT),
+                     read(KIT_READ_DRIVER), *head)
+    return Parts(read(check_depth(depth)), read(TAP), read(CLOCK_GATE), read(LINE_DRIVER), read(LINE_DRIVER),
+                 read(READ_DRIVER), *head)
 
 
 def fill(sites: int, fills: list[Macro], prefix: str) -> list[Instance]:
@@ -119,9 +135,52 @@ def literal(net: str, inverted: str, address: int, bit: int) -> str:
     return inverted if address >> bit & 1 else net
 
 
-def register_file(cells: list[LibraryCell], depth: int = 2, words: int = WORDS,
+def word_row(kit: Parts, word: int, bits: int) -> list[Instance]:
+    """Clock gate, both word-line drivers and the bits with their read drivers, between taps."""
+    row = [
+        Instance(f"word{word}_tap_left", kit.tap, {}),
+        Instance(f"word{word}_gate", kit.clock_gate, {"CLK": "CLK", "EN": f"en{word}", "GCLK": f"gclk{word}"}),
+        Instance(f"word{word}_write_line", kit.line_driver,
+                 {"A": f"gclk{word}", "W": f"w{word}", "W_N": f"w_n{word}"}),
+        Instance(f"word{word}_read_line", kit.read_line,
+                 {"A": f"select{word}", "W": f"oe{word}", "W_N": f"oe_n{word}"}),
+    ]
+    for bit in range(bits):
+        row.append(Instance(f"word{word}_bit{bit}", kit.bit,
+                            {"D": f"data{bit}", "W": f"w{word}", "W_N": f"w_n{word}",
+                             "Q_N": f"stored_n{word}_{bit}"}))
+        row.append(Instance(f"word{word}_read{bit}", kit.read_driver,
+                            {"A": f"stored_n{word}_{bit}", "OE": f"oe{word}", "OE_N": f"oe_n{word}",
+                             "Z": f"Q[{bit}]"}))
+    row.append(Instance(f"word{word}_tap_right", kit.tap, {}))
+    return row
+
+
+def kit_word_row(kit: Parts, word: int, bits: int) -> list[Instance]:
+    """The same word of kit cells, whose cells carry their own ties.
+
+    TE_B of the kit's three-state buffer is active low, so the read select drives it through
+    an inverter. Through a buffer the selected word would be the one disabled.
+    """
+    row = [
+        Instance(f"word{word}_gate", kit.clock_gate, {"CLK": "CLK", "GATE": f"en{word}", "GCLK": f"gclk{word}"}),
+        Instance(f"word{word}_write_line", kit.line_driver, {"A": f"gclk{word}", "X": f"w{word}"}),
+        Instance(f"word{word}_read_line", kit.read_line, {"A": f"select{word}", "Y": f"oe_n{word}"}),
+    ]
+    for bit in range(bits):
+        row.append(Instance(f"word{word}_bit{bit}", kit.bit,
+                            {"D": f"data{bit}", "GATE": f"w{word}", "Q": f"stored{word}_{bit}"}))
+        row.append(Instance(f"word{word}_read{bit}", kit.read_driver,
+                            {"A": f"stored{word}_{bit}", "TE_B": f"oe_n{word}", "Z": f"Q[{bit}]"}))
+    return row
+
+
+def register_file(cells: list[LibraryCell], depth: int | str = 2, words: int = WORDS,
                   bits: int = BITS) -> Block:
-    """The register file, one word a row, with the shared cells spread over the row heads."""
+    """The register file, one word a row, with the shared cells spread over the row heads.
+
+    A depth of "kit" builds the same register file of kit cells.
+    """
     width = address_bits(words)
     check_bits(bits)
     kit = parts(cells, depth)
@@ -162,23 +221,8 @@ def register_file(cells: list[LibraryCell], depth: int = 2, words: int = WORDS,
 
     # word rows
     for word in range(words):
-        row = heads[word] + [
-            Instance(f"word{word}_tap_left", kit.tap, {}),
-            Instance(f"word{word}_gate", kit.clock_gate, {"CLK": "CLK", "EN": f"en{word}", "GCLK": f"gclk{word}"}),
-            Instance(f"word{word}_write_line", kit.line_driver,
-                     {"A": f"gclk{word}", "W": f"w{word}", "W_N": f"w_n{word}"}),
-            Instance(f"word{word}_read_line", kit.line_driver,
-                     {"A": f"select{word}", "W": f"oe{word}", "W_N": f"oe_n{word}"}),
-        ]
-        for bit in range(bits):
-            row.append(Instance(f"word{word}_bit{bit}", kit.bit,
-                                {"D": f"data{bit}", "W": f"w{word}", "W_N": f"w_n{word}",
-                                 "Q_N": f"stored_n{word}_{bit}"}))
-            row.append(Instance(f"word{word}_read{bit}", kit.read_driver,
-                                {"A": f"stored_n{word}_{bit}", "OE": f"oe{word}", "OE_N": f"oe_n{word}",
-                                 "Z": f"Q[{bit}]"}))
-        row.append(Instance(f"word{word}_tap_right", kit.tap, {}))
-        block.rows.append(row)
+        row = kit_word_row(kit, word, bits) if depth == KIT else word_row(kit, word, bits)
+        block.rows.append(heads[word] + row)
 
     block.check()
     require_rows_fit(block)

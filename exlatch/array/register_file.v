@@ -17,11 +17,15 @@ module exlatch_register_file #(parameter WORDS = 8, BITS = 8, ADDRESS = 3) (
   assign Q = stored[RA];
 endmodule
 
-// the two released arrays behave alike at either bit depth
+// the released arrays behave alike at either bit depth, and so does the kit-cell array
 module exlatch_array_d2 (input CLK, WE, input [2:0] WA, RA, input [7:0] D, output [7:0] Q);
   exlatch_register_file #(8, 8, 3) file (CLK, WE, WA, RA, D, Q);
 endmodule
 
 module exlatch_array_d4 (input CLK, WE, input [2:0] WA, RA, input [7:0] D, output [7:0] Q);
+  exlatch_register_file #(8, 8, 3) file (CLK, WE, WA, RA, D, Q);
+endmodule
+
+module exlatch_array_kit (input CLK, WE, input [2:0] WA, RA, input [7:0] D, output [7:0] Q);
   exlatch_register_file #(8, 8, 3) file (CLK, WE, WA, RA, D, Q);
 endmodule

@@ -1,5 +1,9 @@
 // Register file data capture testbench
 `timescale 1ns/1ps
+`ifndef ARRAY
+`define ARRAY exlatch_array_d2
+`endif
+
 module capture_bench;
   reg CLK, WE;
   reg [2:0] WA, RA;
@@ -7,7 +11,7 @@ module capture_bench;
   wire [7:0] Q;
   integer failures, word;
 
-  exlatch_array_d2 array (.CLK(CLK), .WE(WE), .WA(WA), .RA(RA), .D(D), .Q(Q));
+  `ARRAY array (.CLK(CLK), .WE(WE), .WA(WA), .RA(RA), .D(D), .Q(Q));
 
   // 10 ns clock, rising at 5 ns
   initial CLK = 0;
