@@ -61,10 +61,11 @@ verilog: lib
 block: gds lef
 	@$(call timed,status=0; pids=; for block in $(BLOCKS); do $(PYTHON) -m exlatch block $$block --threads 3 --out build/block & pids="$$pids $$!"; done; for pid in $$pids; do wait $$pid || status=1; done; (exit $$status),place and route)
 
-# word-line skew in the extracted arrays, each written from its own clock gate
+# word-line skew in the extracted arrays, each written from its own clock gate, and beside it one
+# read edge of the depth-2 array, which the unit tests hold the static timing to
 array-skew: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
-	@$(call timed,$(PYTHON) -m exlatch.array.skew $(ARRAYS),word-line skew)
+	@$(call timed,$(PYTHON) -m exlatch.array.read_edge exlatch_array_d2 & edge=$$!; $(PYTHON) -m exlatch.array.skew $(ARRAYS); status=$$?; wait $$edge || status=1; (exit $$status),word-line skew and read edge)
 
 # static timing and energy of the routed arrays at both corners, with OpenRCX parasitics
 array-timing: $(VENV)/installed

@@ -1,7 +1,7 @@
 8x8 register file
 =================
 
-The register file stores eight words of eight bits in guard-gate latches. Each word is one row of 3.78 um. A row head of kit cells at the left end holds the shared logic, and the word itself follows: a tap, the write-enable clock gate, the write word-line driver, the read word-line driver, eight bits each followed by its three-state read driver, and a tap at the right end. Writing is synchronous to the rising edge of CLK, and reading is asynchronous. Two arrays are released, ``exlatch_array_d2`` with the depth-2 bit and ``exlatch_array_d4`` with the depth-4 bit.
+The register file stores eight words of eight bits in guard-gate latches. Each word is one row of 3.78 um. A row head of kit cells at the left end holds the shared logic, and the word itself follows: a tap, the write-enable clock gate, the write word-line driver, the read word-line driver, eight bits each followed by its three-state read driver, and a tap at the right end. Writing is synchronous to the rising edge of CLK, and reading is asynchronous. Two arrays are released, ``exlatch_array_d2`` with the depth-2 bit and ``exlatch_array_d4`` with the depth-4 bit. A third, ``exlatch_array_kit``, is the same register file of kit cells and is the reference that the area, timing and energy figures below are set against.
 
 Generating an array
 -------------------
@@ -12,7 +12,7 @@ Generating an array
 
    exlatch block array --depth 2
 
-``--depth`` takes 2 or 4. ``--words`` and ``--bits`` give other sizes. The word count must be a power of two from 2 to 8, because each row head decodes the address with one NOR gate of at most four inputs, and a word needs at least one bit. Any other value is refused with one line that names it, and nothing is written. Only the 8x8 arrays are released and signed off. A size other than 8x8 is named with its size (``exlatch_array_d2_4x16``).
+``--depth`` takes 2 or 4, and ``--kit`` builds the kit-cell array in place of either. ``--words`` and ``--bits`` give other sizes. The word count must be a power of two from 2 to 8, because each row head decodes the address with one NOR gate of at most four inputs, and a word needs at least one bit. Any other value is refused with one line that names it, and nothing is written. Only the 8x8 arrays are released and signed off. A size other than 8x8 is named with its size (``exlatch_array_d2_4x16``).
 
 The command reads the library cells from ``signoff/exlatch.toml`` and the kit cells from the kit's ``sg13g2_stdcell`` views. A cell whose LEF is missing, or whose width is not a whole number of 0.48 um sites, stops the command before OpenROAD runs. The files go to ``build/block/NAME/``:
 
@@ -48,30 +48,37 @@ The block also has VDD and VSS pins on the Metal4 straps. ``exlatch/array/regist
 Rows
 ----
 
-================  ==========================================================================  ========  ========
-Part              Cells, left to right                                                        depth 2   depth 4
-================  ==========================================================================  ========  ========
-row head          sg13g2_dfrbpq_1, sg13g2_nor4_1, sg13g2_nor3_1, one sg13g2_inv_1 or the      20.16 um  20.16 um
+================  ==========================================================================  =========  =========
+Part              Cells, left to right                                                        depth 2    depth 4
+================  ==========================================================================  =========  =========
+row head          sg13g2_dfrbpq_1, sg13g2_nor4_1, sg13g2_nor3_1, one sg13g2_inv_1 or the      20.16 um   20.16 um
                   sg13g2_tiehi, fill to 42 sites
-word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (bit, exl_rdrv_1), exl_tap_1  92.16 um  107.52 um
-row               head and word                                                               112.32 um 127.68 um
-================  ==========================================================================  ========  ========
+word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (bit, exl_rdrv_1), exl_tap_1  92.16 um   107.52 um
+row               head and word                                                               112.32 um  127.68 um
+================  ==========================================================================  =========  =========
+
+In the kit-cell array every row has the same head, followed by a word of 115.20 um: sg13g2_lgcp_1 (the clock gate), sg13g2_buf_2 (the write word line), sg13g2_inv_2 (the read select) and eight pairs of sg13g2_dlhq_1 and sg13g2_ebufn_2. Its rows are 135.36 um long. The kit cells carry their own substrate and well ties, so the row has no tap.
 
 The flip-flop of row n captures data column n. The NOR4 is the write decoder of the row's word and takes WE_N and the three write-address bits. The NOR3 is the read decoder and takes the three read-address bits. Each address input is taken true or inverted, so that it is low when it matches the word. The seven inverters (WE_N and both addresses inverted) sit one in each of rows 0 to 6, and row 7 holds the tie cell that holds the flip-flops' RESET_B high. Every head is filled to the widest, so that the bit columns line up in every row and no row is wider than a word row.
 
 The write word-line driver takes GCLK from the word's clock gate and drives W and W_N of the word's eight bits. The read word-line driver takes the read select from the NOR3 and drives OE and OE_N of the word's eight read drivers. Each data column has two vertical nets, the captured data from its flip-flop to the eight bits and the read bit line, on which the eight read drivers meet and which is the port Q.
 
+TE_B of sg13g2_ebufn_2 is active low, while the NOR3 gives an active-high read select. The kit-cell array therefore drives TE_B through sg13g2_inv_2. Through a buffer the selected word would be the one disabled, and the other seven would fight on every bit line (design review row A4).
+
 Area
 ----
 
-=================  ===================  ===================  ==================
-Array              Core (rows)          Core area per bit    Block (LEF SIZE)
-=================  ===================  ===================  ==================
-exlatch_array_d2   112.32 x 30.24 um    53.07 um2            121.92 x 45.36 um
-exlatch_array_d4   127.68 x 30.24 um    60.33 um2            137.28 x 45.36 um
-=================  ===================  ===================  ==================
+=================  ===================  ===================  ==================  ===================
+Array              Core (rows)          Core area per bit    Ratio to kit cells  Block (LEF SIZE)
+=================  ===================  ===================  ==================  ===================
+exlatch_array_d2   112.32 x 30.24 um    53.071 um2           0.8298              121.92 x 45.36 um
+exlatch_array_d4   127.68 x 30.24 um    60.329 um2           0.9433              137.28 x 45.36 um
+exlatch_array_kit  135.36 x 30.24 um    63.958 um2           1                   144.96 x 45.36 um
+=================  ===================  ===================  ==================  ===================
 
-The core is the eight placed rows, row heads included, and its area per bit is the core area divided by the 64 bits. The block adds 4.8 um and two rows of margin on each side for the ports and straps. Beside these figures, the kit's latch sg13g2_dlhq_1 alone takes 30.845 um2, without any decoder, clock gate, driver or capture flip-flop. The ratio to the same array built from kit cells is the specification's figure and comes with the kit-cell array. The sizes are those of the arrays that the clean-clone ``.ci/run`` of commit 480965e placed and routed.
+The core is the eight placed rows, row heads included, and its area per bit is the core area divided by the 64 bits. The block adds 4.8 um and two rows of margin on each side for the ports and straps. The ratio to the kit-cell array is the specification's figure, at most 1.0 at depth 2 and 1.1 at depth 4, with stretch goals of 0.7 and 0.8 that neither array meets. Beside these figures, the kit's latch sg13g2_dlhq_1 alone takes 30.845 um2, without any decoder, clock gate, driver or capture flip-flop.
+
+The bench ``array_area`` (``python -m exlatch.array.area``) reads the ROW statements of the three routed DEF files and the height of CoreSite from the kit's LEF, and prints ``ratio_d2``, ``ratio_d4`` and each array's core area and area per bit. It fails on a missing or cut-short DEF, on a row it cannot read, and on a component that lies off the rows. signoff runs it as a bench of its spec check and gives it the netlist that it extracted from the three layouts, and the bench then also fails unless each DEF has exactly the ports of the extracted subcircuit of its name. The figures above are those of the clean-clone ``.ci/run`` of commit ee20d43. ``tests/test_array_area.py`` holds the routed depth-2 core to the sum of the LEF widths of each planned row, within 0.5%.
 
 Write timing
 ------------
@@ -80,19 +87,66 @@ WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the ad
 
 ``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The setup and hold of WE, WA and D, the least high phase of CLK (the flip-flop's clock-to-output delay plus the bit's setup) and the read access time at both corners come with the array's static timing, which is not built yet. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase well above 0.4 ns at the slow corner, where W and W_N part by more than 10 ps when they have not settled before W falls (row 29).
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.83 ns at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase well above 0.4 ns at the slow corner, where W and W_N part by more than 10 ps when they have not settled before W falls (row 29).
 
 Read timing
 -----------
 
 Q follows RA through the NOR3 read decoder, the read word-line driver, the read driver and the bit line, with no clock. Each bit line carries seven disabled read drivers, its wire and the Q port, about 0.055 pF, and doc/timing.rst gives the read driver's delay at that load. When RA changes, the new word's OE rises before the old word's falls, so for about 0.1 ns (typical) to 0.15 ns (slow) two read drivers drive each bit line on which the two words differ (design review row 32, from the review's own ngspice runs). Q still settles within the logic check's step.
 
+The words that are not read also move Q a little. Each disabled read driver joins the bit line to one of its inner nodes, whose level follows the bit that it stores. In ngspice runs of ``python -m exlatch.array.read_edge`` on the extracted depth-2 array at the typical corner, changing the contents of the unread words moved the rising edges of Q by up to about 45 ps (design review row 35). The read-edge bench therefore keeps every unread word at 0, and static timing does not see this effect.
+
+Timing and energy
+-----------------
+
+``make array-timing`` (``python -m exlatch.array.timing``) times the three routed arrays in OpenSTA at the typical and slow corners, with the kit's ``sg13g2_stdcell`` libraries and the project's own libraries of the same corner. The parasitics come from OpenROAD's OpenRCX (``extract_parasitics``) with the kit platform's ``rcx_patterns.rules`` of the OpenROAD flow, which holds one model, so the same SPEF serves both corners. OpenSTA takes the coupling capacitances as grounded. Clocks are propagated, every input has a 50 ps slew, each Q port carries 5 fF beyond its eight read drivers and its wire, and CLK runs at 4 ns with a 2 ns high phase. A run fails on an unlinked cell, a driver without parasitics, any error or warning from OpenSTA, or a report that it cannot read.
+
+==================  ===========================================================================================
+Figure              How it is found
+==================  ===========================================================================================
+read access         the latest Q over every RA bit and edge, through the decoder, the read word line and the
+                    read driver
+CLK to Q            a write that is read at once (RA equal to WA), the later of the path through the clock gate,
+                    the write word line and the bit, and the path of the new data through the capture flip-flop
+                    and the open bit
+setup               of WE, WA and D to the rising edge of CLK, the period less the slack with zero input delay
+least high phase    the shortest high phase of CLK for which the bit still closes on the new data, from the
+                    flip-flop's clock-to-output delay, the bit's setup and the latency of W falling
+energy of a write   one cycle of 4 ns with WE high, word 0 written, RA held on word 7, half the data bits toggling
+energy of a read    one RA change a cycle between words 0 and 1, which differ in half their bits, CLK and WE still
+==================  ===========================================================================================
+
+Each energy is OpenSTA's internal and switching power over the period, plus the switching energy of the input nets, which OpenSTA leaves out. Leakage is not included. Every run checks the setup figure against arrival plus library setup less clock latency, moves the inputs by 0.1 ns to see each slack move by as much, and sweeps the high phase 20 ps on either side of the least one.
+
+======================================== ========= ========= ========= ========= ========= =========
+Array                                    depth 2             depth 4             kit cells
+---------------------------------------- ------------------- ------------------- -------------------
+Corner                                   typical   slow      typical   slow      typical   slow
+======================================== ========= ========= ========= ========= ========= =========
+Core area per bit (um2)                  53.071    53.071    60.329    60.329    63.958    63.958
+Ratio to the kit-cell array              0.8298    0.8298    0.9433    0.9433    1         1
+Read access, RA to Q (ns)                0.669     1.044     0.666     1.041     0.788     1.257
+CLK to Q, written and read at once (ns)  0.802     1.272     0.829     1.314     0.718     1.092
+Setup of WE (ns)                         0.586     0.897     0.590     0.904     0.397     0.617
+Setup of WA (ns)                         0.539     0.827     0.540     0.828     0.347     0.541
+Setup of D (ns)                          0.116     0.195     0.117     0.196     0.117     0.196
+Least CLK high phase (ns)                0.415     0.658     0.449     0.710     0.226     0.368
+Energy of a write (pJ)                   1.226     0.989     1.263     1.019     1.552     1.249
+Energy of a read (pJ)                    0.418     0.335     0.421     0.337     0.523     0.412
+======================================== ========= ========= ========= ========= ========= =========
+
+The three arrays side by side, from the clean-clone ``.ci/run`` of commit ee20d43. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
+
+The exlatch arrays read about 0.12 ns (typical) to 0.21 ns (slow) sooner than the kit-cell array, and take about a fifth less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is about twice the kit-cell array's, because it contains the guard delay. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+
+The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In runs on the working copy of commit ee20d43, static timing came 2.5% to 7.4% earlier than ngspice on all eight Q edges (596 to 669 ps against 638 to 722 ps). Its decode was about 11% fast (the read enable of word 1 at 425 against 480 ps), while its rising Q after the enable was about 20 ps slow. OpenRCX gives the routed nets about half the capacitance that signoff's extraction gives them (14.8 against 25.8 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
+
 Checks
 ------
 
-signoff judges each array as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s, so a vector more needs time found elsewhere first.
+signoff judges each of the three arrays as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s. The kit-cell array has the same vectors and step, and with its two runs beside the other four the logic check took 854 s and the stage 968 s in the clean-clone ``.ci/run`` of commit ee20d43, and FINAL_LOGIC s and FINAL_STAGE s in that of commit FINAL_COMMIT. The stage is over its budget, and a vector more needs time found elsewhere first.
 
-The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 35 s of ngspice time in each of the four runs (703 s for 20 vectors in that run). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
+The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 35 s of ngspice time in each of the runs (703 s for 20 vectors in the run of commit 480965e). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
 
 Word-line skew
 --------------

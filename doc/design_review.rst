@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commits 480965e, f28d3df and ba64de1 the logic check took 703, 772 and 795 s and the signoff stage 806, 896 and 952 s, so the stage is at its 900 s budget and passed it once. Listing the logic items as pending would not shorten it, because signoff runs listed items too.
      - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
+   * - A4
+     - The decoders give an active-high read select, but TE_B of sg13g2_ebufn_2 is active low. Through a kit buffer the kit-cell array disables the selected word and enables the other seven, which fight on every bit line. The area bench alone would never see it.
+     - low
+     - The kit-cell array drives TE_B through sg13g2_inv_2, and is read back at gate level and signed off as a block like the other arrays.
+     - ``tests/test_array_capture.py`` (every word of the kit-cell array read back, and a copy with sg13g2_buf_2 on each read select fails, reading x on every word), ``tests/test_register_file.py`` (TE_B of each read driver is its word's inverted select), and signoff's logic check on ``exlatch_array_kit`` at both corners.
    * - A5
      - The enabled read driver sees about 0.055 pF on its bit line against the 0.040 pF it was sized for, and OE and OE_N carry about 0.043 pF against the word-line driver's 0.035 pF.
      - low
@@ -155,8 +160,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 26
      - The write decoder's NOR4 raises its output through four pMOS in series. With WA changed 0.5 ns before CLK rose, the enable of word 7 crossed half the supply only at the edge at the slow corner, and the word was not written.
      - medium
-     - None in the cells. The user guide says so, and the skew bench changes WA 0.9 ns ahead. The array's setup times come with its static timing.
-     - The array's static timing, which is not built yet.
+     - None in the cells. The user guide gives the setup of WA, 0.54 ns (typical) and 0.83 ns (slow), and the skew bench changes WA 0.9 ns ahead.
+     - ``make array-timing`` (setup of WE, WA and D at both corners), with ``tests/test_array_timing.py``.
    * - 27
      - The first 19 vectors read most words only in their own write cycle. A decoder that also writes word b when word a is written passed all compared vectors for 46 of the 56 pairs of words.
      - high
@@ -170,8 +175,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 29
      - With a short CLK high phase W has not settled before it falls, and the closing skew grows: at the slow corner 4.5 ps at 1.0 ns, 16.3 ps at 0.40 ns and 39.1 ps at 0.30 ns, and 0.25 ns fails to write.
      - medium
-     - None yet. The user guide asks for a high phase well above 0.4 ns at the slow corner. The least high phase comes with the array's static timing.
-     - The array's static timing, which is not built yet.
+     - None yet. The user guide gives the least high phase of static timing, 0.66 ns (depth 2) and 0.71 ns (depth 4) at the slow corner, which is above the 0.40 ns where the skew grows.
+     - ``make array-timing`` (least high phase, swept 20 ps on either side in every run), with ``tests/test_array_timing.py``.
    * - 30
      - After the driver changed, the committed views of exl_wldrv_1 were still the old driver's, so the rebuilt check would fail and the Verilog delays were stale.
      - medium
@@ -190,5 +195,20 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 33
      - A short CLK low phase loses the next write. At the slow corner a 0.15 ns low phase left the word unwritten, because the clock gate's latch needs the low phase to pass EN.
      - low
-     - None yet. The user guide asks for a low phase long enough for the clock gate, and the least low phase comes with the array's static timing.
-     - The array's static timing, which is not built yet.
+     - None yet. The user guide asks for a low phase long enough for the clock gate. Static timing gives the setup of WE and WA to the rising edge, but no least low phase, because the clock gate's library has no pulse width on CLK.
+     - Not covered. ``make array-timing`` gives the setup of the enable only.
+   * - 34
+     - The project's libraries hold no internal power for an input whose output stays put, such as CLK of an idle clock gate or W, W_N and D of a bit that keeps its value. The kit's libraries do. In the kit-cell array such power comes to about 0.11 pJ a write for the seven idle sg13g2_lgcp_1 and about 0.2 pJ for the 56 bits not written, so the write energy of the exlatch arrays is low beside the kit-cell array's.
+     - medium
+     - None yet. The characteriser must measure the energy of these input transitions. The user guide says that the write energy is low by this amount.
+     - Listed in signoff/pending (unbuilt:liberty:input_power).
+   * - 35
+     - The contents of the words that are not read move Q. Each disabled read driver joins the bit line to one of its inner nodes, whose level follows its stored bit, and in ngspice runs on the extracted depth-2 array at the typical corner the rising Q edges moved by up to about 45 ps with those contents. Static timing cannot see it.
+     - low
+     - None. The read-edge bench keeps the unread words at 0, and the user guide names the effect. signoff's logic check reads with every word holding its own pattern.
+     - signoff's logic check on the three arrays.
+   * - 36
+     - exl_rdrv_1's library times Z from OE only, with no arc from OE_N, so static timing cannot see OE_N lagging OE (row 31).
+     - low
+     - None yet. The read access of static timing was within 2.5% to 7.4% of ngspice on the extracted depth-2 array, where both enables are driven.
+     - ``tests/test_array_read_edge.py``.

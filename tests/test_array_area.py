@@ -17,6 +17,7 @@ SMALL = CASES / "area_small.def"
 KIT = CASES / "area_kit.def"
 GREATER = CASES / "area_greater.def"
 SMALLER = CASES / "area_smaller.def"
+SMALL_NETLIST = CASES / "area_small.spice"
 HEIGHT_UM = 3.78
 OWN_CELLS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_tap_1", "exl_wcgate_1", "exl_wldrv_1",
              "exl_rdrv_1", "exl_fill_1", "exl_fill_2", "exl_fill_4")
@@ -182,6 +183,7 @@ def run_bench(blocks: Path, *options: str) -> subprocess.CompletedProcess:
     command = [sys.executable, "-m", "exlatch.array.area", "--blocks", str(blocks),
                "--d2", "greater", "--d4", "smaller", "--kit", "kit", *options]
     environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    environment.pop("SIGNOFF_NETLIST", None)
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -231,3 +233,60 @@ def test_command_prints_each_figure_and_fails_on_a_broken_case(tmp_path):
         assert len(result.stderr.strip().splitlines()) == 1
         assert fault in result.stderr
     assert str(broken) in failures[0].stderr and str(broken) in failures[1].stderr
+
+
+def test_pins_must_be_the_ports_of_the_extracted_circuit(tmp_path):
+    plan = area.read_floorplan(SMALL, HEIGHT_UM)
+    netlist = variant(tmp_path, SMALL_NETLIST, ".subckt area_small A VDD VSS", ".subckt area_small A")
+    assert area.require_extracted(plan, "area_small", netlist) == 2
+    print(f"{SMALL.name}: pins {sorted(plan.pins)}, 2 transistors in {netlist.name}")
+
+    # each fault on its own copy of the netlist or the DEF
+    (tmp_path / "port").mkdir()
+    (tmp_path / "empty").mkdir()
+    faults = [
+        (variant(tmp_path / "port", SMALL_NETLIST, ".subckt area_small A VDD VSS", ".subckt area_small B"),
+         "area_small", "pins differ"),
+        (netlist, "area_large", "no subcircuit area_large"),
+        (tmp_path / "absent.spice", "area_small", "no extracted netlist"),
+    ]
+    text = netlist.read_text()
+    empty = tmp_path / "empty" / netlist.name
+    empty.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("X")))
+    faults.append((empty, "area_small", "has no transistor"))
+    for path, name, message in faults:
+        with pytest.raises(area.AreaError, match=message) as error:
+            area.require_extracted(plan, name, path)
+        print(error.value)
+
+
+def test_a_case_without_pins_fails(tmp_path):
+    text = SMALL.read_text()
+    start, end = text.index("PINS 1 ;"), text.index("END PINS") + len("END PINS\n")
+    path = tmp_path / SMALL.name
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(area.AreaError, match="no PINS section") as error:
+        area.read_floorplan(path, HEIGHT_UM)
+    print(error.value)
+
+
+def test_command_ties_each_case_to_its_extracted_circuit(tmp_path):
+    blocks = tmp_path / "blocks"
+    for name, source in (("greater", GREATER), ("smaller", SMALLER), ("kit", KIT)):
+        (blocks / name).mkdir(parents=True)
+        shutil.copy(source, blocks / name / f"{name}.def")
+    body = SMALL_NETLIST.read_text().replace("area_small A VDD VSS", "NAME A").replace("area_small", "NAME")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(body.replace("NAME", name) for name in ("greater", "smaller", "kit")))
+
+    result = run_bench(blocks, "--netlist", str(netlist))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.count("those of the extracted subcircuit with 2 transistors") == 3
+
+    # the kit array's circuit is not in the netlist
+    netlist.write_text("".join(body.replace("NAME", name) for name in ("greater", "smaller")))
+    result = run_bench(blocks, "--netlist", str(netlist))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "no subcircuit kit" in result.stderr
+    assert " = " not in result.stdout

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/array/read_edge"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 ARRAY = "exlatch_array_d2"
-EXTRACTED = ROOT / "build/extracted" / f"{ARRAY}.spice"
+BENCH_RUN = ROOT / "build/read_edge" / ARRAY / "typ_1p20V_25C/read.txt"
 
 # delays of the canned run: Q[b] crosses 600 + 10 b ps after RA, except Q[5], which
 # crosses once at 508 ps, dips back and crosses for good at 700 ps
@@ -182,13 +182,14 @@ def test_unknown_corner_fails(tmp_path, capsys):
 
 def test_second_simulation_against_static_timing(tmp_path):
     """RA[0] rising in ngspice on the extracted array, against the STA of the routed array with OpenRCX parasitics."""
-    assert EXTRACTED.is_file(), f"no {EXTRACTED}; make array-skew extracts it"
+    assert BENCH_RUN.is_file(), f"no {BENCH_RUN}; make array-skew runs the read edge beside the skew bench"
     timing = importlib.import_module("exlatch.array.timing")
     setup = timing.Setup.from_environment(ROOT / "build/block", ROOT / "build/lib", tmp_path / "sta")
 
-    # run ngspice with the STA's Q load and RA slew
-    print(f"ngspice on {EXTRACTED.name}, RA[0] rise at {TYPICAL.name}", flush=True)
-    found = read_edge.run_edge(EXTRACTED, ARRAY, TYPICAL, tmp_path / "ngspice", Read())
+    # measure the run of make array-skew, made with the STA's Q load and RA slew
+    print(f"ngspice run {BENCH_RUN}, RA[0] rise at {TYPICAL.name}", flush=True)
+    wave = measure.read_wrdata(BENCH_RUN, f"{ARRAY} {TYPICAL.name}")
+    found = read_edge.delays(wave, ARRAY, TYPICAL, Read(), 8)
     print("\n".join(read_edge.report(found)))
     assert len(found.edges) == 8 and {edge.edge for edge in found.edges} == {"rise", "fall"}
 

@@ -51,6 +51,7 @@ class Floorplan:
     units: int
     rows: tuple[Row, ...]
     components: int
+    pins: frozenset[str]
 
     @property
     def sites(self) -> int:
@@ -135,6 +136,40 @@ def component_places(text: str, path: Path) -> list[tuple[str, int, int]]:
     return places
 
 
+def pins_of(text: str, path: Path) -> frozenset[str]:
+    section = re.search(r"^\s*PINS\s+(\d+)\s*;(.*?)^\s*END\s+PINS\b", text, re.M | re.S)
+    if section is None:
+        raise AreaError(f"{path}: no PINS section")
+    names = re.findall(r"^\s*-\s+(\S+)", section[2], re.M)
+    if len(names) != int(section[1]):
+        raise AreaError(f"{path}: PINS {section[1]} is followed by {len(names)} pins")
+    return frozenset(names)
+
+
+def extracted_circuit(netlist: Path, name: str) -> tuple[frozenset[str], int]:
+    """Ports and transistor count of one subcircuit of an extracted netlist."""
+    if not netlist.is_file():
+        raise AreaError(f"{netlist}: no extracted netlist")
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\b([^\n]*)\n(.*?)^\.ends\b", netlist.read_text(errors="replace"),
+                     re.M | re.S | re.I)
+    if body is None:
+        raise AreaError(f"{netlist}: no subcircuit {name}")
+    devices = len(re.findall(r"^[XM]\S*\s.*\bsg13_lv_[np]mos\b", body[2], re.M | re.I))
+    if devices == 0:
+        raise AreaError(f"{netlist}: subcircuit {name} has no transistor")
+    return frozenset(body[1].split()), devices
+
+
+def require_extracted(plan: Floorplan, name: str, netlist: Path) -> int:
+    """Refuse a DEF whose pins are not the ports of the circuit that was extracted from the layout."""
+    ports, devices = extracted_circuit(netlist, name)
+    if ports != plan.pins:
+        missing = sorted(plan.pins - ports) + sorted(ports - plan.pins)
+        raise AreaError(f"{plan.path}: the pins differ from the ports of {name} in {netlist} "
+                        f"({', '.join(missing[:4])})")
+    return devices
+
+
 def read_floorplan(path: Path, site_height_um: float) -> Floorplan:
     """The rows of a routed DEF, refused if any component lies off them."""
     if not path.is_file():
@@ -151,7 +186,7 @@ def read_floorplan(path: Path, site_height_um: float) -> Floorplan:
     for name, x, y in places:
         if not any(row.y == y and row.x <= x < row.right for row in rows):
             raise AreaError(f"{path}: component {name} at ({x / units} {y / units}) um lies off the rows")
-    return Floorplan(path, units, tuple(rows), len(places))
+    return Floorplan(path, units, tuple(rows), len(places), pins_of(text, path))
 
 
 def core_area_um2(path: Path, site_height_um: float) -> float:
@@ -165,14 +200,21 @@ def per_bit(area_um2: float, bits: int = WORDS * BITS) -> float:
 
 
 def figures(arrays: dict[str, Path], kit: Path, site_height_um: float,
-            bits: int = WORDS * BITS) -> dict[str, float]:
-    """Ratios, areas per bit and core areas, by the names that the bench prints."""
+            bits: int = WORDS * BITS, netlist: Path | None = None) -> dict[str, float]:
+    """Ratios, areas per bit and core areas, by the names that the bench prints.
+
+    With an extracted netlist, each DEF must have the ports of the subcircuit of its own name.
+    """
     cores = {}
     for label, path in [*arrays.items(), ("kit", kit)]:
         plan = read_floorplan(path, site_height_um)
         cores[label] = plan.area_um2(site_height_um)
         print(f"read {path}: {len(plan.rows)} rows, {plan.sites} sites, {plan.components} components, "
               f"core {cores[label]:.3f} um2", flush=True)
+        if netlist is not None:
+            devices = require_extracted(plan, path.stem, netlist)
+            print(f"{path.stem}: {len(plan.pins)} pins, those of the extracted subcircuit with "
+                  f"{devices} transistors", flush=True)
 
     bit_areas = {label: per_bit(area, bits) for label, area in cores.items()}
     values = {f"ratio_{label}": bit_areas[label] / bit_areas["kit"] for label in arrays}
@@ -194,6 +236,9 @@ def main(argv=None, prog="exlatch.array.area") -> int:
     parser.add_argument("--bits", type=int, default=WORDS * BITS,
                         help=f"bits of each array, words times bits (default {WORDS * BITS})")
     parser.add_argument("--site-lef", help=f"LEF of {SITE} (default the kit's cell LEF under $PDK_ROOT)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the arrays, whose ports each DEF must have "
+                             "(default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
 
     # read every DEF before printing a figure
@@ -203,7 +248,11 @@ def main(argv=None, prog="exlatch.array.area") -> int:
     try:
         site = read_site(Path(arguments.site_lef) if arguments.site_lef else default_site_lef())
         print(f"{site.name} is {site.width_um} by {site.height_um} um", flush=True)
-        values = figures(arrays, kit, site.height_um, arguments.bits)
+        netlist = Path(arguments.netlist) if arguments.netlist else None
+        if netlist is None:
+            print("the DEFs are not compared with an extracted netlist: no --netlist and no $SIGNOFF_NETLIST",
+                  flush=True)
+        values = figures(arrays, kit, site.height_um, arguments.bits, netlist)
     except AreaError as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1

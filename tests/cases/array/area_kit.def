@@ -13,4 +13,7 @@ COMPONENTS 3 ;
     - head1 sg13g2_nor4_1 + FIXED ( 9600 11340 ) FS ;
     - tail2 exl_tap_1 + FIXED ( 23520 15120 ) N ;
 END COMPONENTS
+PINS 1 ;
+    - A + NET A + DIRECTION INPUT + USE SIGNAL ;
+END PINS
 END DESIGN

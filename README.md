@@ -40,7 +40,7 @@ The Makefile runs the generator one step at a time through the `exlatch` command
 | `verilog` | writes the Verilog model of every cell into `build/verilog`, with path delays and timing checks read from the typical Liberty (`--lib`) |
 | `area` | holds the area inside each cell boundary to the specification's limits |
 | `study` | measures the guard delay of a bit (`study guard --cell CELL`), or checks it stage by stage (`study stages`) |
-| `block` | places and routes the sampler block (`block sampler`) or an 8x8 register file (`block array --depth 2` or `4`) into `build/block` |
+| `block` | places and routes the sampler block (`block sampler`) or an 8x8 register file (`block array --depth 2` or `4`, or `block array --kit` for the same file of kit cells) into `build/block` |
 
 An unknown step, or a delay depth that the bit cell cannot be built with, is refused with one line naming the value and exit status 2, and nothing is written.
 
@@ -50,7 +50,7 @@ Sign-off is the `signoff` command, installed on the machine. `make test` runs `s
 
 Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `exlatch area`.
 
-signoff also judges both register files as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), and an edge past 10 ps fails unless it is listed in `signoff/pending`.
+signoff also judges both register files and the kit-cell array as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. Its bench `array_area` gives the specification's ratio of each register file's area per bit to the kit-cell array's. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), where an edge past 10 ps fails unless it is listed in `signoff/pending`, and times the three routed arrays in OpenSTA at both corners (`make array-timing`).
 
 signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
 
@@ -73,8 +73,9 @@ signoff simulates each setup, hold and pulse width at one table point only, whil
 |---|---|
 | exlatch_array_d2 | 8x8 register file of depth-2 bits, 112.32 um by 30.24 um of rows |
 | exlatch_array_d4 | 8x8 register file of depth-4 bits, 127.68 um by 30.24 um of rows |
+| exlatch_array_kit | the same register file of kit cells (sg13g2_dlhq_1 bits), 135.36 um by 30.24 um of rows, the reference of the area ratio |
 
-doc/array.rst is the user guide of the register files: how you generate one, its ports, rows, area, write and read timing, and the word-line skew that `make array-skew` measures in the routed arrays.
+doc/array.rst is the user guide of the register files: how you generate one, its ports, rows, area, write and read timing, the word-line skew that `make array-skew` measures in the routed arrays, and the area, timing and energy of the three arrays side by side.
 
 doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes the C-element and the bits too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them. The same holds for the two drivers, and lclayout's router does not close the clock gate. The tap and fills have no transistor for lclayout to place.
 
