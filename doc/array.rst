@@ -78,16 +78,16 @@ exlatch_array_kit  135.36 x 30.24 um    63.958 um2           1                  
 
 The core is the eight placed rows, row heads included, and its area per bit is the core area divided by the 64 bits. The block adds 4.8 um and two rows of margin on each side for the ports and straps. The ratio to the kit-cell array is the specification's figure, at most 1.0 at depth 2 and 1.1 at depth 4, with stretch goals of 0.7 and 0.8 that neither array meets. Beside these figures, the kit's latch sg13g2_dlhq_1 alone takes 30.845 um2, without any decoder, clock gate, driver or capture flip-flop.
 
-The bench ``array_area`` (``python -m exlatch.array.area``) reads the ROW statements of the three routed DEF files and the height of CoreSite from the kit's LEF, and prints ``ratio_d2``, ``ratio_d4`` and each array's core area and area per bit. It fails on a missing or cut-short DEF, on a row it cannot read, and on a component that lies off the rows. signoff runs it as a bench of its spec check and gives it the netlist that it extracted from the three layouts, and the bench then also fails unless each DEF has exactly the ports of the extracted subcircuit of its name. The figures above are those of the clean-clone ``.ci/run`` of commit ee20d43. ``tests/test_array_area.py`` holds the routed depth-2 core to the sum of the LEF widths of each planned row, within 0.5%.
+The bench ``array_area`` (``python -m exlatch.array.area``) reads the ROW statements of the three routed DEF files and the height of CoreSite from the kit's LEF, and prints ``ratio_d2``, ``ratio_d4`` and each array's core area and area per bit. It fails on a missing or cut-short DEF, on a row it cannot read, and on a component that lies off the rows. signoff runs it as a bench of its spec check and gives it the netlist that it extracted from the three layouts, and the bench then also fails unless each DEF has exactly the ports of the extracted subcircuit of its name. The figures above are those of the clean-clone ``.ci/run`` of commit fb0867a, and the run of commit ee20d43 gave the same. ``tests/test_array_area.py`` holds the routed depth-2 core to the sum of the LEF widths of each planned row, within 0.5%.
 
 Write timing
 ------------
 
 WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the addressed word latches its enable while CLK is low, and the word's bits are transparent while W is high, for the high phase that follows. If D went straight to the write gates, a new value launched by your rising-edge flip-flops just after the edge would be written instead of the one that was set up for it. Each data column therefore captures D in one rising-edge kit flip-flop, and the write gates see only the flip-flop outputs. The kit-cell array that the area figures are compared with is built the same way.
 
-``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench.
+``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench. The bench also reads back every word of the kit-cell array, and a copy of that netlist whose read selects go through sg13g2_buf_2 reads x on every word.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.83 ns at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase well above 0.4 ns at the slow corner, where W and W_N part by more than 10 ps when they have not settled before W falls (row 29).
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.83 ns at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.66 ns at depth 2 and 0.71 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
 
 Read timing
 -----------
@@ -113,7 +113,7 @@ setup               of WE, WA and D to the rising edge of CLK, the period less t
 least high phase    the shortest high phase of CLK for which the bit still closes on the new data, from the
                     flip-flop's clock-to-output delay, the bit's setup and the latency of W falling
 energy of a write   one cycle of 4 ns with WE high, word 0 written, RA held on word 7, half the data bits toggling
-energy of a read    one RA change a cycle between words 0 and 1, which differ in half their bits, CLK and WE still
+energy of a read    one RA change a cycle between words 0 and 1, which differ in half their bits, CLK and WE held low
 ==================  ===========================================================================================
 
 Each energy is OpenSTA's internal and switching power over the period, plus the switching energy of the input nets, which OpenSTA leaves out. Leakage is not included. Every run checks the setup figure against arrival plus library setup less clock latency, moves the inputs by 0.1 ns to see each slack move by as much, and sweeps the high phase 20 ps on either side of the least one.
@@ -135,16 +135,16 @@ Energy of a write (pJ)                   1.226     0.989     1.263     1.019    
 Energy of a read (pJ)                    0.418     0.335     0.421     0.337     0.523     0.412
 ======================================== ========= ========= ========= ========= ========= =========
 
-The three arrays side by side, from the clean-clone ``.ci/run`` of commit ee20d43. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
+The three arrays side by side, from the clean-clone ``.ci/run`` of commit fb0867a, whose figures equal those of the run of commit ee20d43. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
 
 The exlatch arrays read about 0.12 ns (typical) to 0.21 ns (slow) sooner than the kit-cell array, and take about a fifth less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is about twice the kit-cell array's, because it contains the guard delay. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
-The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In runs on the working copy of commit ee20d43, static timing came 2.5% to 7.4% earlier than ngspice on all eight Q edges (596 to 669 ps against 638 to 722 ps). Its decode was about 11% fast (the read enable of word 1 at 425 against 480 ps), while its rising Q after the enable was about 20 ps slow. OpenRCX gives the routed nets about half the capacitance that signoff's extraction gives them (14.8 against 25.8 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
+The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit fb0867a, ngspice gave 638 to 722 ps on the eight Q edges, and in runs of the same static timing on the working copy of commit ee20d43 the same edges came 2.5% to 7.4% earlier (596 to 669 ps). Its decode was about 11% fast (the read enable of word 1 at 425 against 480 ps), while its rising Q after the enable was about 20 ps slow. OpenRCX gives the routed nets about half the capacitance that signoff's extraction gives them (14.8 against 25.8 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 
 Checks
 ------
 
-signoff judges each of the three arrays as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s. The kit-cell array has the same vectors and step, and with its two runs beside the other four the logic check took 854 s and the stage 968 s in the clean-clone ``.ci/run`` of commit ee20d43, and FINAL_LOGIC s and FINAL_STAGE s in that of commit FINAL_COMMIT. The stage is over its budget, and a vector more needs time found elsewhere first.
+signoff judges each of the three arrays as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s. The kit-cell array has the same vectors and step, and with its two runs beside the other four the logic check took 854 s and the stage 968 s in the clean-clone ``.ci/run`` of commit ee20d43, and 933 s and 1088 s in that of commit fb0867a. The stage is over its 900 s budget by up to 188 s, while the whole run took 2203 s and 2153 s of its hour. A vector more needs time found elsewhere first.
 
 The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 35 s of ngspice time in each of the runs (703 s for 20 vectors in the run of commit 480965e). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
 

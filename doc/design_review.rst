@@ -130,7 +130,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - A2
      - signoff's logic check on an extracted array of about 2,100 devices, with about 29 vectors at the default 6 ns, takes about an hour a run, and four runs would overrun the sign-off stage.
      - high
-     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commits 480965e, f28d3df and ba64de1 the logic check took 703, 772 and 795 s and the signoff stage 806, 896 and 952 s, so the stage is at its 900 s budget and passed it once. Listing the logic items as pending would not shorten it, because signoff runs listed items too.
+     - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commits 480965e, f28d3df and ba64de1 the logic check took 703, 772 and 795 s and the signoff stage 806, 896 and 952 s, so the stage is at its 900 s budget and passed it once. With the kit-cell array signed off as a third block, the clean-clone runs of commits ee20d43 and fb0867a took 854 and 933 s for the logic check and 968 and 1088 s for the stage, over the budget, with the whole run at 2203 and 2153 s. Listing the logic items as pending would not shorten it, because signoff runs listed items too.
      - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
    * - A4
      - The decoders give an active-high read select, but TE_B of sg13g2_ebufn_2 is active low. Through a kit buffer the kit-cell array disables the selected word and enables the other seven, which fight on every bit line. The area bench alone would never see it.
