@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.array.register_file import PATTERNS
+from exlatch.array.skew import node
 from exlatch.array.timing import INPUT_SLEW_NS, Q_LOAD_PF
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
@@ -78,10 +79,6 @@ class ReadDelays:
     # 50% crossings of the read-enable lines of the two words, after RA's
     disable_ps: float
     enable_ps: float
-
-
-def node(port: str) -> str:
-    return re.sub(r"\W", "_", port).lower().strip("_")
 
 
 def bus_width(ports: list[str], name: str) -> int:

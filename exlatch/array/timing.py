@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from exlatch.characterise.corners import Corner, read_corners
+
 KIT = "ihp-sg13g2"
 PARASITICS = Path(__file__).with_name("parasitics.tcl")
 STA = Path(__file__).with_name("sta.tcl")
@@ -21,13 +23,9 @@ STA = Path(__file__).with_name("sta.tcl")
 RULES = "platforms/ihp-sg13g2/rcx_patterns.rules"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-
-
-CORNERS = (Corner("typ_1p20V_25C", 1.2), Corner("slow_1p08V_125C", 1.08))
+# corners of the specification, each timed with the kit's library of the same name
+LIMITS = Path(__file__).resolve().parents[2] / "signoff/exlatch.limits.toml"
+CORNERS = tuple(read_corners(LIMITS))
 
 # boundary of every run
 PERIOD_NS = 4.0
