@@ -28,7 +28,7 @@ spice: $(VENV)/installed
 	$(PYTHON) -m exlatch netlists --out build/spice
 
 gds: spice
-	@$(call timed,$(PYTHON) -m exlatch layout --all --jobs 3 --out build/gds,layout)
+	@$(call timed,$(PYTHON) -m exlatch layout --all --jobs 6 --out build/gds,layout)
 
 lef: gds
 	$(PYTHON) -m exlatch lef --all --gds build/gds --out build/lef

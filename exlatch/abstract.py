@@ -42,6 +42,13 @@ VIA1_ENCLOSURES = [
 ]
 METAL2_SPACE_NM = 210
 
+# A Via1 and Via2 stacked on a pin leave too little Metal2 for M2.d, and
+# OpenROAD's detailed router patches it with a 0.20 um strip that runs 570 nm up
+# or down from the via along Metal2's vertical direction. The landing keeps room
+# for that strip too.
+METAL2_PATCH_NM = 570
+METAL2_PATCH_HALF_NM = 100
+
 
 class AbstractError(ValueError):
     """A layout that no abstract can be written from."""
@@ -199,8 +206,8 @@ def on_grid(polygon: db.Polygon) -> bool:
     return all(point.x % GRID_NM == 0 and point.y % GRID_NM == 0 for point in polygon.each_point_hull())
 
 
-def abstract(cell: Cell, gds: Path) -> Abstract:
-    """Read build/gds/CELL.gds and describe its pins and obstructions."""
+def describe(cell: Cell, gds: Path) -> Abstract:
+    """Read build/gds/CELL.gds and describe its pins and obstructions, reachable or not."""
     drawing = Drawing(cell, gds)
     box = boundary(drawing)
     layers, cuts = conductors(drawing)
@@ -239,6 +246,12 @@ def abstract(cell: Cell, gds: Path) -> Abstract:
         shapes = rectangles(region, outward=True)
         if shapes:
             result.obstructions[metal] = shapes
+    return result
+
+
+def abstract(cell: Cell, gds: Path) -> Abstract:
+    """The description of a layout whose every signal pin a block router can reach."""
+    result = describe(cell, gds)
 
     # refuse pins that no router can reach from above
     blocked = unreachable(result)
@@ -265,17 +278,30 @@ def grown(region: db.Region, dx: int, dy: int) -> db.Region:
     return region_of(boxes)
 
 
+def forbidden(keep_out: list[db.Box], shape: tuple[int, int, int, int], space: int) -> db.Region:
+    """Via centres at which the shape, given as bounds about the via, comes closer than space.
+
+    Each bound is held 1 nm short, so a centre exactly on it survives.
+    """
+    left, right, bottom, top = shape
+    boxes = [db.Box(box.left - space - right + 1, box.bottom - space - top + 1,
+                    box.right + space - left - 1, box.top + space - bottom - 1) for box in keep_out]
+    return region_of(boxes)
+
+
 def landing(pin: Pin, metal2: list[db.Box]) -> db.Box | None:
-    """Where a Via1 can be centred on the pin with its Metal2 pad clear of the cell's Metal2."""
+    """Where a Via1 can be centred on the pin with its Metal2 pad and patch clear of the cell's Metal2."""
     shapes = region_of(pin.rectangles)
     outside = region_of([shapes.bbox().enlarged(1000, 1000)]) - shapes
-    keep_out = region_of(metal2)
+    strips = [(-METAL2_PATCH_HALF_NM, METAL2_PATCH_HALF_NM, 0, METAL2_PATCH_NM),
+              (-METAL2_PATCH_HALF_NM, METAL2_PATCH_HALF_NM, -METAL2_PATCH_NM, 0)]
     for (metal1_x, metal1_y), (metal2_x, metal2_y) in VIA1_ENCLOSURES:
-        # grow what must stay clear 1 nm short of each bound, so a centre exactly on it survives
         centres = shapes - grown(outside, metal1_x - 1, metal1_y - 1)
-        centres -= grown(keep_out, metal2_x + METAL2_SPACE_NM - 1, metal2_y + METAL2_SPACE_NM - 1)
-        if not centres.is_empty():
-            return centres.bbox()
+        centres -= forbidden(metal2, (-metal2_x, metal2_x, -metal2_y, metal2_y), METAL2_SPACE_NM)
+        for strip in strips:
+            clear = centres - forbidden(metal2, strip, METAL2_SPACE_NM)
+            if not clear.is_empty():
+                return clear.bbox()
     return None
 
 

@@ -291,6 +291,17 @@ def test_landing_keeps_metal2_space(side, edge, found):
     assert (spot is not None) == found
 
 
+@pytest.mark.parametrize("above, below, found", [
+    (1780, 220, True), (1775, 220, True), (1780, 225, True), (1775, 225, False),
+])
+def test_landing_keeps_room_for_the_patch(above, below, found):
+    # the 570 nm patch runs up to 1570 or down to 430, each kept 210 from the Metal2 of the cell
+    metal2 = [db.Box(0, above, 2000, above + 200), db.Box(0, below - 200, 2000, below)]
+    spot = abstract.landing(LANDING_PIN, metal2)
+    print(f"Metal2 from {above} nm above and to {below} nm below: landing {spot}")
+    assert (spot is not None) == found
+
+
 def test_landing_needs_room_for_via():
     narrow = abstract.Pin("A", "INPUT", "SIGNAL", [db.Box(855, 895, 1145, 1100)])
     print("pin 290 by 205 nm:", abstract.landing(narrow, []))

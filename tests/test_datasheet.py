@@ -72,7 +72,7 @@ def test_read_driver_row_at_the_bit_line():
     libraries = {corner: views / f"exlatch_{corner}.lib" for corner in corners}
 
     # interpolate by hand between the typical table's A to Z rising entries at 0.0966 ns
-    low, high = 178.955, 238.699
+    low, high = 179.375, 239.089
     expected = low + (0.055 - 0.0441) / (0.0648 - 0.0441) * (high - low)
 
     # compare the figure and the row of the page, typical corner first

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from exlatch.layout import finish
+from exlatch.layout import finish, landing
 from exlatch.layout.tech import load_tech
 from exlatch.netlists import Cell
 
@@ -40,6 +40,11 @@ def _cell():
     return Cell("tiny_inv", ["Y", "VDD", "VSS"], outputs=["Y"])
 
 
+def _landings(width):
+    """The landing that the router records at the label of Y."""
+    return {"Y": (width // 2 + 180, 1800, "up")}
+
+
 def _region(layout, layer):
     index = layout.find_layer(*layer)
     return db.Region() if index is None else db.Region(layout.top_cells()[0].shapes(index)).merged()
@@ -50,7 +55,7 @@ def test_cell_past_a_site_multiple_is_widened_evenly(tmp_path, width, expected):
     raw = tmp_path / "raw.gds"
     final = tmp_path / "tiny_inv.gds"
     _write_raw(raw, width)
-    target = finish.finish(raw, final, _cell(), TECH)
+    target = finish.finish(raw, final, _cell(), TECH, _landings(width))
     print(f"width {width} nm became {target} nm")
     assert target == expected
 
@@ -86,7 +91,7 @@ def test_cell_on_a_site_multiple_is_left_alone(tmp_path):
     raw = tmp_path / "raw.gds"
     final = tmp_path / "tiny_inv.gds"
     _write_raw(raw, 1440)
-    target = finish.finish(raw, final, _cell(), TECH)
+    target = finish.finish(raw, final, _cell(), TECH, _landings(1440))
     print(f"width 1440 nm stays {target} nm")
     assert target == 1440
     layout = db.Layout()
@@ -99,7 +104,7 @@ def test_pins_and_texts(tmp_path):
     raw = tmp_path / "raw.gds"
     final = tmp_path / "tiny_inv.gds"
     _write_raw(raw, 1440)
-    finish.finish(raw, final, _cell(), TECH)
+    finish.finish(raw, final, _cell(), TECH, _landings(1440))
     layout = db.Layout()
     layout.read(str(final))
     top = layout.top_cells()[0]
@@ -122,7 +127,7 @@ def test_tie_contacts_one_per_site(tmp_path):
     raw = tmp_path / "raw.gds"
     final = tmp_path / "tiny_inv.gds"
     _write_raw(raw, 970)
-    finish.finish(raw, final, _cell(), TECH)
+    finish.finish(raw, final, _cell(), TECH, _landings(970))
     layout = db.Layout()
     layout.read(str(final))
     contacts = _region(layout, TECH.CONT)
@@ -142,7 +147,7 @@ def test_missing_label_fails(tmp_path):
     _write_raw(raw, 1440)
     cell = Cell("tiny_inv", ["A", "Y", "VDD", "VSS"], inputs=["A"], outputs=["Y"])
     with pytest.raises(finish.FinishError, match="port A"):
-        finish.finish(raw, tmp_path / "tiny_inv.gds", cell, TECH)
+        finish.finish(raw, tmp_path / "tiny_inv.gds", cell, TECH, _landings(1440))
     assert not (tmp_path / "tiny_inv.gds").exists()
 
 
@@ -151,7 +156,7 @@ def test_wrong_top_cell_fails(tmp_path):
     _write_raw(raw, 1440)
     cell = Cell("other_cell", ["Y", "VDD", "VSS"], outputs=["Y"])
     with pytest.raises(finish.FinishError, match="other_cell"):
-        finish.finish(raw, tmp_path / "other_cell.gds", cell, TECH)
+        finish.finish(raw, tmp_path / "other_cell.gds", cell, TECH, _landings(1440))
 
 
 def test_pmos_outside_psd_fails(tmp_path):
@@ -163,7 +168,7 @@ def test_pmos_outside_psd_fails(tmp_path):
     top.shapes(layout.layer(*TECH.SCRATCH_PDIFFUSION)).insert(db.Box(300, 1800, 600, 2000))
     layout.write(str(raw))
     with pytest.raises(finish.FinishError, match="pSD"):
-        finish.finish(raw, tmp_path / "tiny_inv.gds", _cell(), TECH)
+        finish.finish(raw, tmp_path / "tiny_inv.gds", _cell(), TECH, _landings(1440))
 
 
 def test_small_pad_grows_to_its_area():
@@ -225,3 +230,70 @@ def test_gap_between_two_nets_is_left():
     print(f"filled {filled} gap(s) between two nets")
     assert filled == 0
     assert regions[TECH.METAL1].count() == 2
+
+
+def test_landing_pad_at_the_pin(tmp_path):
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, 1440)
+    finish.finish(raw, final, _cell(), TECH, _landings(1440))
+    layout = db.Layout()
+    layout.read(str(final))
+    metal1 = _region(layout, TECH.METAL1)
+    pad = db.Region(db.Box(900 - 145, 1800 - 105, 900 + 145, 1800 + 105))
+    print(f"Metal1 around Y: {metal1.interacting(pad).bbox()}")
+    assert (pad - metal1).is_empty()
+
+
+def test_landing_pad_turns_where_it_would_crowd_a_neighbour():
+    metal1 = db.Region(db.Box(920, 500, 1080, 3000))
+    metal1.insert(db.Box(1310, 1000, 1470, 2600))
+    pads = finish.landing_pads(metal1, {"Y": db.Point(1000, 1800)}, TECH.landing_metal1_pad, 180, "tiny")
+    print(f"pad {pads.bbox()}")
+    assert pads.bbox() == db.Box(895, 1655, 1105, 1945)
+
+
+def test_landing_pad_without_room_fails():
+    metal1 = db.Region(db.Box(920, 500, 1080, 3000))
+    for box in (db.Box(1270, 1000, 1430, 2600), db.Box(570, 1000, 730, 2600)):
+        metal1.insert(box)
+    with pytest.raises(finish.FinishError, match="no room for a Via1 landing pad .* pin Y"):
+        finish.landing_pads(metal1, {"Y": db.Point(1000, 1800)}, TECH.landing_metal1_pad, 180, "tiny")
+
+
+def test_landing_off_metal1_fails():
+    metal1 = db.Region(db.Box(920, 500, 1080, 3000))
+    with pytest.raises(finish.FinishError, match="pin Y .* is not on Metal1"):
+        finish.landing_pads(metal1, {"Y": db.Point(2000, 1800)}, TECH.landing_metal1_pad, 180, "tiny")
+
+
+def test_pin_without_a_recorded_landing_fails(tmp_path):
+    raw = tmp_path / "raw.gds"
+    _write_raw(raw, 1440)
+    with pytest.raises(finish.FinishError, match="no landing for pin Y"):
+        finish.finish(raw, tmp_path / "tiny_inv.gds", _cell(), TECH, {})
+
+
+def test_landing_zone_by_hand():
+    geometry = landing.Geometry.from_tech(TECH)
+    up = finish.landing_zones({"Y": (1000, 1000, "up")}, geometry).bbox()
+    down = finish.landing_zones({"Y": (1000, 1000, "down")}, geometry).bbox()
+    print(f"zones: up {up}, down {down}")
+    assert up == db.Box(1000 - 310, 1000 - 355, 1000 + 310, 1000 + 780)
+    assert down == db.Box(1000 - 310, 1000 - 780, 1000 + 310, 1000 + 355)
+
+
+def test_metal2_grows_away_from_a_landing():
+    small = db.Region(db.Box(1000, 1000, 1200, 1200))
+    zone = db.Region(db.Box(0, 1300, 3000, 3000))
+    grown = finish.grow_small_shapes(small, 144000, 210, db.Box(0, 0, 3000, 3000), "Metal2",
+                                     keep_out=zone)
+    print(f"Metal2 grew to {grown.bbox()}")
+    assert grown.area() >= 144000 and (grown & zone).is_empty()
+
+
+def test_metal2_boxed_in_by_a_landing_fails():
+    small = db.Region(db.Box(1000, 1000, 1200, 1200))
+    zone = db.Region(db.Box(0, 0, 3000, 3000)) - db.Region(db.Box(990, 990, 1210, 1210))
+    with pytest.raises(finish.FinishError, match="no free side"):
+        finish.grow_small_shapes(small, 144000, 210, db.Box(0, 0, 3000, 3000), "Metal2", keep_out=zone)

@@ -1,10 +1,16 @@
 """lclayout driver."""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import networkx as nx
 import pytest
 
-from exlatch.layout import lclayout_run
+from exlatch import abstract
+from exlatch.layout import landing, lclayout_run, placement
 from exlatch.layout.tech import DEFAULT_TECH, load_tech
 from exlatch.netlists import Cell, Device
 
@@ -35,18 +41,10 @@ def test_route_through_pin_node_is_a_wormhole():
 
 
 def test_conflicts_are_made_symmetric():
-    seen = {}
-
-    class Recorder:
-        def route(self, graph, signals, reserved_nodes=None, node_conflict=None,
-                  equivalent_nodes=None, is_virtual_node_fn=None):
-            seen.update(node_conflict)
-            return {}
-
-    router = lclayout_run._SymmetricConflicts(Recorder())
-    router.route(None, {}, node_conflict={"via": {"wire", "via"}, "wire": {"wire"}})
+    seen = landing.symmetric({"via": {"wire", "via"}, "wire": {"wire"}})
     print(f"conflicts after: {seen}")
     assert "via" in seen["wire"] and "wire" in seen["via"]
+    assert seen["via"] == {"via", "wire"}
 
 
 class _FakeLayout:
@@ -83,7 +81,7 @@ def test_equal_neighbours_are_not_cut():
 
 
 def test_small_cell_is_laid_out(tmp_path):
-    result = lclayout_run.build(_inverter(), tmp_path / "gds", tmp_path / "work")
+    result = lclayout_run.build(_inverter(), tmp_path / "gds", tmp_path / "work", None, 60)
     print(f"{result.cell}: {result.width_um} x {result.height_um} um in {result.seconds:.1f} s")
     layout = db.Layout()
     layout.read(str(result.gds))
@@ -99,7 +97,95 @@ def test_failed_lclayout_run_leaves_no_gds(tmp_path):
     out.mkdir()
     (out / "tiny_inv.gds").write_text("stale")
     with pytest.raises(lclayout_run.LayoutError) as caught:
-        lclayout_run.build(_inverter(), out, tmp_path / "work", tech_path)
+        lclayout_run.build(_inverter(), out, tmp_path / "work", tech_path, 60)
     print(caught.value)
     assert "tiny_inv" in str(caught.value)
     assert not (out / "tiny_inv.gds").exists()
+
+
+CASES = Path(__file__).parent / "cases" / "layout"
+GEOMETRY = landing.Geometry.from_tech(load_tech())
+
+# Run lclayout's own router alone, with no landings, as the driver did before them.
+PLAIN_ROUTER = """
+import sys
+from pathlib import Path
+from exlatch.layout import landing, lclayout_run
+
+def plain(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
+          is_virtual_node_fn=None):
+    return self.make_router(self.iterations).route(
+        graph, signals, reserved_nodes=reserved_nodes, node_conflict=landing.symmetric(node_conflict),
+        is_virtual_node_fn=is_virtual_node_fn)
+
+landing.LandingRouter.route = plain
+work = Path(sys.argv[1])
+lclayout_run.place_and_route("clocked_inverter", work / "clocked_inverter.neutral.spice",
+                             work / "clocked_inverter.placement.json", work, None, 60)
+"""
+
+
+def read_case(name: str) -> Cell:
+    """A test cell from its SPICE netlist, with the placement role as each device's last field."""
+    cell = None
+    inputs, outputs = [], []
+    for line in (CASES / f"{name}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["*", "inputs"]:
+            inputs = fields[2:]
+        elif fields[:2] == ["*", "outputs"]:
+            outputs = fields[2:]
+        elif fields and fields[0] == ".subckt":
+            cell = Cell(fields[1], fields[2:], inputs=inputs, outputs=outputs)
+        elif fields and fields[0].startswith("M"):
+            name, drain, gate, source, _bulk, model, width, _length, role = fields
+            kind = "n" if "nmos" in model else "p"
+            cell.devices.append(Device(name, kind, drain, gate, source, float(width[2:-1]), role))
+    return cell
+
+
+def covered_pins(raw_gds: Path) -> list[str]:
+    """Signal pins of a raw lclayout cell where Metal2 leaves no room for a via and its patch."""
+    tech = load_tech()
+    layout = db.Layout()
+    layout.read(str(raw_gds))
+    top = layout.top_cells()[0]
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*tech.METAL2))).merged()
+    covered = []
+    for shape in top.shapes(layout.layer(*tech.SCRATCH_LABEL)).each():
+        if not shape.is_text() or shape.text.string in ("VDD", "VSS"):
+            continue
+        text = shape.text
+        free = []
+        for variant in landing.VARIANTS:
+            left, right, bottom, top_edge = GEOMETRY.metal2_box(variant)
+            box = db.Box(text.x + left, text.y + bottom, text.x + right, text.y + top_edge)
+            free.append((db.Region(box).sized(GEOMETRY.metal2_space - 1) & metal2).is_empty())
+        if not any(free):
+            covered.append(text.string)
+    return sorted(covered)
+
+
+def test_pins_that_lclayout_alone_covers_get_landings(tmp_path):
+    cell = read_case("clocked_inverter")
+
+    # lclayout's own router
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / "clocked_inverter.neutral.spice").write_text(lclayout_run.neutral_spice(cell))
+    placement.write_placement(cell, plain / "clocked_inverter.placement.json")
+    environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(lclayout_run.PROJECT_ROOT))
+    command = lclayout_run._fixed_address_prefix() + [sys.executable, "-c", PLAIN_ROUTER, str(plain)]
+    finished = subprocess.run(command, env=environment, capture_output=True, text=True)
+    assert finished.returncode == 0, finished.stdout[-2000:] + finished.stderr[-2000:]
+    before = covered_pins(plain / "clocked_inverter.gds")
+    print(f"lclayout's router alone covers pin {', '.join(before)}")
+    assert before
+
+    # with landings
+    result = lclayout_run.build(cell, tmp_path / "gds", tmp_path / "work", None, 60)
+    after = covered_pins(tmp_path / "work" / "clocked_inverter.gds")
+    refused = abstract.unreachable(abstract.describe(cell, result.gds))
+    print(f"with landings: covered {after}, refused by the pin check {refused}, "
+          f"routed in {result.iterations} iterations, landings moved {result.moved}")
+    assert after == [] and refused == []

@@ -65,7 +65,7 @@ def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path
     for rise, fall in PULSES_NS:
         clock += [f"{rise}n 0", f"{rise + CLOCK_RAMP_NS}n {vdd:g}", f"{fall}n {vdd:g}", f"{fall + CLOCK_RAMP_NS}n 0"]
     lines = [f"* word-line skew of {array} at {corner.name}", *model_lines(corner, root),
-             f".include {netlist.resolve()}", ".option klu method=gear reltol=1e-3",
+             f".include {netlist.resolve()}", ".option klu method=gear reltol=1e-3 rshunt=1e12",
              f"vdd_supply VDD 0 {vdd:g}", "vss_supply VSS 0 0", f"v_clk clk 0 pwl({' '.join(clock)})",
              f"v_we we 0 {vdd:g}"]
 
@@ -84,10 +84,13 @@ def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path
             lines.append(f"v_{node(port)} {node(port)} 0 0")
     lines.append(f"xarray {' '.join(port if port in ('VDD', 'VSS') else node(port) for port in ports)} {array}")
 
-    # start every bit's storage node low; left free, the operating point of 64 latches
-    # can stop on a singular matrix
+    # hold every bit's storage node low through the operating point. A .nodeset left all 64
+    # high in the depth-4 array at the slow corner, and the stored bits load W and W_N. The
+    # inner nodes of the disabled read drivers float at DC, so every node also gets 1 TOhm
+    # to ground (rshunt); without it the operating point of the depth-2 array stopped on a
+    # singular matrix at a node that moved with every change of the starting guesses.
     stored = sorted(set(re.findall(r"\b(xword\d+_bit\d+_x)\b", netlist.read_text(errors="replace"))))
-    lines += [f".nodeset v(xarray.{name})=0" for name in stored]
+    lines += [f".ic v(xarray.{name})=0" for name in stored]
 
     saves = " ".join(f"v(xarray.{net}{word})" for word in words for net in ("w", "w_n"))
     lines += [".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from exlatch.layout.landing import Geometry
+
 SUPPLY_PORTS = ("VDD", "VSS")
 FAR = 10_000_000
 
@@ -171,7 +173,7 @@ def _gap_box(first: db.Edge, second: db.Edge) -> db.Box:
 
 
 def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: db.Box,
-                      what: str, grid: int = 10) -> db.Region:
+                      what: str, grid: int = 10, keep_out: db.Region | None = None) -> db.Region:
     """Stretch each shape under its minimum area along a side that stays clear.
 
     Each small shape is lengthened up, down, right or left, then evenly both
@@ -207,6 +209,8 @@ def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: d
         for extension in candidates:
             candidate = (db.Region(polygon) + db.Region(extension)).merged()
             inside = (candidate - db.Region(outline)).is_empty()
+            if keep_out is not None and not (candidate & keep_out).is_empty():
+                continue
             if inside and (candidate.sized(space - 1) & others).is_empty():
                 grown.extend(candidate.each())
                 break
@@ -217,6 +221,39 @@ def grow_small_shapes(region: db.Region, least_area: int, space: int, outline: d
     for polygon in grown:
         result.insert(polygon)
     return result.merged()
+
+
+def landing_pads(metal1: db.Region, pins: dict, pad: tuple[int, int], space: int,
+                 cell_name: str) -> db.Region:
+    """A Metal1 pad for a Via1 at each signal pin, lying along or across, whichever keeps clear.
+
+    The pads are returned, and metal1 is left as it was.
+    """
+    pieces = metal1.merged()
+    pads = db.Region()
+    for port, point in sorted(pins.items()):
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        if pieces.interacting(probe).is_empty():
+            raise FinishError(f"{cell_name}: pin {port} at {point} is not on Metal1")
+        others = pieces.not_interacting(probe)
+        for half_x, half_y in (pad, (pad[1], pad[0])):
+            box = db.Box(point.x - half_x, point.y - half_y, point.x + half_x, point.y + half_y)
+            if (db.Region(box).sized(space - 1) & others).is_empty():
+                pads.insert(box)
+                break
+        else:
+            raise FinishError(f"{cell_name}: no room for a Via1 landing pad on Metal1 at pin {port} ({point})")
+    return pads
+
+
+def landing_zones(landings: dict, geometry: Geometry) -> db.Region:
+    """Where no Metal2 may grow, so that a Via1 on each pin keeps its Metal2 and its patch clear."""
+    zones = db.Region()
+    space = geometry.metal2_space
+    for x, y, variant in landings.values():
+        left, right, bottom, top = geometry.metal2_box(variant)
+        zones.insert(db.Box(x + left - space, y + bottom - space, x + right + space, y + top + space))
+    return zones.merged()
 
 
 def _check_implants(tech, pdiffusion: db.Region, ndiffusion: db.Region, poly: db.Region,
@@ -235,7 +272,7 @@ def _check_implants(tech, pdiffusion: db.Region, ndiffusion: db.Region, poly: db
         raise FinishError(f"{cell_name}: " + "; ".join(problems))
 
 
-def finish(raw_path: Path, final_path: Path, cell, tech) -> int:
+def finish(raw_path: Path, final_path: Path, cell, tech, landings: dict) -> int:
     """Turn lclayout's GDS into a row cell on the kit's conventions; returns the width in nm."""
     layout = db.Layout()
     layout.read(str(raw_path))
@@ -280,6 +317,23 @@ def finish(raw_path: Path, final_path: Path, cell, tech) -> int:
     for layer in regions:
         regions[layer].merge()
 
+    # Via1 landing pads on the signal pins
+    pins = {}
+    for port in cell.ports:
+        if port in SUPPLY_PORTS:
+            continue
+        found = [text for text in labels if text.string == port]
+        if not found:
+            raise FinishError(f"{cell.name}: lclayout left no label for port {port}")
+        pins[port] = db.Point(found[0].x, found[0].y)
+    regions[tech.METAL1] += landing_pads(regions[tech.METAL1], pins, tech.landing_metal1_pad,
+                                         tech.METAL1_SPACE, cell.name)
+    regions[tech.METAL1].merge()
+    missing = sorted(set(pins) - set(landings))
+    if missing:
+        raise FinishError(f"{cell.name}: the router recorded no landing for pin {', '.join(missing)}")
+    zones = landing_zones(landings, Geometry.from_tech(tech))
+
     # same-net Metal1 gaps, then M1.d and Mn.d
     filled = fill_same_net_gaps(regions, tech)
     if filled:
@@ -288,7 +342,7 @@ def finish(raw_path: Path, final_path: Path, cell, tech) -> int:
     regions[tech.METAL1] = grow_small_shapes(regions[tech.METAL1], tech.min_area["metal1"],
                                              tech.METAL1_SPACE, outline, "Metal1")
     regions[tech.METAL2] = grow_small_shapes(regions[tech.METAL2], tech.min_area["metal2"],
-                                             tech.METAL2_SPACE, outline, "Metal2")
+                                             tech.METAL2_SPACE, outline, "Metal2", keep_out=zones)
 
     # site width, padding split between the sides
     regions, labels, target, _left = widen(regions, labels, width, tech.site_width)

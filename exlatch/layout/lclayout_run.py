@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import logging
 import os
 import platform
@@ -11,20 +12,19 @@ import subprocess
 import sys
 import time
 import traceback
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
-from lclayout.graphrouter.graphrouter import GraphRouter
 
 from exlatch.netlists import Cell
 from exlatch.layout import finish, placement
+from exlatch.layout.landing import Geometry, LandingError, LandingRouter, RouteLimitError
 from exlatch.layout.tech import TechError, load_tech
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent.parent
 
-# Each count bounds one search, so a rebuild repeats the same work.
-ROUTE_ITERATIONS = 200
+# A count, not a time, bounds each search, so a rebuild repeats the same work.
 PLACEMENT_CANDIDATES = 1
 
 
@@ -41,6 +41,10 @@ class LayoutResult:
     columns: int
     seconds: float
     path: str = "lclayout"
+    iterations: list = field(default_factory=list)
+    moved: list = field(default_factory=list)
+    reason: str = ""
+    limit: int = 0
 
     @property
     def area_um2(self) -> float:
@@ -197,28 +201,16 @@ class _KeepLastRoute:
         return tree
 
 
-class _SymmetricConflicts(GraphRouter):
-    """Graph router that makes lclayout's node conflicts go both ways.
+class _IterationLog(logging.Handler):
+    """Collect the iteration count of each finished routing from lclayout's log."""
 
-    lclayout records a via's conflicts with nearby wire nodes only on the via,
-    because via layers are not routing layers. When a net is rerouted alone after
-    negotiation, the other nets' wires then do not block its vias, and a via pad
-    lands closer than M1.b to another net. Adding every conflict in both
-    directions closes that gap.
-    """
+    def __init__(self):
+        super().__init__(logging.INFO)
+        self.counts: list[int] = []
 
-    def __init__(self, router):
-        self.router = router
-
-    def route(self, graph, signals, reserved_nodes=None, node_conflict=None,
-              equivalent_nodes=None, is_virtual_node_fn=None):
-        symmetric = {node: set(others) for node, others in (node_conflict or {}).items()}
-        for node, others in (node_conflict or {}).items():
-            for other in others:
-                symmetric.setdefault(other, {other}).add(node)
-        return self.router.route(graph, signals, reserved_nodes=reserved_nodes,
-                                 node_conflict=symmetric, equivalent_nodes=equivalent_nodes,
-                                 is_virtual_node_fn=is_virtual_node_fn)
+    def emit(self, record):
+        if record.msg == "Global routing done in %d iterations":
+            self.counts.append(int(record.args[0]))
 
 
 def _lclayout_lvs(layout: db.Layout, top: db.Cell, netlist_path: Path, cell_name: str) -> bool:
@@ -260,8 +252,8 @@ def _guard_area_fixing():
 
 
 def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, work: Path,
-                    tech_path=None) -> Path:
-    """Run lclayout on one cell in this process and write its raw GDS into work."""
+                    tech_path, iterations: int) -> Path:
+    """Run lclayout on one cell in this process and write its raw GDS and routing record into work."""
     from lclayout.graphrouter.hv_router import HVGraphRouter
     from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
     from lclayout.graphrouter.signal_router import DijkstraRouter
@@ -272,17 +264,23 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
     raw_path = work / f"{cell_name}.gds"
     raw_path.unlink(missing_ok=True)
 
-    signal_router = _KeepLastRoute(DijkstraRouter())
-    router = _SymmetricConflicts(HVGraphRouter(
-        PathFinderGraphRouter(signal_router, max_iterations=ROUTE_ITERATIONS),
-        orientation_change_penalty=tech.orientation_change_penalty))
+    record_path = work / f"{cell_name}.route.json"
+    record_path.unlink(missing_ok=True)
+
+    def make_router(count):
+        return HVGraphRouter(PathFinderGraphRouter(_KeepLastRoute(DijkstraRouter()), max_iterations=count),
+                             orientation_change_penalty=tech.orientation_change_penalty)
+
+    router = LandingRouter(make_router, Geometry.from_tech(tech), iterations)
     layout = db.Layout()
     layouter = _layouter_class()(tech=tech, layout=layout, placer=EulerPlacer(), router=router)
     layouter._place_max_candidates = PLACEMENT_CANDIDATES
 
     errors = _ErrorLog()
+    counts = _IterationLog()
     lclayout_logger = logging.getLogger("lclayout")
     lclayout_logger.addHandler(errors)
+    lclayout_logger.addHandler(counts)
     try:
         top, _pins, _debug = layouter.create_cell_layout(cell_name, str(netlist_path),
                                                          str(placement_path))
@@ -290,6 +288,8 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
             raise LayoutError(f"{cell_name}: lclayout's own LVS failed")
     except SystemExit as stop:
         raise LayoutError(f"{cell_name}: lclayout stopped with exit code {stop.code}") from None
+    except (RouteLimitError, LandingError) as error:
+        raise LayoutError(f"{cell_name}: {error}") from None
     except LayoutError:
         raise
     except Exception as error:
@@ -297,6 +297,7 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
         raise LayoutError(f"{cell_name}: lclayout failed: {type(error).__name__}: {error}") from None
     finally:
         lclayout_logger.removeHandler(errors)
+        lclayout_logger.removeHandler(counts)
     if errors.messages:
         raise LayoutError(f"{cell_name}: lclayout reported errors: " + "; ".join(errors.messages))
 
@@ -304,6 +305,10 @@ def place_and_route(cell_name: str, netlist_path: Path, placement_path: Path, wo
         writer.write_layout(layout=layout, pin_geometries={}, top_cell=top, output_dir=str(work))
     if not raw_path.is_file():
         raise LayoutError(f"{cell_name}: lclayout wrote no {raw_path}")
+    record_path.write_text(json.dumps({
+        "iterations": counts.counts, "moved": router.moved,
+        "landings": {net: [point[0], point[1], variant]
+                     for net, (point, variant) in sorted(router.landings.items())}}) + "\n")
     return raw_path
 
 
@@ -321,7 +326,7 @@ def _fixed_address_prefix() -> list[str]:
     return [setarch, platform.machine(), "-R"] if probe.returncode == 0 else []
 
 
-def run_lclayout(cell: Cell, work: Path, tech_path=None) -> tuple[Path, list]:
+def run_lclayout(cell: Cell, work: Path, tech_path, iterations: int) -> tuple[Path, list, dict]:
     """Write lclayout's inputs for the cell and run it in its own process."""
     work.mkdir(parents=True, exist_ok=True)
     netlist_path = work / f"{cell.name}.neutral.spice"
@@ -336,7 +341,8 @@ def run_lclayout(cell: Cell, work: Path, tech_path=None) -> tuple[Path, list]:
               flush=True)
     command = prefix + [sys.executable, "-m", "exlatch.layout.lclayout_run",
                         "--cell", cell.name, "--netlist", str(netlist_path),
-                        "--placement", str(placement_path), "--work", str(work)]
+                        "--placement", str(placement_path), "--work", str(work),
+                        "--iterations", str(iterations)]
     if tech_path is not None:
         command += ["--tech", str(tech_path)]
     environment = dict(os.environ, PYTHONHASHSEED="0")
@@ -353,21 +359,26 @@ def run_lclayout(cell: Cell, work: Path, tech_path=None) -> tuple[Path, list]:
     raw_path = work / f"{cell.name}.gds"
     if not raw_path.is_file():
         raise LayoutError(f"{cell.name}: lclayout wrote no {raw_path} (log in {log_path})")
-    return raw_path, columns
+    try:
+        record = json.loads((work / f"{cell.name}.route.json").read_text())
+    except (OSError, ValueError) as error:
+        raise LayoutError(f"{cell.name}: no routing record from lclayout ({error})") from None
+    return raw_path, columns, record
 
 
-def build(cell: Cell, out: Path, work: Path, tech_path=None) -> LayoutResult:
+def build(cell: Cell, out: Path, work: Path, tech_path, iterations: int) -> LayoutResult:
     """Lay out one cell: lclayout, then the row post-processing. Writes out/CELL.gds."""
     start = time.perf_counter()
     final_path = out / f"{cell.name}.gds"
     final_path.unlink(missing_ok=True)
 
     tech = load_tech(tech_path)
-    raw_path, columns = run_lclayout(cell, work, tech_path)
-    width_nm = finish.finish(raw_path, final_path, cell, tech)
+    raw_path, columns, record = run_lclayout(cell, work, tech_path, iterations)
+    width_nm = finish.finish(raw_path, final_path, cell, tech, record["landings"])
     seconds = time.perf_counter() - start
     return LayoutResult(cell.name, final_path, width_nm / 1000, tech.unit_cell_height / 1000,
-                        len(columns), seconds)
+                        len(columns), seconds, iterations=record["iterations"], moved=record["moved"],
+                        limit=iterations)
 
 
 def main(argv=None) -> int:
@@ -378,12 +389,13 @@ def main(argv=None) -> int:
     parser.add_argument("--placement", required=True, type=Path)
     parser.add_argument("--work", required=True, type=Path)
     parser.add_argument("--tech")
+    parser.add_argument("--iterations", type=int, required=True)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(levelname)s %(name)s: %(message)s")
     try:
         raw_path = place_and_route(arguments.cell, arguments.netlist, arguments.placement,
-                                   arguments.work, arguments.tech)
+                                   arguments.work, arguments.tech, arguments.iterations)
     except (LayoutError, TechError) as error:
         print(f"{error}", flush=True)
         return 1

@@ -22,7 +22,8 @@ REQUIRED_KEYS = (
     "weights_vertical", "via_weights", "multi_via",
     "tie_activ_half_height", "tie_contact_pitch", "psd_side_extension", "psd_tie_half_height",
     "psd_pmos_bottom", "psd_pmos_top", "nwell_side_extension", "nwell_bottom", "nwell_top",
-    "METAL1_SPACE", "METAL2_SPACE",
+    "METAL1_SPACE", "METAL2_SPACE", "landing_metal1_pad", "landing_metal2_pad",
+    "landing_metal2_reach", "via1_clearance",
 )
 
 REQUIRED_PAIRS = {

@@ -214,6 +214,17 @@ multi_via = {
 METAL1_SPACE = 180
 METAL2_SPACE = 210
 
+# Via1 landing kept free at each signal pin for the block router, as half sizes
+# of the Metal1 and Metal2 around a Via1 (Via1_XY and Via1_YY). The block router
+# meets M2.d with a patch that runs 570 up or down from the via along Metal2's
+# vertical direction, so that strip is kept free too. Via1 nodes of two nets
+# keep 500 apart, because lclayout gives via layers no spacing of their own and
+# two pads at 480 broke M1.b and M2.b.
+landing_metal1_pad = (145, 105)
+landing_metal2_pad = (100, 145)
+landing_metal2_reach = 570
+via1_clearance = 500
+
 # Row conventions of sg13g2_stdcell, drawn by the post-processing: the tie
 # Activ under each rail, pSD over the substrate tie and over the pMOS half,
 # and an NWell that reaches 240 past each side and 390 above the cell.
