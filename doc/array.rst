@@ -53,8 +53,8 @@ Part              Cells, left to right                                          
 ================  ==========================================================================  =========  =========
 row head          sg13g2_dfrbpq_1, sg13g2_nor4_1, sg13g2_nor3_1, one sg13g2_inv_1 or the      20.16 um   20.16 um
                   sg13g2_tiehi, fill to 42 sites
-word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (bit, exl_rdrv_1), exl_tap_1  92.16 um   107.52 um
-row               head and word                                                               112.32 um  127.68 um
+word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (bit, exl_rdrv_1), exl_tap_1  88.32 um   103.68 um
+row               head and word                                                               108.48 um  123.84 um
 ================  ==========================================================================  =========  =========
 
 In the kit-cell array every row has the same head, followed by a word of 115.20 um: sg13g2_lgcp_1 (the clock gate), sg13g2_buf_2 (the write word line), sg13g2_inv_2 (the read select) and eight pairs of sg13g2_dlhq_1 and sg13g2_ebufn_2. Its rows are 135.36 um long. The kit cells carry their own substrate and well ties, so the row has no tap.
@@ -71,14 +71,14 @@ Area
 =================  ===================  ===================  ==================  ===================
 Array              Core (rows)          Core area per bit    Ratio to kit cells  Block (LEF SIZE)
 =================  ===================  ===================  ==================  ===================
-exlatch_array_d2   112.32 x 30.24 um    53.071 um2           0.8298              121.92 x 45.36 um
-exlatch_array_d4   127.68 x 30.24 um    60.329 um2           0.9433              137.28 x 45.36 um
+exlatch_array_d2   108.48 x 30.24 um    51.257 um2           0.8014              118.08 x 45.36 um
+exlatch_array_d4   123.84 x 30.24 um    58.514 um2           0.9149              133.44 x 45.36 um
 exlatch_array_kit  135.36 x 30.24 um    63.958 um2           1                   144.96 x 45.36 um
 =================  ===================  ===================  ==================  ===================
 
 The core is the eight placed rows, row heads included, and its area per bit is the core area divided by the 64 bits. The block adds 4.8 um and two rows of margin on each side for the ports and straps. The ratio to the kit-cell array is the specification's figure, at most 1.0 at depth 2 and 1.1 at depth 4, with stretch goals of 0.7 and 0.8 that neither array meets. Beside these figures, the kit's latch sg13g2_dlhq_1 alone takes 30.845 um2, without any decoder, clock gate, driver or capture flip-flop.
 
-The bench ``array_area`` (``python -m exlatch.array.area``) reads the ROW statements of the three routed DEF files and the height of CoreSite from the kit's LEF, and prints ``ratio_d2``, ``ratio_d4`` and each array's core area and area per bit. It fails on a missing or cut-short DEF, on a row it cannot read, and on a component that lies off the rows. signoff runs it as a bench of its spec check and gives it the netlist that it extracted from the three layouts, and the bench then also fails unless each DEF has exactly the ports of the extracted subcircuit of its name. The figures above are those of the clean-clone ``.ci/run`` of commit fb0867a, and the run of commit ee20d43 gave the same. ``tests/test_array_area.py`` holds the routed depth-2 core to the sum of the LEF widths of each planned row, within 0.5%.
+The bench ``array_area`` (``python -m exlatch.array.area``) reads the ROW statements of the three routed DEF files and the height of CoreSite from the kit's LEF, and prints ``ratio_d2``, ``ratio_d4`` and each array's core area and area per bit. It fails on a missing or cut-short DEF, on a row it cannot read, and on a component that lies off the rows. signoff runs it as a bench of its spec check and gives it the netlist that it extracted from the three layouts, and the bench then also fails unless each DEF has exactly the ports of the extracted subcircuit of its name. The figures above are those of the clean-clone ``.ci/run`` of commit 243bf6c, in which the read driver is laid out by lclayout, 0.48 um narrower than drawn. ``tests/test_array_area.py`` holds the routed depth-2 core to the sum of the LEF widths of each planned row, within 0.5%.
 
 Write timing
 ------------
@@ -87,7 +87,7 @@ WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the ad
 
 ``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench. The bench also reads back every word of the kit-cell array, and a copy of that netlist whose read selects go through sg13g2_buf_2 reads x on every word.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.83 ns at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.66 ns at depth 2 and 0.71 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.84 ns (depth 2) and 0.82 ns (depth 4) at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.64 ns at depth 2 and 0.70 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
 
 Read timing
 -----------
@@ -123,37 +123,37 @@ Array                                    depth 2             depth 4            
 ---------------------------------------- ------------------- ------------------- -------------------
 Corner                                   typical   slow      typical   slow      typical   slow
 ======================================== ========= ========= ========= ========= ========= =========
-Core area per bit (um2)                  53.071    53.071    60.329    60.329    63.958    63.958
-Ratio to the kit-cell array              0.8298    0.8298    0.9433    0.9433    1         1
-Read access, RA to Q (ns)                0.669     1.044     0.666     1.041     0.788     1.257
-CLK to Q, written and read at once (ns)  0.802     1.272     0.829     1.314     0.718     1.092
-Setup of WE (ns)                         0.586     0.897     0.590     0.904     0.397     0.617
-Setup of WA (ns)                         0.539     0.827     0.540     0.828     0.347     0.541
-Setup of D (ns)                          0.116     0.195     0.117     0.196     0.117     0.196
-Least CLK high phase (ns)                0.415     0.658     0.449     0.710     0.226     0.368
-Energy of a write (pJ)                   1.226     0.989     1.263     1.019     1.552     1.249
-Energy of a read (pJ)                    0.418     0.335     0.421     0.337     0.523     0.412
+Core area per bit (um2)                  51.257    51.257    58.514    58.514    63.958    63.958
+Ratio to the kit-cell array              0.8014    0.8014    0.9149    0.9149    1         1
+Read access, RA to Q (ns)                0.661     1.036     0.662     1.037     0.788     1.257
+CLK to Q, written and read at once (ns)  0.793     1.252     0.828     1.312     0.718     1.092
+Setup of WE (ns)                         0.595     0.913     0.583     0.894     0.397     0.617
+Setup of WA (ns)                         0.548     0.842     0.535     0.822     0.347     0.541
+Setup of D (ns)                          0.116     0.195     0.116     0.195     0.117     0.196
+Least CLK high phase (ns)                0.402     0.638     0.439     0.696     0.226     0.368
+Energy of a write (pJ)                   1.217     0.981     1.258     1.014     1.552     1.249
+Energy of a read (pJ)                    0.398     0.319     0.408     0.328     0.523     0.412
 ======================================== ========= ========= ========= ========= ========= =========
 
-The three arrays side by side, from the clean-clone ``.ci/run`` of commit fb0867a, whose figures equal those of the run of commit ee20d43. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
+The three arrays side by side, from the clean-clone ``.ci/run`` of commit 243bf6c. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
 
-The exlatch arrays read about 0.12 ns (typical) to 0.21 ns (slow) sooner than the kit-cell array, and take about a fifth less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is about twice the kit-cell array's, because it contains the guard delay. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+The exlatch arrays read about 0.13 ns (typical) to 0.22 ns (slow) sooner than the kit-cell array, and take 21% to 24% less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.7 to 1.9 times the kit-cell array's, because it contains the guard delay. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
-The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit fb0867a, ngspice gave 638 to 722 ps on the eight Q edges, and in runs of the same static timing on the working copy of commit ee20d43 the same edges came 2.5% to 7.4% earlier (596 to 669 ps). Its decode was about 11% fast (the read enable of word 1 at 425 against 480 ps), while its rising Q after the enable was about 20 ps slow. OpenRCX gives the routed nets about half the capacitance that signoff's extraction gives them (14.8 against 25.8 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
+The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit 243bf6c, ngspice gave 590 to 687 ps on the eight Q edges and static timing came within 3.8% of each (600 to 661 ps). Static timing puts the rising Q edges 51.6 ps after the falling ones, where ngspice puts them 86.8 ps after, more than the 30 ps that the test allows, so that case is a listed miss (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 
 Checks
 ------
 
-signoff judges each of the three arrays as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns. With 1.5 ns, in a signoff run on the working copy before commit 480965e, a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. In the clean-clone ``.ci/run`` of commit 480965e, the logic check passed all 61 items and took 703 s, with the four array runs side by side, and the whole signoff stage took 806 s. Two later clean-clone runs took 896 s and 952 s for the stage, whose budget is 900 s. The kit-cell array has the same vectors and step, and with its two runs beside the other four the logic check took 854 s and the stage 968 s in the clean-clone ``.ci/run`` of commit ee20d43, and 933 s and 1088 s in that of commit fb0867a. The stage is over its 900 s budget by up to 188 s, while the whole run took 2203 s and 2153 s of its hour. A vector more needs time found elsewhere first.
+signoff judges each of the three arrays as a block (``row = false``): the kit's DRC on the routed GDS, LVS of the extracted layout against ``NAME.spice`` at transistor level, the block LEF against the layout, and the logic of the extracted array in ngspice at the typical and slow corners against ``register_file.v``. The logic check runs the 20 vectors that ``exlatch.array.register_file.logic_vectors`` writes, which ``tests/test_register_file.py`` holds equal to the configuration. Every word is written with its own pattern and read at once, while the word written before it is read in the low phase. A write with WE low must change nothing, and WE, WA and D raised while CLK is still high must not write either. Each vector lasts 2 ns, because with 1.5 ns a word written and read in the same vector was still short of its rail at the slow corner 1.35 ns after CLK rose, where the check judges it. The kit-cell array has the same vectors and step. In the clean-clone ``.ci/run`` of commit 243bf6c, the logic check passed all 77 items in 490 s, with the six array runs side by side, and the whole signoff stage took 570 s of its 900 s budget. A vector more needs its time found within that budget.
 
-The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 35 s of ngspice time in each of the runs (703 s for 20 vectors in the run of commit 480965e). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
+The decoders are checked on the netlist (each address enables one write and one read decoder, and WE low enables none), and LVS ties the layout to that netlist. After the first pass the vectors read only words 2, 4 and 7 again, because each vector costs about 25 s of each run of the logic check (490 s for 20 vectors in the run of commit 243bf6c). A write that also lands in a second word is therefore seen by the logic check for only 8 of the 56 pairs of words.
 
 Word-line skew
 --------------
 
 W and W_N open and close each bit's write gate together. While one of them has switched and the other has not, only one device of the gate conducts, which costs write margin. ``make array-skew`` extracts both arrays and writes word 0 and word 7 of each in ngspice at both corners, driven from their own clock gates, and reads the 50% crossings of W and W_N as each write opens and closes (``exlatch/array/skew.py``). Past 10 ps, the limit of the driver's own tables in ``tests/test_drivers.py``, an edge fails unless it is listed in ``signoff/pending``, and a listed edge that comes within the limit fails too.
 
-The skew in a routed row follows the balance of its W and W_N loads more than the driver. The bits load W with more gate than W_N, and in the extraction of these arrays the router gives the two nets of one row between 24 and 41 fF of wire each, up to 9 fF apart. In the clean-clone ``.ci/run`` of commit 480965e, the word rows of the depth-2 array kept W and W_N within 2.4 ps at word 0 and parted by up to 16.8 ps at word 7, and those of the depth-4 array by 12 to 27 ps, W_N leading. The edges past 10 ps are listed in ``signoff/pending``. Design review row 24 gives the sizing trials and the fixes that are left.
+The skew in a routed row follows the balance of its W and W_N loads more than the driver. The bits load W with more gate than W_N, and in the extraction of these arrays the router gives the two nets of one row between 19 and 34 fF of wire each, up to 12 fF apart. In the clean-clone ``.ci/run`` of commit 243bf6c, W_N led W by 12.1 to 31.6 ps on seven of the eight edges of the depth-2 array (6.5 ps on the eighth), and by 13.1 to 23.4 ps at word 0 of the depth-4 array, whose word 7 stayed within 7.8 ps. The edges past 10 ps are listed in ``signoff/pending``. Design review row 24 gives the sizing trials and the fixes that are left.
 
 The routed depth-2 array
 ------------------------
@@ -161,4 +161,4 @@ The routed depth-2 array
 .. image:: array_d2.png
    :alt: The routed depth-2 register file
 
-The row heads are at the left, the bit columns to the right of the clock gates and drivers, and the Metal4 straps cross the rows every 14.4 um. The picture was made by ``python -m exlatch.array.picture build/block/exlatch_array_d2/exlatch_array_d2.gds doc/array_d2.png --width 1200 --height 520`` from the GDS that the clean-clone ``.ci/run`` of commit 480965e built. In that run the three place-and-route runs took 77 s side by side, and detailed routing left no violation in either array.
+The row heads are at the left, the bit columns to the right of the clock gates and drivers, and the Metal4 straps cross the rows every 14.4 um. The picture was made by ``python -m exlatch.array.picture build/block/exlatch_array_d2/exlatch_array_d2.gds doc/array_d2.png --width 1200 --height 520`` from the GDS that the clean-clone ``.ci/run`` of commit 243bf6c built. In that run the four place-and-route runs took 89 s side by side, and detailed routing left no violation in any array.

@@ -43,7 +43,10 @@ Row            Cells                        Orientation   Ports
                                                           _D7, _Q_N0 to _Q_N7
 1              8 x exl_gglatch_d4_1         MX            gglatch_d4_W, _W_N, _D0 to
                                                           _D7, _Q_N0 to _Q_N7
-2              exl_celem2_1                 R0            celem2_0_A, _B, _Y
+2              exl_celem2_1, exl_wcgate_1,  R0            the free pins of each cell,
+               exl_wldrv_1, exl_rdrv_1,                   as celem2_0_A
+               exl_tap_1, exl_fill_1,
+               exl_fill_2, exl_fill_4
 =============  ===========================  ============  ===========================
 
 Supply and routing
@@ -51,7 +54,7 @@ Supply and routing
 
 The cells' VDD and VSS rails are joined by 0.44 um Metal1 rails along each row. Pairs of 0.84 um Metal4 straps, VDD and VSS 1.2 um apart, cross the rows every 14.4 um and reach the die edge, where they are the block's VDD and VSS pins. Via stacks join each strap to every rail of its net. Signal ports sit on the die edge on Metal2 (top and bottom) and Metal3 (left and right).
 
-Signals are routed on Metal2 to Metal5 on tracks of 0.48 um in x and 0.42 um in y. Global routing runs at most 30 congestion iterations and detailed routing at most 40 iterations, with the fixed seed 17, so that a rebuild gives the same wires. The router reaches each Metal1 pin through a Via1. ``exlatch lef`` therefore refuses a cell in which some signal pin has no spot for a Via1 whose Metal2 pad keeps 0.21 um (M2.b) from the cell's own Metal2.
+Signals are routed on Metal2 to Metal5 on tracks of 0.48 um in x and 0.42 um in y. Global routing runs at most 30 congestion iterations and detailed routing at most 40 iterations, with the fixed seed 17, so that a rebuild gives the same wires. The router reaches each Metal1 pin through a Via1 and stacks a Via2 on it. ``exlatch lef`` therefore refuses a cell in which some signal pin has no spot for a Via1 whose Metal2 pad, and the Metal2 patch that the router adds to meet M2.d, keep 0.21 um (M2.b) from the cell's own Metal2 (doc/cells.rst, section Layout paths).
 
 The routed sampler
 ------------------
@@ -59,6 +62,6 @@ The routed sampler
 .. image:: sampler.png
    :alt: The routed sampler block
 
-The picture was made by ``python -m exlatch.array.picture build/block/exlatch_sampler/exlatch_sampler.gds doc/sampler.png --width 1000 --height 460`` from the GDS that ``make all`` built on commit bcb8e58. The die is 67.2 um by 26.46 um and the core 57.6 um by 11.34 um. The bottom row holds the depth-2 word, the middle row the mirrored depth-4 word and the top row the C-element. The tap and the three fill cells joined the top row, after the C-element, when they were added to the library, and the picture predates them.
+The picture was made by ``python -m exlatch.array.picture build/block/exlatch_sampler/exlatch_sampler.gds doc/sampler.png --width 1000 --height 460`` from the GDS that the clean-clone ``.ci/run`` of commit 243bf6c built. The die is 67.2 um by 26.46 um and the core 57.6 um by 11.34 um. The bottom row holds the depth-2 word, the middle row the mirrored depth-4 word, and the top row the C-element, the clock gate, the two drivers, the tap and the three fill cells.
 
-On the same build the place-and-route stage took 11 s on 8 cores, and detailed routing left no violation. ``signoff run signoff/exlatch.toml`` passed its routed check: every row cell is used as now drawn, the 268 devices of the block match in LVS, and the kit's KLayout deck finds no violation in the block's GDS. signoff does not judge the block's timing, antennas or metal density, and the project does not check them either.
+In the same run the four place-and-route runs (the sampler and the three arrays) took 89 s side by side on 8 cores, and detailed routing left no violation in any of them. ``signoff run signoff/exlatch.toml`` passed its routed check: every row cell is used as now drawn, the devices of the block match in LVS, and the kit's KLayout deck finds no violation in the block's GDS. signoff does not judge the block's timing, antennas or metal density, and the project does not check them either.

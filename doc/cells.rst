@@ -6,7 +6,7 @@ Every cell is 3.78 um high on the kit's CoreSite (0.48 um by 3.78 um), so it abu
 Sizes
 -----
 
-The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit. The clock gate and the two drivers were measured by signoff's lvs check in ``signoff run signoff/exlatch.toml --only drc,lvs,pex,lef,abutment,original`` on commit 508bb64. The last column names the kit cell that you would otherwise pick, with its area.
+The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit. The clock gate and the two drivers were measured by signoff's lvs check in ``signoff run signoff/exlatch.toml --only drc,lvs,pex,lef,abutment,original`` on commit 508bb64. The read driver's row is that of its lclayout layout in the clean-clone ``.ci/run`` of commit 243bf6c, whose lvs check gave every other cell the size in the table. The last column names the kit cell that you would otherwise pick, with its area.
 
 ================  ==============  ===========  ==========  ============  ==========================
 Cell              Size (um)       Area (um2)   Devices     Layout path   Kit cell beside it (um2)
@@ -16,7 +16,7 @@ exl_gglatch_d2_1  5.28 x 3.78     19.96        14          draw          sg13g2_
 exl_gglatch_d4_1  7.20 x 3.78     27.22        18          draw          sg13g2_dlhq_1 (30.84)
 exl_wcgate_1      5.76 x 3.78     21.77        16          draw          sg13g2_lgcp_1 (27.22)
 exl_wldrv_1       5.76 x 3.78     21.77        14          draw          sg13g2_buf_2 (9.07)
-exl_rdrv_1        3.84 x 3.78     14.52        8           draw          sg13g2_einvn_2 (16.33)
+exl_rdrv_1        3.36 x 3.78     12.70        8           lclayout      sg13g2_einvn_2 (16.33)
 exl_tap_1         0.96 x 3.78     3.63         0           draw          none
 exl_fill_1        0.48 x 3.78     1.81         0           draw          sg13g2_fill_1 (1.81)
 exl_fill_2        0.96 x 3.78     3.63         0           draw          sg13g2_fill_2 (3.63)
@@ -54,11 +54,22 @@ The read driver's data devices sit next to Z and its enable devices next to the 
 Layout paths
 ------------
 
-Every cell is drawn with klayout.db by ``exlatch/layout/draw.py``, the cells with transistors on a 0.52 um gate pitch and the kit's rules, and the table in ``exlatch/layout/__init__.py`` sets this path for each cell. The drawn path gives every signal pin a spot where a Via1 can land with its Metal2 pad clear of the cell's own Metal2, so the block router can reach the pin from above.
+Every cell with transistors is laid out twice, by lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) and by klayout.db (``exlatch/layout/draw.py``), and the build keeps one of the two by a fixed rule. lclayout's layout is kept unless its router does not finish within the cell's iteration count, the pin check of ``exlatch lef`` refuses one of its signal pins, or it is wider than the drawn layout. At equal width the lclayout layout is kept. The tap and fill cells have no transistor and are drawn. ``exlatch layout`` prints for every cell the path that it kept, its time, the iterations that lclayout took and the reason, as it finishes. ``--path lclayout`` or ``--path draw`` builds each named cell on one path without the rule, and ``--iterations`` overrides the counts. The drawn path places the gates on a 0.52 um pitch, 0.54 um in the word-line driver (design review row 25), with the kit's rules, and keeps the same landing free on every signal pin.
 
-lclayout 0.0.18 with the project's SG13G2 technology file (``exlatch/tech/sg13g2_lclayout.py``) also gives all three cells clean in the kit's DRC and LVS, at the same sizes. Its router, however, runs the cells' inner nets on Metal2 straight over most signal pins. The pin check of ``python -m exlatch.abstract`` on commit bcb8e58, run on the lclayout layouts of commit 552b2aa, refused 8 of the 11 signal pins for want of such a landing (A and B of exl_celem2_1, D, W_N and Q_N of the depth-2 bit, and D, W and W_N of the depth-4 bit). OpenROAD's detailed router, given the sampler with those layouts, stopped with DRT-0073 (no access point) on A of the C-element, W_N of the depth-2 bit and D of the depth-4 bit. lclayout stays the default path for a new cell, and a cell is moved to the drawn path when the pin check refuses it. ``exlatch layout --path lclayout`` still builds any cell with it.
+A block router reaches a Metal1 pin through a Via1, and OpenROAD stacks a Via2 on it and meets M2.d with a 0.20 um Metal2 strip that runs 0.57 um up or down from the via. lclayout's own router runs a cell's inner Metal2 over most signal pins (design review row 10), so the driver adds pin landings to it. Each signal pin joins its Metal1 through landing nodes, one for each way the strip may run, which conflict with every Metal2 and Via1 node close enough to crowd the via's Metal2 pad or its strip by less than 0.21 um (M2.b), and with other nets' Metal1 near the via's Metal1 pad. lclayout weighs a conflict only between two nets. A pin that its own Metal2 crowds is therefore moved to a clear Metal1 node of its own route, and where no node is clear the cell is routed again with every landing fixed and the Metal2 and Via1 nodes around it taken out. Via1 nodes of two nets keep 0.5 um apart, because lclayout gives via layers no spacing of their own. The post-processing then draws a 0.29 um by 0.21 um Metal1 pad at each landing, along or across, whichever keeps 0.18 um from other Metal1, and keeps the minimum-area growth of Metal2 out of each landing's zone. The pin check asks for the same room, so a cell whose landing would leave the router no clean exit stops at the layout stage (design review row 37).
 
-The clock gate and the two drivers were tried on lclayout first, with the word-line driver's earlier two-stage schematic, on a copy of commit 508bb64 with the role ranks that ``exlatch/layout/placement.py`` now holds. The read driver and the word-line driver were built (3.36 um and 4.80 um wide), but the pin check refused A and OE of the read driver and A of the word-line driver. lclayout's router gave up on the clock gate after 200 iterations. All three are therefore drawn. The drawn path ties the word-line driver's always-on gates to the rails by routing each gate contact to a diffusion strip of its rail.
+===================  =========  ==========  ==========  =========  ===============================================
+Cell                 Path       lclayout    drawn       Count      Reason
+===================  =========  ==========  ==========  =========  ===============================================
+exl_celem2_1         draw       4.32 um     4.32 um     60         lclayout's routing did not finish in 60 iterations
+exl_gglatch_d2_1     draw       5.28 um     5.28 um     10         lclayout's routing did not finish in 10 iterations
+exl_gglatch_d4_1     draw       7.20 um     7.20 um     10         lclayout's routing did not finish in 10 iterations
+exl_wcgate_1         draw       5.76 um     5.76 um     10         lclayout's routing did not finish in 10 iterations
+exl_wldrv_1          draw       4.80 um     5.76 um     60         lclayout's routing did not finish in 60 iterations
+exl_rdrv_1           lclayout   3.36 um     3.84 um     60         routed in 19 iterations, narrower by 0.48 um
+===================  =========  ==========  ==========  =========  ===============================================
+
+The paths are those of the clean-clone ``.ci/run`` of commit 243bf6c, in which the layout stage took 63 s on 8 cores, inside its budget of 4 minutes. The lclayout width of a cell that did not route is that of its placement, one gate pitch of 0.52 um for each column and one more, brought to the next site. The counts keep the layout stage and the fault build of the depth-4 bit short, and ``exlatch/layout/__init__.py`` holds them with the same table. With 200 iterations (``exlatch layout --path lclayout --iterations 200`` on the working copy that became commit 243bf6c), the C-element routed in 198 iterations at the drawn width, while neither bit, the clock gate nor the word-line driver routed. Only the word-line driver would gain, by 0.96 um, from an lclayout layout, and two of them sit in every word row.
 
 The device order is computed from each device's role at every build on both paths. In the bit, the drains on Q_N (the node called Y in the study) sit at the left end and the drains on YD at the right end.
 
@@ -95,7 +106,7 @@ Timing
 
 The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout on the working copy that became commit 480965e, in which every other cell's tables came out equal to the committed ones. signoff's rebuilt check found them equal to those that the clean-clone ``.ci/run`` of commit 480965e built. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
+The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout on the working copy that became commit 480965e, in which every other cell's tables came out equal to the committed ones. signoff's rebuilt check found them equal to those that the clean-clone ``.ci/run`` of commit 480965e built. The read driver's rows were written again when it moved to its lclayout layout, from the libraries that ``exlatch characterise`` built on the working copy that became commit 243bf6c, in which every other cell's tables came out equal to the committed ones. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 
@@ -105,4 +116,4 @@ The clock gate switches GCLK in about 90% of sg13g2_lgcp_1's delay and needs hal
 
 The word-line driver puts W and W_N within 4.4 ps of each other at 0.035 pF at both corners. Each output is about 40 ps slower than sg13g2_buf_2 at the same load, because it has three stages to the buffer's two. It takes 2.4 times the buffer's area, because it has two outputs and the transmission gate and each of its four output devices need columns of their own. A loads its driver with 2.9 fF, the input inverter alone. The driver is drawn at the 0.54 um gate pitch, since at 0.52 um its A pad lay between Metal2 of its own where the block router could not leave it cleanly (design review row 25).
 
-The read driver drives the bit line faster than sg13g2_ebufn_2 at 0.040 pF and at the array's 0.055 pF, with the same off-state Z capacitance, in 80% of its area. Its disable figures are small, because OE and OE_N reach the output stack directly where the kit cell passes TE_B through an inverter first. Because OE_N is a pin of its own, you must drive OE and OE_N as a complementary pair, as the read word-line driver does.
+The read driver drives the bit line faster than sg13g2_ebufn_2 at 0.040 pF and at the array's 0.055 pF, with about the same off-state Z capacitance, in 70% of its area. Its disable figures are small, because OE and OE_N reach the output stack directly where the kit cell passes TE_B through an inverter first. Because OE_N is a pin of its own, you must drive OE and OE_N as a complementary pair, as the read word-line driver does.

@@ -177,3 +177,16 @@ def test_pending_row_without_a_reason_fails(tmp_path, capsys):
     printed = capsys.readouterr().err
     print(printed)
     assert status == 1 and "no pending list" in printed
+
+
+def test_deck_holds_every_bit_through_the_operating_point(tmp_path):
+    netlist = tmp_path / "tiny.spice"
+    netlist.write_text(".subckt tiny_array CLK WE WA[0] VDD VSS\n"
+                       "X1 VSS xword0_bit0_x stored_n0_0 VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                       "X2 VSS xword1_bit0_x stored_n1_0 VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                       ".ends tiny_array\n")
+    text = skew.deck(netlist, "tiny_array", TYPICAL, [0, 1], kit_root())
+    held = [line for line in text.splitlines() if line.startswith((".ic", ".nodeset"))]
+    print("\n".join(held))
+    assert held == [".ic v(xarray.xword0_bit0_x)=0", ".ic v(xarray.xword1_bit0_x)=0"]
+    assert "rshunt=1e12" in text

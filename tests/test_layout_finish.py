@@ -45,6 +45,17 @@ def _landings(width):
     return {"Y": (width // 2 + 180, 1800, "up")}
 
 
+def _finished(tmp_path, width):
+    """The finished test cell of the given raw width, read back."""
+    raw = tmp_path / "raw.gds"
+    final = tmp_path / "tiny_inv.gds"
+    _write_raw(raw, width)
+    finish.finish(raw, final, _cell(), TECH, _landings(width))
+    layout = db.Layout()
+    layout.read(str(final))
+    return layout
+
+
 def _region(layout, layer):
     index = layout.find_layer(*layer)
     return db.Region() if index is None else db.Region(layout.top_cells()[0].shapes(index)).merged()
@@ -124,12 +135,7 @@ def test_pins_and_texts(tmp_path):
 
 
 def test_tie_contacts_one_per_site(tmp_path):
-    raw = tmp_path / "raw.gds"
-    final = tmp_path / "tiny_inv.gds"
-    _write_raw(raw, 970)
-    finish.finish(raw, final, _cell(), TECH, _landings(970))
-    layout = db.Layout()
-    layout.read(str(final))
+    layout = _finished(tmp_path, 970)
     contacts = _region(layout, TECH.CONT)
     under_rails = contacts.interacting(db.Region(db.Box(0, -RAIL, 1440, RAIL)))
     print(f"{under_rails.count()} contacts under VSS")
@@ -233,13 +239,7 @@ def test_gap_between_two_nets_is_left():
 
 
 def test_landing_pad_at_the_pin(tmp_path):
-    raw = tmp_path / "raw.gds"
-    final = tmp_path / "tiny_inv.gds"
-    _write_raw(raw, 1440)
-    finish.finish(raw, final, _cell(), TECH, _landings(1440))
-    layout = db.Layout()
-    layout.read(str(final))
-    metal1 = _region(layout, TECH.METAL1)
+    metal1 = _region(_finished(tmp_path, 1440), TECH.METAL1)
     pad = db.Region(db.Box(900 - 145, 1800 - 105, 900 + 145, 1800 + 105))
     print(f"Metal1 around Y: {metal1.interacting(pad).bbox()}")
     assert (pad - metal1).is_empty()

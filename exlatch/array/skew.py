@@ -84,7 +84,7 @@ def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path
             lines.append(f"v_{node(port)} {node(port)} 0 0")
     lines.append(f"xarray {' '.join(port if port in ('VDD', 'VSS') else node(port) for port in ports)} {array}")
 
-    # hold every bit's storage node low through the operating point. A .nodeset left all 64
+    # hold every bit's storage node low through the operating point. A .nodeset left 36 of 64
     # high in the depth-4 array at the slow corner, and the stored bits load W and W_N. The
     # inner nodes of the disabled read drivers float at DC, so every node also gets 1 TOhm
     # to ground (rshunt); without it the operating point of the depth-2 array stopped on a

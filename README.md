@@ -34,7 +34,7 @@ The Makefile runs the generator one step at a time through the `exlatch` command
 | Step | What it does |
 |---|---|
 | `netlists` | writes the transistor schematic of every cell into `build/spice` |
-| `layout` | lays out the cells named with `--cell`, or every cell with `--all`, into `build/gds` |
+| `layout` | lays out the cells named with `--cell`, or every cell with `--all`, into `build/gds`, each on the path that the path rule picks (doc/cells.rst) |
 | `lef` | writes the LEF abstract of each layout into `build/lef` |
 | `characterise` | simulates the extracted cells in ngspice and writes one Liberty library per corner into `build/lib` |
 | `verilog` | writes the Verilog model of every cell into `build/verilog`, with path delays and timing checks read from the typical Liberty (`--lib`) |
@@ -65,19 +65,19 @@ signoff simulates each setup, hold and pulse width at one table point only, whil
 | exl_gglatch_d4_1 | guard-gate latch bit, delay depth 4 | draw |
 | exl_wcgate_1 | latch-based write-enable clock gate | draw |
 | exl_wldrv_1 | word-line driver with W and W_N switching together | draw |
-| exl_rdrv_1 | three-state read driver, inverting | draw |
+| exl_rdrv_1 | three-state read driver, inverting | lclayout |
 | exl_tap_1 | well and substrate tie column, two sites | draw |
 | exl_fill_1, exl_fill_2, exl_fill_4 | fill of one, two and four sites | draw |
 
 | Block | Function |
 |---|---|
-| exlatch_array_d2 | 8x8 register file of depth-2 bits, 112.32 um by 30.24 um of rows |
-| exlatch_array_d4 | 8x8 register file of depth-4 bits, 127.68 um by 30.24 um of rows |
+| exlatch_array_d2 | 8x8 register file of depth-2 bits, 108.48 um by 30.24 um of rows |
+| exlatch_array_d4 | 8x8 register file of depth-4 bits, 123.84 um by 30.24 um of rows |
 | exlatch_array_kit | the same register file of kit cells (sg13g2_dlhq_1 bits), 135.36 um by 30.24 um of rows, the reference of the area ratio |
 
 doc/array.rst is the user guide of the register files: how you generate one, its ports, rows, area, write and read timing, the word-line skew that `make array-skew` measures in the routed arrays, and the area, timing and energy of the three arrays side by side.
 
-doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. lclayout closes the C-element and the bits too, but it runs their inner Metal2 over most signal pins, where a block router cannot reach them. The same holds for the two drivers, and lclayout's router does not close the clock gate. The tap and fills have no transistor for lclayout to place.
+doc/cells.rst gives the sizes and pins of each cell and the reason for its layout path. Each cell with transistors is laid out both by lclayout, with a Via1 landing kept free on every signal pin, and by klayout.db, and the build keeps the lclayout layout unless it does not route within the cell's iteration count, leaves a pin without a landing, or is wider. The read driver comes out 0.48 um narrower on lclayout. The other cells did not route within their counts and are drawn, and the tap and fills have no transistor for lclayout to place.
 
 Each cell is built from `exlatch/netlists.py` into `build/spice`, laid out into `build/gds` and abstracted into `build/lef`. `signoff extract` writes its extracted netlist into `build/extracted`, which the characteriser simulates at each corner into `build/lib`. The Verilog models in `build/verilog` take their delays from the typical library. The sampler block, which places every row cell and has OpenROAD route it for signoff's routed check, and the two register files are built into `build/block` (doc/block.rst, doc/array.rst). The schematic, LEF, Liberty and Verilog views are committed in `views/`, and signoff holds them equal to the rebuilt ones. After a change that moves a view, run `make views` and commit the result. GDS and extraction output are never committed.
 
