@@ -49,14 +49,6 @@ def draw_cell(cell, folder: Path) -> LayoutResult:
                         len(result.plan.slots), time.monotonic() - start, path=DRAW)
 
 
-def refused_pins(cell, gds: Path) -> list[str]:
-    """Signal pins of a layout that the pin check refuses; an unreadable layout refuses all."""
-    try:
-        return unreachable(describe(cell, gds))
-    except AbstractError as error:
-        return [f"every pin ({error})"]
-
-
 def by_rule(cell, out: Path, work: Path, tech: str | None, count: int) -> LayoutResult:
     """Build the cell on both paths and keep the layout that the path rule picks."""
     start = time.monotonic()
@@ -64,10 +56,11 @@ def by_rule(cell, out: Path, work: Path, tech: str | None, count: int) -> Layout
     candidate, failure, refused = None, None, []
     try:
         candidate = build(cell, work / LCLAYOUT, work, tech, count)
+        refused = unreachable(describe(cell, candidate.gds))
     except (LayoutError, FinishError, PlacementError) as error:
         failure = str(error)
-    if candidate is not None:
-        refused = refused_pins(cell, candidate.gds)
+    except AbstractError as error:
+        failure = f"the pin check cannot read its layout: {error}"
     choice = choose(drawn.width_um, candidate.width_um if candidate else None, failure, refused)
     kept = candidate if choice.path == LCLAYOUT else drawn
     out.mkdir(parents=True, exist_ok=True)

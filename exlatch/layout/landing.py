@@ -15,6 +15,9 @@ PIN = "virtual_pin"
 METAL1 = "metal1"
 METAL2 = "metal2"
 VIA1 = "via1"
+UP = "up"
+DOWN = "down"
+VARIANTS = (UP, DOWN)
 ZONE_OWNER = "landing zones"
 FAR = 1 << 40
 
@@ -27,11 +30,6 @@ class RouteLimitError(RuntimeError):
 
 class LandingError(RuntimeError):
     """A signal pin whose landing stays covered after the second routing."""
-
-
-UP = "up"
-DOWN = "down"
-VARIANTS = (UP, DOWN)
 
 
 @dataclass(frozen=True)
