@@ -8,6 +8,9 @@ kit = "ihp-sg13g2"
 db_unit = 1e-9
 transistor_channel_width_sizing = 1.0
 
+# the block router's Metal2 patch, as the pin check of the LEF writer takes it
+from exlatch.abstract import METAL2_PATCH_NM
+
 # kit layers
 from exlatch.layers import (ACTIV, BOUNDARY as PR_BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN,
                             METAL1_TEXT, METAL2, NWELL, PSD, VIA1)
@@ -216,13 +219,13 @@ METAL2_SPACE = 210
 
 # Via1 landing kept free at each signal pin for the block router, as half sizes
 # of the Metal1 and Metal2 around a Via1 (Via1_XY and Via1_YY). The block router
-# meets M2.d with a patch that runs 570 up or down from the via along Metal2's
-# vertical direction, so that strip is kept free too. Via1 nodes of two nets
-# keep 500 apart, because lclayout gives via layers no spacing of their own and
-# two pads at 480 broke M1.b and M2.b.
+# meets M2.d with a patch that runs up or down from the via along Metal2's
+# vertical direction, so that strip is kept free too, as the pin check asks.
+# Via1 nodes of two nets keep 500 apart, because lclayout gives via layers no
+# spacing of their own and two pads at 480 broke M1.b and M2.b.
 landing_metal1_pad = (145, 105)
 landing_metal2_pad = (100, 145)
-landing_metal2_reach = 570
+landing_metal2_reach = METAL2_PATCH_NM
 via1_clearance = 500
 
 # Row conventions of sg13g2_stdcell, drawn by the post-processing: the tie
