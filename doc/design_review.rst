@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,13 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - medium
      - The bench holds every storage node low through the operating point (.ic), as the read-edge bench does, and gives every node 1 TOhm to ground (rshunt) so that the floating inner nodes of the disabled read drivers have a DC path. The edges past 10 ps of the run that follows are listed in ``signoff/pending`` (row 24).
      - ``make array-skew`` in ``make test``.
+   * - 41
+     - The critical-charge pulse repeated one time point (2.005 ns) once the strike time was added to its times. Every strike run of the bench and of its planted fault printed the ngspice warning "current source istrike has non-increasing PWL time points", 1002 times in one build, and the run simulated another current than the one stated. On X of the depth-2 bit holding 0 at the typical corner the search ended at 12.68 fC with the repeat and 12.75 fC without it, within the search's 1% resolution.
+     - low
+     - A point that lands on the one before once the strike time is added is dropped. The qcrit figures of doc/study.rst come from a run with the fix.
+     - ``tests/test_qcrit.py`` (the times of both pulses strictly increase, and the area is the charge to 1e-4 fC).
+   * - 42
+     - A mutation draw on the project's own measurements (seed 20261221) left changes that no test saw. In the check between points a slew was doubled, setup_rising and setup_falling were swapped, the pulse-width slews were halved or doubled, the report's ps figure was off by 10^6 and the test for an empty check was inverted. The skew deck's clock and address ramps ran backwards, its address change came after the second write, and its time step was doubled. The guard bench's stage sum subtracted a stage or took the wrong unit, and its deck had D high at 0.83 V or D rising as a step. The area bench refused rows that touch. Array timing passed over a missing capture value or module and listed the wrong lines as unannotated drivers. The critical-charge floor was doubled and the pulse's last point moved back. The pulse's area test also compared 10 fC under pytest's default absolute tolerance of 1e-12, which passes any charge.
+     - medium
+     - Tests were written at each part's own level. The check points are built from a small library whose tables are planes, and the check is run with its trials stood in for. The skew deck's stimulus and the guard deck's D are read back, the stage sum of made waveforms is checked by hand, rows that touch or overlap by one unit are tried in both orders, and array timing and the floor are tried just either side. Each pytest.approx in the tests whose expected value is under 1e-9 now gives its absolute tolerance or compares in fC or ps. Each change, applied alone to a copy of the project, failed at least one of these tests.
+     - ``tests/test_constraints.py``, ``tests/test_array_skew.py``, ``tests/test_guard.py``, ``tests/test_array_area.py``, ``tests/test_array_timing.py`` and ``tests/test_qcrit.py``.

@@ -70,7 +70,7 @@ Critical charge
 
 The critical-charge bench strikes one node of the extracted bit at a time with a double-exponential current pulse, a 5 ps rise and a 50 ps fall time constant. The bit is written through W from 0.2 ns to 1 ns, struck at 2 ns while it holds, and read on Y 4 ns after the strike. The pulse pulls charge out of a node that holds a high level and pushes it into a node that holds a low level, as read at the moment of the strike in a run with no strike. That run must keep the stored value, or the bench stops without a figure. Every net of the extraction is struck: Y, X, YD, each chain node and the inner nodes of both C-element stacks, for both stored values.
 
-The least charge that flips the bit is found in three steps. A strike of 200 fC comes first, and a node that does not flip there is printed at 200 fC after that one run. A bracket of 7.5 fC to 30 fC is then widened by halving or doubling until its low end holds and its high end flips, and the bracket is halved on a log scale until its ends lie within 1%. The high end is printed. The pulse is written as straight pieces whose area is exactly the charge. The searches run in a process pool, one ngspice thread each.
+The least charge that flips the bit is found in three steps. A strike of 200 fC comes first, and a node that does not flip there is printed at 200 fC after that one run. A bracket of 7.5 fC to 30 fC is then widened by halving or doubling until its low end holds and its high end flips, and the bracket is halved on a log scale until its ends lie within 1%. The high end is printed. The pulse is written as straight pieces, with times that strictly increase, whose area is the charge. A last point 1 ps after ten fall time constants returns the current to zero and adds less than 10 ppm. The searches run in a process pool, one ngspice thread each.
 
 The same bench runs the same search on the storage nodes qint and qint_b of sg13g2_dlhq_1, as ``signoff extract`` writes it, at the same corner. The kit latch's weakest node (kit_weakest_fc) is the denominator of both ratios that the specification holds: the weakest node of the bit over it (weakest_ratio, at least 1.0) and the weaker value of Y over it (y_ratio, at least 1.5 at depth 2 and 2.5 at depth 4). X and Y are also struck with a 150 ps fall time constant, and those figures (the rows with a 150 ps pulse) enter no ratio.
 

@@ -290,3 +290,19 @@ def test_command_ties_each_case_to_its_extracted_circuit(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0 and "no subcircuit kit" in result.stderr
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rows_that_touch_are_apart_and_one_unit_over_is_not(order):
+    # rows of 10 sites of 480 units, 3780 units high
+    def rows(*places):
+        found = [area.Row(f"row{index}", x, y, 10, 480) for index, (x, y) in enumerate(places)]
+        return [found[index] for index in order]
+
+    area.require_apart(rows((0, 0), (4800, 0)), 3780, Path("end to start"))
+    area.require_apart(rows((0, 0), (0, 3780)), 3780, Path("one above the other"))
+    area.require_apart(rows((0, 0), (4800, 3780)), 3780, Path("corner to corner"))
+    for places in (((0, 0), (4799, 0)), ((0, 0), (0, 3779)), ((0, 0), (4799, 3779))):
+        with pytest.raises(area.AreaError, match="overlap") as error:
+            area.require_apart(rows(*places), 3780, Path("one unit over"))
+        print(error.value)

@@ -190,3 +190,41 @@ def test_deck_holds_every_bit_through_the_operating_point(tmp_path):
     print("\n".join(held))
     assert held == [".ic v(xarray.xword0_bit0_x)=0", ".ic v(xarray.xword1_bit0_x)=0"]
     assert "rshunt=1e12" in text
+
+
+def seconds(word: str) -> float:
+    return float(word[:-1]) * {"n": 1e-9, "p": 1e-12}[word[-1]] if word[-1] in "np" else float(word)
+
+
+def pwl_points(line: str) -> list[tuple[float, float]]:
+    words = line.split("pwl(")[1].rstrip(")").split()
+    return [(seconds(time), float(level)) for time, level in zip(words[::2], words[1::2])]
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, Corner("slow_1p08V_125C", "ss", 1.08, 125)])
+def test_deck_writes_the_first_word_then_the_last(tmp_path, corner):
+    netlist = tmp_path / "tiny.spice"
+    netlist.write_text(".subckt tiny_array CLK WE WA[0] WA[1] RA[0] D[0] VDD VSS\n.ends tiny_array\n")
+    text = skew.deck(netlist, "tiny_array", corner, [0, 3], kit_root())
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v_")}
+    print("\n".join(sources.values()))
+    vdd = corner.vdd
+
+    # two clock pulses, each rising and falling in 50 ps
+    clock = pwl_points(sources["v_clk"])
+    expected = [(0.0, 0.0)]
+    for rise, fall in ((0.3e-9, 1.3e-9), (2.3e-9, 3.3e-9)):
+        expected += [(rise, 0.0), (rise + 50e-12, vdd), (fall, vdd), (fall + 50e-12, 0.0)]
+    assert clock == [pytest.approx(point, abs=1e-15) for point in expected]
+
+    # the address moves from word 0 to word 3 while CLK is low between the pulses
+    for port in ("v_wa_0", "v_wa_1"):
+        address = pwl_points(sources[port])
+        assert [level for _, level in address] == [0.0, 0.0, vdd]
+        assert 1.35e-9 < address[1][0] < address[2][0] < 2.3e-9
+    assert sources["v_we"].split()[-1] == f"{vdd:g}"
+    assert sources["v_ra_0"].split()[-1] == "0" and sources["v_d_0"].split()[-1] == "0"
+
+    # a time step of at most half the 10 ps limit
+    tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+    assert seconds(tran[2]) == pytest.approx(4e-9, abs=1e-15) and seconds(tran[4]) <= 5e-12

@@ -1,5 +1,6 @@
 """Array static timing and energy tests."""
 
+import dataclasses
 import json
 import re
 import shutil
@@ -145,11 +146,22 @@ def test_unlinked_or_unannotated_fails():
         timing.check_clean(["unlinked word0_bit0", "instances 207"], "made-up")
     with pytest.raises(timing.TimingError, match="instance count"):
         timing.check_clean([], "made-up")
-    with pytest.raises(timing.TimingError, match="1 unannotated"):
+    with pytest.raises(timing.TimingError, match="1 unannotated") as error:
         timing.check_annotated(["Found 1 unannotated drivers.", " select3", "Found 0 partially unannotated drivers."],
                                "made-up")
+    print(error.value)
+    assert str(error.value).endswith("partially annotated drivers: select3")
     with pytest.raises(timing.TimingError, match="incomplete"):
         timing.check_annotated(["Found 0 unannotated drivers."], "made-up")
+
+
+@pytest.mark.parametrize("change", [{"capture": []}, {"slack": None}])
+def test_capture_path_without_its_opening_or_slack_fails(change):
+    capture = {path.end: path for path in paths("timing_figures.rpt", "capture")}
+    broken = dataclasses.replace(capture["word0_bit7"], **change)
+    with pytest.raises(timing.TimingError, match="lacks the opening of its latch") as error:
+        timing.least_high_of(broken, "made-up")
+    print(error.value)
 
 
 def test_setup_must_agree_with_its_parts():
@@ -235,6 +247,11 @@ def test_netlist_names_ports_and_read_driver(tmp_path):
     assert len(netlist.nets) == 160
     with pytest.raises(timing.TimingError, match="no netlist"):
         timing.read_netlist(tmp_path / "none.v", ARRAY)
+    other = tmp_path / "other.v"
+    other.write_text("module exlatch_array_d4 (CLK);\n  input CLK;\n  exl_rdrv_1 word0_read0 (.A(CLK));\nendmodule\n")
+    with pytest.raises(timing.TimingError, match="no module exlatch_array_d2") as error:
+        timing.read_netlist(other, ARRAY)
+    print(error.value)
     odd = tmp_path / "odd.v"
     odd.write_text(garble((BLOCKS / ARRAY / f"{ARRAY}.v").read_text(), "exl_rdrv_1 word3_read2",
                           "exl_other word3_read2"))

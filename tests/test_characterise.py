@@ -12,6 +12,7 @@ from exlatch.characterise.stimulus import Stimulus, StimulusError, ramp_of
 
 VDD = 1.2
 NS = 1e-9
+PS = 1e-12
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
@@ -200,7 +201,7 @@ def test_ramp_and_moves():
     stimulus = Stimulus({"D": 0})
     stimulus.move(1 * NS, {"D": 1}, 0.06 * NS)
     # 20% to 80% in 60 ps is 100 ps from rail to rail, centred on 1 ns
-    assert ramp_of(0.06 * NS) == pytest.approx(0.1 * NS)
+    assert ramp_of(0.06 * NS) == pytest.approx(0.1 * NS, abs=1e-15)
     assert stimulus.pwl("D", 1.2) == "0.000000e+00 0 9.500000e-10 0 1.050000e-09 1.2"
     stimulus.move(1.05 * NS, {"D": 0}, 0.06 * NS)
     with pytest.raises(StimulusError, match="before its last move has ended"):
@@ -436,7 +437,7 @@ def test_energy_shared_by_the_outputs_that_move():
     both = runs.internal_energy(wave, 1e-9, VDD, 0.01e-12, True, ["W_N"])
     alone = runs.internal_energy(wave, 1e-9, VDD, 0.01e-12, True, ["X"])
     print(f"shared {both * 1e12:.4f} pJ, alone {alone * 1e12:.4f} pJ")
-    assert both == pytest.approx(0.5928e-12) and alone == pytest.approx(1.1856e-12)
+    assert both * 1e12 == pytest.approx(0.5928, abs=1e-6) and alone * 1e12 == pytest.approx(1.1856, abs=1e-6)
 
 
 def made_up(task, bigger):
@@ -615,5 +616,5 @@ def test_disable_delay_against_a_dc_sweep(tmp_path):
         print(f"{disable.name}: delay transient {transient / NS * 1000:.2f} ps, DC sweep {swept / NS * 1000:.2f} ps "
               f"(OE at {tenth:.4f} V); transition transient {transition / NS * 1000:.2f} ps, "
               f"DC sweep {swept_transition / NS * 1000:.2f} ps (OE from {ninetieth:.4f} V)")
-        assert transient == pytest.approx(swept, rel=0.1)
-        assert transition == pytest.approx(swept_transition, rel=0.1)
+        assert transient / PS == pytest.approx(swept / PS, rel=0.1, abs=0.01)
+        assert transition / PS == pytest.approx(swept_transition / PS, rel=0.1, abs=0.01)

@@ -154,8 +154,8 @@ def test_runt_turns_back_where_the_ramps_meet():
     stimulus.move(1.4e-9, {"W": 0}, 0.6e-9)
     points = [float(word) for word in stimulus.pwl("W", VDD).split()]
     print(f"runt points {points}")
-    assert points[4:6] == pytest.approx([1.2e-9, 0.7 * VDD])
-    assert points[-2:] == pytest.approx([1.9e-9, 0.0])
+    assert points[4:6] == pytest.approx([1.2e-9, 0.7 * VDD], abs=1e-15)
+    assert points[-2:] == pytest.approx([1.9e-9, 0.0], abs=1e-15)
 
 
 def test_overlap_without_runts_and_a_move_before_the_last_began_are_refused():
@@ -377,3 +377,134 @@ def test_second_simulation_cases_are_illegal(corner, timing_type, table, en_ps, 
     print(f"{corner} {timing_type} {table}: {value:.2f} ps; EN at {en_ps:+.0f} ps ({seen}) is "
           f"{'legal' if legal else 'illegal'}")
     assert not legal
+
+
+# check points from a small library whose tables are planes
+
+LIBRARY_CASE = ROOT / "tests/cases/constraints/between.lib"
+
+# planes of the case library: a + b * related slew + c * constrained slew, in ns
+PLANES = {
+    ("exl_gglatch_d2_1", "setup_falling", "rise_constraint"): (0.1, 0.2, 0.4),
+    ("exl_gglatch_d2_1", "setup_falling", "fall_constraint"): (0.12, 0.3, 0.5),
+    ("exl_gglatch_d2_1", "hold_falling", "rise_constraint"): (-0.05, 0.1, -0.2),
+    ("exl_gglatch_d2_1", "hold_falling", "fall_constraint"): (-0.04, 0.15, -0.25),
+    ("exl_wcgate_1", "setup_rising", "rise_constraint"): (0.08, 0.25, 0.45),
+    ("exl_wcgate_1", "setup_rising", "fall_constraint"): (0.02, 0.1, 0.2),
+    ("exl_wcgate_1", "hold_rising", "rise_constraint"): (-0.03, -0.2, 0.1),
+    ("exl_wcgate_1", "hold_rising", "fall_constraint"): (0.01, 0.05, -0.1),
+}
+
+# middles of the index intervals (0.02, 0.05, 0.1, 0.5 ns) that hold 30 ps, 75 ps and 0.35 ns
+PAIRS = [(0.035, 0.035), (0.075, 0.075), (0.075, 0.3), (0.3, 0.075)]
+
+
+def test_check_points_of_a_bit_by_hand():
+    points = between.constraint_points(Liberty(LIBRARY_CASE), "typ_1p20V_25C", "exl_gglatch_d2_1")
+    for point in points:
+        print(f"{point.where()}: {point.value * 1000:.2f} ps")
+
+    # setup and hold to W falling, for each data edge, at each pair of slews
+    races = [point for point in points if point.window is not None]
+    expected = sorted((kind, table, pair) for kind in ("setup_falling", "hold_falling")
+                      for table in ("rise_constraint", "fall_constraint") for pair in PAIRS)
+    found = sorted((point.timing_type, point.table, tuple(round(slew, 9) for slew in point.slews)) for point in races)
+    assert found == expected
+    for point in races:
+        assert point.side == (point.timing_type.startswith("hold"))
+        assert point.window.setup.data_rising == (point.table == "rise_constraint")
+        low, related, constrained = PLANES[(point.cell, point.timing_type, point.table)]
+        hand = low + related * point.slews[0] + constrained * point.slews[1]
+        assert point.value == pytest.approx(hand, abs=1e-9)
+
+    # the width of W at three clock slews, each tried with both pulses
+    widths = [point for point in points if point.window is None]
+    assert [point.slews for point in widths] == [pytest.approx((slew, slew), abs=1e-9) for slew in (0.035, 0.075, 0.3)]
+    assert [point.value for point in widths] == pytest.approx([0.15 + 0.5 * 0.035, 0.15 + 0.5 * 0.075, 0.15 + 0.5 * 0.3],
+                                                              abs=1e-9)
+    assert all([pulse.name for pulse in point.pulses] == ["pulse_W_writes_0", "pulse_W_writes_1"] for point in widths)
+
+
+def test_check_points_of_the_clock_gate_close_at_clk_rising():
+    points = between.constraint_points(Liberty(LIBRARY_CASE), "typ_1p20V_25C", "exl_wcgate_1")
+    print("\n".join(point.key for point in points))
+    assert sorted({point.timing_type for point in points}) == ["hold_rising", "setup_rising"]
+    assert len(points) == 16 and all(point.related == "CLK" and point.pin == "EN" for point in points)
+    point = next(point for point in points if point.timing_type == "setup_rising" and point.table == "rise_constraint"
+                 and point.near == (0.075, 0.35))
+    assert point.slews == pytest.approx((0.075, 0.3), abs=1e-9)
+    assert point.value == pytest.approx(0.08 + 0.25 * 0.075 + 0.45 * 0.3, abs=1e-9)
+
+
+def test_check_points_need_the_right_closing_edge(tmp_path):
+    # a bit whose tables claim W rising as the closing edge has no table that the check can read
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(LIBRARY_CASE.read_text().replace("setup_falling", "setup_rising"))
+    with pytest.raises(between.BetweenError, match="timing group is missing") as error:
+        between.constraint_points(Liberty(wrong), "typ_1p20V_25C", "exl_gglatch_d2_1")
+    print(error.value)
+
+
+def test_report_line_gives_delays_in_ps():
+    line = between.describe("setup", checked(True, delay=105 * PS))
+    print(line)
+    assert line == "setup: delay 105.00 ps against 100.00 ps with the data clear, +5.0% (limit +10%)"
+
+
+class SerialPool:
+    """Stands in for the process pool, so that a test can replace the trials."""
+
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        return None
+
+    def map(self, function, tasks):
+        return [function(task) for task in tasks]
+
+
+def check_folders(tmp_path: Path) -> list[str]:
+    """Both corners' libraries as the case library, and a netlist with the ports of each cell."""
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        folder = tmp_path / "lib" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(LIBRARY_CASE, folder / f"exlatch_{corner}.lib")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell, ports in (("exl_gglatch_d2_1", "D W W_N Q_N VDD VSS"), ("exl_wcgate_1", "CLK EN GCLK VDD VSS"),
+                        ("exl_celem2_1", "A B Y VDD VSS")):
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends {cell}\n")
+    (tmp_path / "pending").write_text("")
+    return ["--lib", str(tmp_path / "lib"), "--extracted", str(extracted), "--pending", str(tmp_path / "pending"),
+            "--limits", str(ROOT / "signoff/exlatch.limits.toml"), "--work", str(tmp_path / "work")]
+
+
+def test_check_runs_every_point_of_the_library(tmp_path, monkeypatch, capsys):
+    tried = []
+
+    def fake_try(point, setup):
+        tried.append(point.key)
+        return [("setup", checked(True, delay=104 * PS))]
+
+    monkeypatch.setattr(between, "ProcessPoolExecutor", SerialPool)
+    monkeypatch.setattr(between, "try_point", fake_try)
+    status = between.main(check_folders(tmp_path) + ["--cell", "exl_gglatch_d2_1", "--cell", "exl_wcgate_1"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert len(tried) == 2 * (19 + 16)
+    assert "between: 70 of 70 points pass or are listed" in printed
+    key = "between:exl_gglatch_d2_1/typ_1p20V_25C/setup_falling/rise_constraint/D/near_0.075_0.35"
+    assert f"{key} is {(0.1 + 0.2 * 0.075 + 0.4 * 0.3) * 1000:.2f} ps in the library" in printed
+
+
+def test_check_of_a_cell_without_constraints_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(between, "ProcessPoolExecutor", SerialPool)
+    status = between.main(check_folders(tmp_path) + ["--cell", "exl_celem2_1"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "between: FAIL no check point" in printed

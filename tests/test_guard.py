@@ -106,3 +106,61 @@ def test_chain_nets_follow_the_depth():
 def test_ports_copy_brings_out_inner_nets(tmp_path):
     copy = guard.with_ports(CASES / "three_stage.spice", "exl_gglatch_d4_1", ["C2", "C3"], tmp_path)
     assert ".subckt exl_gglatch_d4_1 D W W_N Q_N VDD VSS C2 C3" in copy.read_text()
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_deck_writes_with_w_open_and_d_rail_to_rail(vdd):
+    deck = guard.deck_text(guard.Simulator([], [], vdd), CASES / "three_stage.spice", "exl_gglatch_d4_1", ["v(Q_N)"])
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v")}
+    print("\n".join(sources.values()))
+    assert sources["vwrite"].split()[1:] == ["W", "0", f"{vdd:g}"]
+    assert sources["vwrite_n"].split()[1:] == ["W_N", "0", "0"]
+
+    # D rises through 1 ns and falls through 3 ns, each in 20 ps, from 0 V to VDD
+    pwl = sources["vdata"].split("pwl(")[1].rstrip(")").split()
+    points = [(float(time), float(level)) for time, level in zip(pwl[::2], pwl[1::2])]
+    assert points == [(0.0, 0.0), pytest.approx((0.99e-9, 0.0), abs=1e-15), pytest.approx((1.01e-9, vdd), abs=1e-15),
+                      pytest.approx((2.99e-9, vdd), abs=1e-15), pytest.approx((3.01e-9, 0.0), abs=1e-15)]
+
+
+def ramp_wave(times, first, second, rising_first):
+    """A net that swings at two times with 40 ps ramps, starting low when it rises first."""
+    start = 0.0 if rising_first else VDD
+    return [ramp(t, first - 20 * PS, 40 * PS, start, VDD - start) if t < 2000 * PS
+            else ramp(t, second - 20 * PS, 40 * PS, VDD - start, start) for t in times]
+
+
+def test_stage_sum_by_hand(tmp_path, monkeypatch):
+    # Y falls at 1 ns, C1 rises 30 ps later and YD falls 45 ps after C1; at the second edge 38 ps and 52 ps
+    times = [index * 1 * PS for index in range(5001)]
+    first = {"q_n": 1000.0, "c1": 1030.0, "yd": 1075.0}
+    second = {"q_n": 3000.0, "c1": 3038.0, "yd": 3090.0}
+    rising_first = {"q_n": False, "c1": True, "yd": False}
+    waves = {net: ramp_wave(times, first[net] * PS, second[net] * PS, rising_first[net]) for net in first}
+
+    def write(path, columns):
+        lines = [" ".join(["time", *columns])]
+        lines += [" ".join(f"{value:.6e}" for value in [time, *(column[index] for column in columns.values())])
+                  for index, time in enumerate(times)]
+        path.write_text("\n".join(lines) + "\n")
+
+    def fake_run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "chain":
+            write(folder / "chain.txt", {"v(q_n)": waves["q_n"], "v(xdut.c1)": waves["c1"], "v(xdut.yd)": waves["yd"]})
+            return folder
+        # each stage alone: the forced net replays its source, the output follows as in the chain
+        driven = deck.splitlines()[0].split()[4].lower()
+        target = {"q_n": "c1", "c1": "yd"}[driven]
+        probe = "v(xdut.yd)" if target == "yd" else f"v({target})"
+        write(folder / "stage.txt", {"v(forced)": waves[driven], probe: waves[target]})
+        return folder
+
+    monkeypatch.setattr(guard, "run_deck", fake_run)
+    netlist = tmp_path / "bit.spice"
+    netlist.write_text(".subckt exl_gglatch_d2_1 D W W_N Q_N VDD VSS\n.ends exl_gglatch_d2_1\n")
+    whole, parts = guard.stage_sum(guard.Simulator([], [], VDD), netlist, "exl_gglatch_d2_1", tmp_path / "run")
+    print("whole:", whole.lines(), "stages:", parts.lines())
+    assert whole.fall_ps == pytest.approx(75.0, abs=0.01) and whole.rise_ps == pytest.approx(90.0, abs=0.01)
+    assert parts.fall_ps == pytest.approx(30.0 + 45.0, abs=0.01)
+    assert parts.rise_ps == pytest.approx(38.0 + 52.0, abs=0.01)

@@ -27,7 +27,7 @@ def test_bilinear_by_hand():
 
     # past the ends: 10 - 0.25 * 40 = 0 along index_1; 31 and 8 at 41 along index_2, 19.5 between
     print("outside the index on each axis")
-    assert kitchain.bilinear(INDEX_1, INDEX_2, VALUES, (0.5, 20.0), "hand table") == pytest.approx(0.0)
+    assert kitchain.bilinear(INDEX_1, INDEX_2, VALUES, (0.5, 20.0), "hand table") == pytest.approx(0.0, abs=1e-12)
     assert kitchain.bilinear(INDEX_1, INDEX_2, VALUES, (2.0, 41.0), "hand table") == pytest.approx(19.5)
     with pytest.raises(LibertyError, match="below zero"):
         kitchain.bilinear(INDEX_1, INDEX_2, VALUES, (-0.1, 20.0), "hand table")

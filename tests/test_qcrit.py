@@ -67,9 +67,33 @@ def test_pulse_carries_its_charge():
     area = sum(0.5 * (points[i][1] + points[i - 1][1]) * (points[i][0] - points[i - 1][0]) for i in range(1, len(points)))
     peak = max(current for _, current in points)
     # a double exponential of 10 fC with 5 ps and 50 ps peaks near 10 fC / 50 ps x 0.77
-    print(f"area {area / 1e-15:.4f} fC, peak {peak * 1e6:.1f} uA")
-    assert area == pytest.approx(10e-15, rel=1e-9)
-    assert peak == pytest.approx(10e-15 / 45e-12 * 0.697, rel=0.05)
+    print(f"area {area / 1e-15:.6f} fC, peak {peak * 1e6:.1f} uA")
+    # the step back to zero after the last point adds about 5 ppm
+    assert area / 1e-15 == pytest.approx(10.0, abs=1e-4)
+    assert peak * 1e6 == pytest.approx(10e-15 / 45e-12 * 0.697 * 1e6, rel=0.05)
+
+    # a time point repeated once the strike time is added made ngspice warn, and moved a search by 0.5%
+    for rise, fall in qcrit.PULSES.values():
+        points = qcrit.pulse_points(10.0, rise, fall)
+        times = [time for time, _ in points]
+        print(f"{fall * 1e12:.0f} ps pulse: {len(times)} points")
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        assert times[0] == qcrit.STRIKE
+        assert points[-1] == (pytest.approx(qcrit.STRIKE + 10 * fall + 1e-12, abs=1e-15), 0.0)
+
+
+@pytest.mark.parametrize("answer, refused", [(0.06, False), (0.04, True)])
+def test_search_just_either_side_of_the_floor(answer, refused):
+    # the bracket halves from 7.5 fC down to 0.0586 fC, then to 0.0293 fC, which is past the 0.05 fC floor
+    flips, calls = counted(answer)
+    if refused:
+        with pytest.raises(qcrit.QcritError, match="below the 0.05 fC floor") as error:
+            qcrit.least_charge(flips)
+        print(error.value)
+        return
+    found = qcrit.least_charge(flips)
+    print(f"answer {answer} fC: found {found:.4f} fC in {len(calls)} runs")
+    assert answer <= found <= answer * qcrit.RESOLUTION
 
 
 def test_resistor_node_against_hand_calculation(tmp_path):

@@ -68,14 +68,20 @@ def kit_target(netlist: Path) -> Target:
 
 
 def pulse_points(charge_fc: float, rise: float, fall: float) -> list[tuple[float, float]]:
-    """A double-exponential current as straight pieces whose area is exactly the charge."""
+    """A double-exponential current as straight pieces whose area is the charge, less than 10 ppm over."""
     span = 10 * fall
     times = sorted({0.0, *(rise * 8 * index / PULSE_POINTS for index in range(PULSE_POINTS // 2)),
                     *(span * (index / (PULSE_POINTS // 2)) ** 2 for index in range(1, PULSE_POINTS // 2 + 1))})
     shape = [math.exp(-time / fall) - math.exp(-time / rise) for time in times]
     area = sum(0.5 * (shape[index] + shape[index - 1]) * (times[index] - times[index - 1]) for index in range(1, len(times)))
     scale = charge_fc * FC / area if area > 0 else 0.0
-    return [(STRIKE + time, value * scale) for time, value in zip(times, shape)] + [(STRIKE + span + PS, 0.0)]
+
+    # drop a point that lands on the one before once the strike time is added
+    points = []
+    for time, value in zip(times, shape):
+        if not points or STRIKE + time > points[-1][0]:
+            points.append((STRIKE + time, value * scale))
+    return points + [(STRIKE + span + PS, 0.0)]
 
 
 def deck_text(simulator: Simulator, target: Target, netlist: Path, value: int, node: str | None, push_down: bool,
