@@ -233,12 +233,12 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The bench holds every storage node low through the operating point (.ic), as the read-edge bench does, and gives every node 1 TOhm to ground (rshunt) so that the floating inner nodes of the disabled read drivers have a DC path. The edges past 10 ps of the run that follows are listed in ``signoff/pending`` (row 24).
      - ``make array-skew`` in ``make test``.
    * - 41
-     - The critical-charge pulse repeated one time point (2.005 ns) once the strike time was added to its times. Every strike run of the bench and of its planted fault printed the ngspice warning "current source istrike has non-increasing PWL time points", 1002 times in one build, and the run simulated another current than the one stated. On X of the depth-2 bit holding 0 at the typical corner the search ended at 12.68 fC with the repeat and 12.75 fC without it, within the search's 1% resolution.
-     - low
-     - A point that lands on the one before once the strike time is added is dropped. The qcrit figures of doc/study.rst come from a run with the fix.
+     - The critical-charge pulse repeated one time point (2.005 ns) once the strike time was added to its times. Every strike run of the bench and of its planted fault printed the ngspice warning "current source istrike has non-increasing PWL time points", 1002 times in one build, and the run simulated another current than the one stated. On X of the depth-2 bit holding 0 at the typical corner the search ended at 12.68 fC with the repeat and 12.75 fC without it, within the search's 1% resolution. On the extracted depth-2 bit of the ``.ci/run`` of commit bc92dd3 at the typical corner, the search on PD2 holding 0 ended at 34.54 fC with the repeat and 37.05 fC without it, and on PU1 holding 1 at 89.57 fC and 92.53 fC, the figures of the earlier table and of the new one. Across the table PD2 and PU1 rose by 3% to 15%, PU2 by at most 1%, and X, Y and the kit latch's nodes, which set the two ratios of the specification, moved by 2.2% or less. weakest_ratio moved by 0.7% or less and y_ratio by 2.7% or less.
+     - medium
+     - A point that lands on the one before once the strike time is added is dropped. The qcrit figures of doc/study.rst come from the run of commit bc92dd3, which has the fix.
      - ``tests/test_qcrit.py`` (the times of both pulses strictly increase, and the area is the charge to 1e-4 fC).
    * - 42
      - A mutation draw on the project's own measurements (seed 20261221) left changes that no test saw. In the check between points a slew was doubled, setup_rising and setup_falling were swapped, the pulse-width slews were halved or doubled, the report's ps figure was off by 10^6 and the test for an empty check was inverted. The skew deck's clock and address ramps ran backwards, its address change came after the second write, and its time step was doubled. The guard bench's stage sum subtracted a stage or took the wrong unit, and its deck had D high at 0.83 V or D rising as a step. The area bench refused rows that touch. Array timing passed over a missing capture value or module and listed the wrong lines as unannotated drivers. The critical-charge floor was doubled and the pulse's last point moved back. The pulse's area test also compared 10 fC under pytest's default absolute tolerance of 1e-12, which passes any charge.
      - medium
-     - Tests were written at each part's own level. The check points are built from a small library whose tables are planes, and the check is run with its trials stood in for. The skew deck's stimulus and the guard deck's D are read back, the stage sum of made waveforms is checked by hand, rows that touch or overlap by one unit are tried in both orders, and array timing and the floor are tried just either side. Each pytest.approx in the tests whose expected value is under 1e-9 now gives its absolute tolerance or compares in fC or ps. Each change, applied alone to a copy of the project, failed at least one of these tests.
+     - Tests were written at each part's own level. The check points are built from a small library whose tables are planes, and the check is run with its trials stood in for. The skew deck's stimulus and the guard deck's D are read back, the stage sum of made waveforms is checked by hand, rows that touch or overlap by one unit are tried in both orders, array timing is given a capture path without each of its five borrowing figures in turn, and the floor is tried just either side. Each pytest.approx in the tests whose expected value is under 1e-9 now gives its absolute tolerance or compares in fC or ps. Each change, applied alone to a copy of the project, failed at least one of these tests.
      - ``tests/test_constraints.py``, ``tests/test_array_skew.py``, ``tests/test_guard.py``, ``tests/test_array_area.py``, ``tests/test_array_timing.py`` and ``tests/test_qcrit.py``.

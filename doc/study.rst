@@ -74,16 +74,16 @@ The least charge that flips the bit is found in three steps. A strike of 200 fC 
 
 The same bench runs the same search on the storage nodes qint and qint_b of sg13g2_dlhq_1, as ``signoff extract`` writes it, at the same corner. The kit latch's weakest node (kit_weakest_fc) is the denominator of both ratios that the specification holds: the weakest node of the bit over it (weakest_ratio, at least 1.0) and the weaker value of Y over it (y_ratio, at least 1.5 at depth 2 and 2.5 at depth 4). X and Y are also struck with a 150 ps fall time constant, and those figures (the rows with a 150 ps pulse) enter no ratio.
 
-The table below was written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit 7f156cd. Figures are in fC, and Stored is the value written into the bit, so Y holds its complement.
+The table below was written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit bc92dd3. Figures are in fC, and Stored is the value written into the bit, so Y holds its complement.
 
 .. include:: qcrit.rst
 
-X is the softest node of both bits, and it sets weakest_ratio at 1.33 to 1.42, because a strike on X flips Y at once and the C-element then lets X float (the architecture's note on X). Y is guarded by the chain. At depth 4 and the slow corner the guard delay of about 200 ps exceeds what a 50 ps pulse can upset, so Y does not flip at 200 fC, while the 150 ps pulse flips it at 74 fC. The stretch rows of the specification ask for 1.5 on weakest_ratio and 4.0 on y_ratio at depth 4. The second is met, and the first is not, since X does not change with depth.
+X is the softest node of both bits, and it sets weakest_ratio at 1.33 to 1.42, because a strike on X flips Y at once and the C-element then lets X float (the architecture's note on X). Y is guarded by the chain. At depth 4 and the slow corner the guard delay of about 200 ps exceeds what a 50 ps pulse can upset, so Y does not flip at 200 fC, while the 150 ps pulse flips it at 73 fC. The stretch rows of the specification ask for 1.5 on weakest_ratio and 4.0 on y_ratio at depth 4. The second is met, and the first is not, since X does not change with depth.
 
 Node spacing
 ------------
 
-A strike that reaches both Y and YD together defeats the guard. The spacing bench therefore reads the built GDS and prints y_yd_um, the least edge-to-edge distance between a source or drain diffusion on Y and one on YD. Source and drain diffusion is Activ less GatPoly, split into its separate pieces. Each piece takes its net through Cont, Metal1, Via1 and Metal2 from the labels Q_N and YD on Metal1, and the distance between pieces is the exact Euclidean distance in database units. The bench also requires transistors with a drain or source on both nets in the extracted netlist that signoff gives it. No corner bears on it, so its benches say so in ``no_corners``. The figures below come from the spacing benches of ``.ci/run`` on a clean clone of commit 7f156cd.
+A strike that reaches both Y and YD together defeats the guard. The spacing bench therefore reads the built GDS and prints y_yd_um, the least edge-to-edge distance between a source or drain diffusion on Y and one on YD. Source and drain diffusion is Activ less GatPoly, split into its separate pieces. Each piece takes its net through Cont, Metal1, Via1 and Metal2 from the labels Q_N and YD on Metal1, and the distance between pieces is the exact Euclidean distance in database units. The bench also requires transistors with a drain or source on both nets in the extracted netlist that signoff gives it. No corner bears on it, so its benches say so in ``no_corners``. The figures below come from the spacing benches of ``.ci/run`` on a clean clone of commit bc92dd3.
 
 ============  =====================  ===============
 Bit           y_yd_um                Specification

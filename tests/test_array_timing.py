@@ -164,6 +164,20 @@ def test_capture_path_without_its_opening_or_slack_fails(change):
     print(error.value)
 
 
+@pytest.mark.parametrize("name", ["nominal pulse width", "clock latency difference", "library setup time",
+                                  "max time borrow", "actual time borrow"])
+def test_capture_path_without_a_borrowing_figure_fails(name):
+    capture = {path.end: path for path in paths("timing_figures.rpt", "capture")}
+    path = capture["word0_bit7"]
+    path.borrow_value(name)  # the good path has it
+    kept = {label: value for label, value in path.borrow.items() if not label.endswith(name)}
+    assert len(kept) == len(path.borrow) - 1
+    broken = dataclasses.replace(path, borrow=kept)
+    with pytest.raises(timing.TimingError, match=f"^made-up: the path .* has no {name} in its borrowing$") as error:
+        timing.least_high_of(broken, "made-up")
+    print(error.value)
+
+
 def test_setup_must_agree_with_its_parts():
     line = "                      -0.2076    3.7943   library setup time"
     text = garble((CASES / "timing_figures.rpt").read_text(), line, line.replace("-0.2076", "-0.1076"))
