@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block array-skew array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block array-skew array-strike kit-word array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -67,6 +67,18 @@ array-skew: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
 	@$(call timed,$(PYTHON) -m exlatch.array.read_edge exlatch_array_d2 & edge=$$!; $(PYTHON) -m exlatch.array.skew $(ARRAYS); status=$$?; wait $$edge || status=1; (exit $$status),word-line skew and read edge)
 
+# the word slice's least charge on the clock gate's latch node, tried on the whole extracted
+# depth-2 array at 3% below and above it
+array-strike: $(VENV)/installed
+	$(SIGNOFF) extract $(CONFIG) exlatch_array_d2 exl_wcgate_1 exl_wldrv_1 exl_gglatch_d2_1 exl_rdrv_1 sg13g2_nor4_1
+	@$(call timed,$(PYTHON) -m exlatch.study.strike_array exlatch_array_d2,array strike)
+
+# the same word slice of kit cells, struck at the typical corner for the study guide; not part of make test
+kit-word: $(VENV)/installed
+	$(SIGNOFF) extract $(CONFIG) $(KIT_ARRAY) sg13g2_nor4_1 sg13g2_lgcp_1 sg13g2_buf_2 sg13g2_ebufn_2 sg13g2_dlhq_1
+	mkdir -p build/strike
+	@$(call timed,$(PYTHON) -m exlatch.study.strike --array $(KIT_ARRAY) --corner typ_1p20V_25C > build/strike/$(KIT_ARRAY).log; status=$$?; cat build/strike/$(KIT_ARRAY).log; (exit $$status),kit-cell word strike)
+
 # static timing and energy of the routed arrays at both corners, with OpenRCX parasitics
 array-timing: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m exlatch.array.timing $(ARRAYS) $(KIT_ARRAY),array timing)
@@ -83,9 +95,11 @@ views: all
 datasheet: lib
 	$(PYTHON) -m exlatch.characterise.datasheet --lib build/lib --out doc/timing.rst
 
-# critical-charge table of the study guide from the last signoff run
+# critical-charge and array-strike tables of the study guide from the last signoff run, and the
+# kit-cell word from make kit-word
 study-table: $(VENV)/installed
 	$(PYTHON) -m exlatch.study.table --logs build/signoff/exlatch/spec --out doc/qcrit.rst
+	$(PYTHON) -m exlatch.study.table --strike --logs build/signoff/exlatch/spec --kit-log build/strike/$(KIT_ARRAY).log --out doc/strike.rst
 
 unit: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m pytest -q -rxX,unit tests)
@@ -104,6 +118,7 @@ test:
 	$(MAKE) study-checks
 	$(MAKE) between
 	$(MAKE) array-skew
+	$(MAKE) array-strike
 	$(MAKE) array-timing
 	$(MAKE) unit
 	$(MAKE) area

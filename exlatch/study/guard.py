@@ -51,14 +51,19 @@ class Simulator:
     control: list[str]
     vdd: float
 
+    # ngspice otherwise evaluates the devices in more than one thread, and runs in a pool of one
+    # process per core then wait on each other: eight at once took 10 to 20 s for a 0.7 s run
+    ONE_THREAD = "set num_threads=1"
+
     @classmethod
     def from_signoff(cls, environment) -> "Simulator":
-        return cls([f'.include "{environment["SIGNOFF_HEADER"]}"'], [], float(environment["SIGNOFF_VDD"]))
+        return cls([f'.include "{environment["SIGNOFF_HEADER"]}"'], [cls.ONE_THREAD], float(environment["SIGNOFF_VDD"]))
 
     @classmethod
     def from_corner(cls, corner: Corner) -> "Simulator":
         root = kit_root()
-        return cls([*model_lines(corner, root), f".param vdd={corner.vdd:g}"], osdi_lines(root), corner.vdd)
+        return cls([*model_lines(corner, root), f".param vdd={corner.vdd:g}"], [*osdi_lines(root), cls.ONE_THREAD],
+                   corner.vdd)
 
 
 def pwl(points, vdd: float) -> str:

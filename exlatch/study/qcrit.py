@@ -67,7 +67,7 @@ def kit_target(netlist: Path) -> Target:
     return Target(KIT_LATCH, netlist, "D", "GATE", None, "Q", False, ("qint", "qint_b"), label="kit_")
 
 
-def pulse_points(charge_fc: float, rise: float, fall: float) -> list[tuple[float, float]]:
+def pulse_points(charge_fc: float, rise: float, fall: float, start: float = STRIKE) -> list[tuple[float, float]]:
     """A double-exponential current as straight pieces whose area is the charge, less than 10 ppm over."""
     span = 10 * fall
     times = sorted({0.0, *(rise * 8 * index / PULSE_POINTS for index in range(PULSE_POINTS // 2)),
@@ -79,9 +79,9 @@ def pulse_points(charge_fc: float, rise: float, fall: float) -> list[tuple[float
     # drop a point that lands on the one before once the strike time is added
     points = []
     for time, value in zip(times, shape):
-        if not points or STRIKE + time > points[-1][0]:
-            points.append((STRIKE + time, value * scale))
-    return points + [(STRIKE + span + PS, 0.0)]
+        if not points or start + time > points[-1][0]:
+            points.append((start + time, value * scale))
+    return points + [(start + span + PS, 0.0)]
 
 
 def deck_text(simulator: Simulator, target: Target, netlist: Path, value: int, node: str | None, push_down: bool,
@@ -154,7 +154,11 @@ def least_charge(flips, limit: float = LIMIT_FC, estimate: float = ESTIMATE_FC) 
         while high < limit and not flips(high):
             low, high = high, min(high * 2, limit)
 
-    # halve the bracket on a log scale
+    return narrowed(flips, low, high)
+
+
+def narrowed(flips, low: float, high: float) -> float:
+    """Halve a bracket whose low end holds and high end flips, on a log scale, to RESOLUTION; the high end."""
     while high / low > RESOLUTION:
         middle = math.sqrt(low * high)
         if flips(middle):

@@ -52,6 +52,8 @@ Where signoff itself cannot serve the design, the row in `signoff/pending` start
 
 signoff also judges both register files and the kit-cell array as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. Its bench `array_area` gives the specification's ratio of each register file's area per bit to the kit-cell array's. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), where an edge past 10 ps fails unless it is listed in `signoff/pending`, and times the three routed arrays in OpenSTA at both corners (`make array-timing`).
 
+The benches `array_strike_d2` and `array_strike_d4` strike the periphery of a word slice of each register file, built from the extracted cells with the wiring of the routed array, and hold the least charge that corrupts a word to the specification's rows against the kit latch and the bit. `make test` checks the slice at one point against the whole extracted depth-2 array (`make array-strike`), and fails unless the array keeps the word 3% below the slice's charge and loses it 3% above. `make kit-word` strikes the same slice of kit cells at the typical corner for the study guide, outside `make test`, and `make study-table` then writes the study guide's tables from the last signoff run.
+
 signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
 
 `signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
