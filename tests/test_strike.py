@@ -341,7 +341,7 @@ def test_a_part_that_holds_takes_one_run_after_the_first():
 
 def test_strike_table_of_one_word():
     from exlatch.study import table
-    figures = table.read_log(CASES / "kit_word.log", "word_over_bit", table.PREFIXED)
+    figures = table.read_log(CASES / "kit_word.txt", "word_over_bit", table.PREFIXED)
     lines = table.strike_table(figures, "addressed")
     print("\n".join(lines))
     assert lines[3].split() == ["gate", "net1", "200", "200", "8.093", "+20"]
@@ -353,10 +353,10 @@ def test_strike_table_of_one_word():
 def test_strike_page_needs_every_log(tmp_path):
     from exlatch.study import table
     with pytest.raises(table.TableError, match="no bench log"):
-        table.strike_page(tmp_path, CASES / "kit_word.log")
+        table.strike_page(tmp_path, CASES / "kit_word.txt")
     # a log that stops before its ratios is refused
     cut = tmp_path / "cut.log"
-    cut.write_text("\n".join((CASES / "kit_word.log").read_text().splitlines()[:-2]) + "\n")
+    cut.write_text("\n".join((CASES / "kit_word.txt").read_text().splitlines()[:-2]) + "\n")
     with pytest.raises(table.TableError, match="prints no word_over_bit"):
         table.read_log(cut, "word_over_bit", table.PREFIXED)
 
