@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. Row A3 comes from the review of the plan's blocks, and rows H1, H4 and H5 from the review of the array strike bench in the plan; both carry the plan's numbers. Rows 43 and 44 were found while the array strike bench was built. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 8
      - The user drives WE, WA and D from rising-edge flip-flops. At edge k the addressed word's clock gate has latched its enable and the bits stay transparent for the high phase. Just after the edge the flip-flops change D to the next word's data, which the bits follow, so the word holds the next cycle's data when CLK falls. The kit-cell array has the same fault. This case was found by reasoning on the plan and was not simulated.
      - high
-     - Each data column captures D in one rising-edge flip-flop, in every array including the kit-cell one, so that WE, WA and D are all sampled at the rising edge of CLK (doc/array.rst).
-     - Not built yet. Listed in signoff/pending with the arrays.
+     - Each data column captures D in one rising-edge flip-flop, in every array including the kit-cell one, so that WE, WA and D are all sampled at the rising edge of CLK (the array guide).
+     - ``tests/test_array_capture.py`` (the depth-2 array at gate level holds the data of its edge while D changes just after it, a copy whose bits take D from the ports instead of the flip-flops fails, and the kit-cell array reads back every word), and signoff's logic check on the three arrays.
    * - 9
      - The area stand-in was said to judge a figure that signoff already computes, because on a probe cell of one site signoff reported the prBoundary area as CELL.area_um2.
      - medium
@@ -132,6 +132,11 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - 20 vectors of 2 ns. One run of 19 vectors of 2 ns on the extracted depth-2 array took 643 s at both corners side by side, on a machine loaded by other simulations. A signoff run of 25 vectors of 1.5 ns on both arrays, on the working copy before commit 480965e, took 995 s, and at the slow corner Q was short of its rail 1.35 ns after CLK rose in a write that was read at once, so the step is 2 ns and the count 20. In the clean-clone ``.ci/run`` of commits 480965e, f28d3df and ba64de1 the logic check took 703, 772 and 795 s and the signoff stage 806, 896 and 952 s, so the stage is at its 900 s budget and passed it once. With the kit-cell array signed off as a third block, the clean-clone runs of commits ee20d43 and fb0867a took 854 and 933 s for the logic check and 968 and 1088 s for the stage, over the budget, with the whole run at 2203 and 2153 s. Listing the logic items as pending would not shorten it, because signoff runs listed items too.
      - signoff's logic check on both arrays in ``make test``, and the sign-off stage time that CI prints.
+   * - A3
+     - A strike that flips the latched enable of an unaddressed word's clock gate while CLK is high raises GCLK, and W opens for the rest of the high phase. The word takes another word's data, and eight hardened bits are lost to one strike on an unhardened node. No bench struck the periphery.
+     - medium
+     - The array strike bench strikes every net of the clock gate and of the word-line driver, GCLK, W, W_N and EN in a word slice of each register file, and compares the least charge with the kit latch's weakest node and with the bit's own X in the same slice. It confirms the case: in the unaddressed word m upsets the whole word at 12.9 fC (typical) and 9.7 fC (slow) at depth 2, about the charge of the bit's X. The rows strike_word_kit and strike_word_bit fail and stand in signoff/pending with their figures. Hardening the periphery is left to the next change, and the design is not changed here.
+     - signoff's benches array_strike_d2 and array_strike_d4 in ``make test``, ``make array-strike`` (the slice against the whole extracted array), ``tests/test_strike.py``, and the study guide's section Array strike.
    * - A4
      - The decoders give an active-high read select, but TE_B of sg13g2_ebufn_2 is active low. Through a kit buffer the kit-cell array disables the selected word and enables the other seven, which fight on every bit line. The area bench alone would never see it.
      - low
@@ -242,3 +247,28 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - medium
      - Tests were written at each part's own level. The check points are built from a small library whose tables are planes, and the check is run with its trials stood in for. The skew deck's stimulus and the guard deck's D are read back, the stage sum of made waveforms is checked by hand, rows that touch or overlap by one unit are tried in both orders, array timing is given a capture path without each of its five borrowing figures in turn, and the floor is tried just either side. Each pytest.approx in the tests whose expected value is under 1e-9 now gives its absolute tolerance or compares in fC or ps. Each change, applied alone to a copy of the project, failed at least one of these tests.
      - ``tests/test_constraints.py``, ``tests/test_array_skew.py``, ``tests/test_guard.py``, ``tests/test_array_area.py``, ``tests/test_array_timing.py`` and ``tests/test_qcrit.py``.
+   * - H1
+     - The bench as planned struck only unaddressed words. In the addressed word (EN high, D differing from every stored bit), a strike that pulls one clock-gate latch node low between the rising edge and the opening of W keeps W shut, and the word keeps old data that the user's code accepts as valid. EN of the addressed word is held high only by the four series pMOS of sg13g2_nor4_1.
+     - high
+     - The bench strikes the addressed word too, and a blocked or cut write counts as corruption. It finds the weakest strike of the whole slice there: m of the addressed word 20 ps before CLK rises blocks the write at 8.2 fC (typical) and 6.6 fC (slow), and EN pulled low 140 ps before the edge at 19.1 fC (typical, depth 2).
+     - signoff's benches array_strike_d2 and array_strike_d4 at both corners, and ``tests/test_strike.py`` (each word judged against what it must hold).
+   * - H4
+     - A strike fixed at 0.15 ns before the edge misses the most sensitive time for EN and the latch nodes, and can overstate the figure up to about twice.
+     - medium
+     - For EN and the clock gate's latch nodes the bench strikes at every 20 ps from 0.3 ns before CLK rises to the opening of W, and prints the least charge with its time. In the run of commit fcb2f93 the most sensitive times lie from 260 ps before the edge to 100 ps after it, and m of the addressed word, the weakest strike of every slice, is most sensitive 20 ps before it.
+     - signoff's benches array_strike_d2 and array_strike_d4, and ``tests/test_strike.py`` (the most sensitive time picked in either order, the times of the window, a search that holds at the limit printed at the limit).
+   * - H5
+     - The budgets did not add up: a strike bench with about 29 nets, three times, both depths and corners came to about 1,280 runs, about 24 minutes on 8 cores, on a signoff stage already at its line.
+     - high
+     - Two bits are simulated with the other six as extracted load, the word is judged at the next rising edge, 2.5 ns into a run, the late strike starts from the early figure, the window strikes each time once below the least charge found so far, and the kit-cell word runs outside signoff. In the clean-clone ``.ci/run`` of commit fcb2f93 the four runs of the two benches made 618 to 683 strike runs each, in 150 to 321 s side by side with the rest of the stage, and the signoff stage took 806 s, inside its 900 s line, against 399 s in the clean-clone run of commit 5726167 before the benches. That is more than the 4 minutes that the bench was given: the stage is bound by its processor time, and the two benches add about 2,600 runs of 0.8 s. The window's 28 strike times at least once each, the kit latch's own search in each bench, and the 1% resolution are what remain of that time, and none of them was cut.
+     - The stage times that ``.ci/run`` prints.
+   * - 43
+     - The decks of the guard-delay, critical-charge and strike benches never set ngspice's thread count, so ngspice evaluated the devices in two threads. A run of the strike slice took 0.65 s alone and 0.67 s four at a time, but 10 to 21 s each eight at a time, in the process pool of one run per core.
+     - high
+     - Every deck of those benches sets ``num_threads=1``, as the characteriser's and the array benches' decks did. Eight runs at once then took 1.0 s.
+     - ``tests/test_strike.py`` (the models of a corner and signoff's header both come with one thread, and the decks of the slice and of the critical-charge bench carry it), and each bench's own count of runs and seconds.
+   * - 44
+     - The kit-cell word slice set the kit latch's output Q alone at the start, as it does for the exlatch bit, where Q_N is the storage node. In sg13g2_dlhq_1, Q is driven from qint_b, so the operating point put qint where it settled and both bits ended at 0 in the run without a strike.
+     - medium
+     - The slice sets qint and qint_b of each kit latch beside Q. The bench stops when the run without a strike does not end with the word's data.
+     - ``make kit-word``, whose run without a strike must keep the word.

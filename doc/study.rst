@@ -94,6 +94,28 @@ depth 4       5.850 um               at least 1.5 um
 
 In both bits the nearest pieces are the pMOS drain on Y at the left end of the cell and the pMOS drain on YD at the right end, which face each other along the row.
 
+Array strike
+------------
+
+An array is only as hard as its word periphery. The array strike bench (``python -m exlatch.study.strike --array ARRAY``, signoff's benches array_strike_d2 and array_strike_d4) strikes one node at a time in a word slice of the routed register file, with the pulse and the 1% resolution of the critical-charge bench, and searches the least charge that corrupts the word.
+
+The slice is built from the extracted cells of one word row: sg13g2_nor4_1 as the decoder gate that gives EN, exl_wcgate_1, exl_wldrv_1, two bits, each with its exl_rdrv_1 held off, and the wiring of the routed array. For every word of the array's extraction, the bench takes the total capacitance of EN, GCLK, W, W_N and the two bits' Q_N nets and subtracts the capacitance that the extractions of the cells on each net already give their pins, and the word whose W and W_N carry the least wire is sliced. The six bits that are not simulated load W and W_N with six times the charge that one extracted bit draws on each line as the lines open, over the supply. In the run named below, this gives word 5 of the depth-2 array, with 25.2 fF of wire on W and 23.9 fF on W_N and 2.0 fF and 1.9 fF of pin load for each bit not simulated, and word 6 of the depth-4 array, with 26.6 fF and 24.3 fF of wire.
+
+CLK rises at 0.5 ns and falls at 1.5 ns. Bit 0 holds 0 and bit 1 holds 1, each with D at the opposite value, and the word is judged at the next rising edge, 2.5 ns. In the unaddressed word one address input of the decoder is high, so EN is low and the word must keep its data. In the addressed word all four are low, so EN is high and the word must take D, and a write that a strike blocks or cuts short counts as corruption, as does any bit that ends on the wrong side of half the supply. The strike pulls charge out of a node that is high at that moment in a run without a strike, and pushes it into one that is low. That run must end with the word's data, or the bench stops. Every inner net of the clock gate and the driver is struck, and GCLK, W, W_N and EN, in both words, early in the high phase (0.1 ns after W opens) and late (0.3 ns before CLK falls). EN and the clock gate's latch nodes are also struck at every 20 ps from 0.3 ns before CLK rises to W's opening, and the window's figure is the least over those times, printed with its time from the clock edge. The bits' own X is struck late in the high phase of the unaddressed word. The kit latch's weakest node comes from the critical-charge bench's search of sg13g2_dlhq_1 at the same corner.
+
+Each node and word is one search in a process pool. The early strike gets the critical-charge bench's search from a bracket, and the late strike starts from the early figure, widening in steps of 1%, 2%, 4% and so on, so an equal figure costs two runs. In the window, the middle time gets the full search, and every other time, from the middle outwards, is struck once just below the least charge found so far: a time that holds there cannot undercut the figure by more than the 1% resolution, and one that corrupts is searched on down from there. A window figure can therefore sit up to 1% above the least over its times. The bench prints one figure per node, word and time, the window's time, the wiring and the pin loads, weakest_word_ratio (the least charge of any periphery search over the kit latch's weakest node) and word_over_bit (the same charge over the weakest X in the slice), and its count of runs and seconds.
+
+The tables below were written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit fcb2f93, and the kit-cell word from ``make kit-word`` on the same build. The kit-cell word is the same slice of sg13g2_lgcp_1, sg13g2_buf_2 as the driver of W, sg13g2_dlhq_1 with its storage nodes qint and qint_b set at the start, and sg13g2_ebufn_2, wired as the kit-cell array routes word 7, struck at the typical corner outside signoff. A blank cell is a time at which that node is not struck, and 200 fC is the search limit, where the word held.
+
+.. include:: strike.rst
+
+Every word fails both rows. The weakest strike is the same in both depths and corners: the clock gate's latch node m of the addressed word, 20 ps before CLK rises. While CLK is low the latch is open and m follows EN. A strike that pulls m low just before the edge is caught as the latch closes, GCLK stays low, and W never opens, so the whole word keeps its old data, which the user's code accepts. It takes 8.2 fC at the typical corner and 6.6 fC at the slow one, under the kit latch's weakest node and well under the bit's own X. In the unaddressed word, m and its feedback node fp upset the whole word at 12.9 to 13.6 fC at the typical corner and 9.7 to 10.1 fC at the slow one, about the charge of the bit's X, which the ratio of 2.0 asks to double. The kit-cell word is no harder: its clock gate's latch node net1 blocks the write at 8.1 fC. The specification's rows strike_word_kit_d2, strike_word_kit_d4, strike_word_bit_d2 and strike_word_bit_d4 therefore stand in signoff/pending with their figures until the word periphery is hardened. The design is not changed here.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+The slice stands in for the array, so ``make test`` checks it at one point against the whole extracted depth-2 array (``python -m exlatch.study.strike_array exlatch_array_d2``). The slice's early search on m of the unaddressed word gives a least charge. The array is then run twice, in parallel, at 3% below and 3% above that charge, with m of the sliced word brought out as a port and struck at the same time in the second cycle: the first cycle loads the data flip-flops, the second writes the word next to it with D the opposite of the struck word's alternate bits, and every other word holds 0. The check fails unless the struck word is kept below and corrupted above, so a slice that is a factor of two off in either direction fails it. In ``make test`` of the same run, the slice gave 13.030 fC, and the array kept the word at 12.639 fC and lost it at 13.421 fC.
+
 Hand checks
 -----------
 
