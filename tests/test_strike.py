@@ -376,3 +376,40 @@ def test_every_deck_runs_one_thread():
     target = qcrit.Target("resistor_node", bit, "D", "GATE", None, "Q", False, ("Q",), values=(1,))
     kit = qcrit.deck_text(signoff, target, bit, 1, "Q", True, 10.0, "", ["v(Q)"])
     assert "set num_threads=1" in kit[kit.index(".control"):].splitlines()
+
+
+def test_whole_array_deck_writes_the_neighbour_and_sets_the_struck_word(tmp_path):
+    from exlatch.characterise.corners import Corner, kit_root
+    from exlatch.characterise.ngspice import subckt_ports
+    netlist = CASES / "array_bits.spice"
+    trial = strike_array.Trial(netlist, "exlatch_array_d2", Corner("typ_1p20V_25C", "tt", 1.2, 25), 5, 2.845e-9,
+                               True, 13.0, tmp_path)
+    text = strike_array.deck(trial, subckt_ports(netlist, "exlatch_array_d2"), kit_root())
+    lines = text.splitlines()
+    # word 4 is written, so WA = 4, and D is the complement of the struck word's alternate bits
+    assert "v_wa_0 wa_0 0 0" in lines and "v_wa_1 wa_1 0 0" in lines and "v_wa_2 wa_2 0 1.2" in lines
+    assert "v_d_0 d_0 0 1.2" in lines and "v_d_1 d_1 0 0" in lines
+    assert ".ic v(xarray.xword5_bit1_x)=1.2" in lines and ".ic v(xarray.xword5_bit0_x)=0" in lines
+    assert ".ic v(xarray.xword4_bit1_x)=0" in lines
+    strike_line = next(line for line in lines if line.startswith("istrike"))
+    assert strike_line.startswith("istrike struck 0 pwl(0 0 2.845000e-09 ")
+    assert "v(xarray.stored_n5_0) v(xarray.stored_n5_1)" in text
+
+
+def test_whole_array_deck_needs_the_struck_word(tmp_path):
+    from exlatch.characterise.corners import Corner, kit_root
+    from exlatch.characterise.ngspice import subckt_ports
+    netlist = CASES / "array_bits.spice"
+    trial = strike_array.Trial(netlist, "exlatch_array_d2", Corner("typ_1p20V_25C", "tt", 1.2, 25), 3, 2.845e-9,
+                               True, 13.0, tmp_path)
+    with pytest.raises(strike_array.ArrayCheckError, match="no bits of word 3"):
+        strike_array.deck(trial, subckt_ports(netlist, "exlatch_array_d2"), kit_root())
+
+
+@pytest.mark.parametrize("q0, q1, kept", [(1.2, 0.0, True), (0.0, 0.0, False), (1.2, 1.2, False)])
+def test_whole_array_word_kept_or_lost(tmp_path, q0, q1, kept):
+    # stored_n holds the complement: bit 0 holds 0, so its stored_n is high
+    path = tmp_path / "array.txt"
+    path.write_text(f"time v(xarray.stored_n5_0) v(xarray.stored_n5_1)\n0 1.2 0\n4.5e-9 {q0} {q1}\n")
+    wave = measure.read_wrdata(path, "made-up")
+    assert strike_array.kept(wave, 5, 2, 1.2) == kept

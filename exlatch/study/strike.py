@@ -39,6 +39,10 @@ SIMULATED = 2
 WORDS = ("unaddressed", "addressed")
 ESTIMATE_FC = 15.0
 
+# the bench's pool runs one ngspice per core beside signoff's long single-threaded checks, which it
+# would otherwise starve; at a lower priority it takes the cores that they leave
+NICENESS = 10
+
 # charge into one line pin while W opens, for the bits that the slice does not simulate
 LOAD_START = 0.2 * NS
 LOAD_STOP = 1.0 * NS
@@ -733,6 +737,7 @@ def main(argv=None) -> int:
     def report(line: str) -> None:
         print(line, flush=True)
 
+    os.nice(NICENESS)
     try:
         kind = kind_of(arguments.array)
         names = [*cells_of(kind), arguments.array]
