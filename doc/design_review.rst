@@ -260,7 +260,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - H5
      - The budgets did not add up: a strike bench with about 29 nets, three times, both depths and corners came to about 1,280 runs, about 24 minutes on 8 cores, on a signoff stage already at its line.
      - high
-     - Two bits are simulated with the other six as extracted load, the word is judged at the next rising edge, 2.5 ns into a run, the late strike starts from the early figure, the window strikes each time once below the least charge found so far, and the kit-cell word runs outside signoff. In the clean-clone ``.ci/run`` of commit fcb2f93 the four runs of the two benches made 618 to 683 strike runs each, in 150 to 321 s side by side with the rest of the stage. The signoff stage took 806 s there, 869 s in the run of commit 3fa7394, and 837 s in the run of commit 79cb2a7, where the bench runs at a lower priority. That is inside its 900 s line, but the clean-clone runs of the previous changes took 373 to 625 s, so the two benches add more than the 4 minutes they were given. The stage is bound by processor time: the logic check's long runs took 745 to 794 s beside the benches, against 490 to 523 s before, even where they held their cores at the lower priority. The window's 28 strike times at least once each, the kit latch's own search in each bench, and the 1% resolution are what remain of the benches' time, and none of them was cut.
+     - Two bits are simulated with the other six as extracted load, the word is judged at the next rising edge, 2.5 ns into a run, the late strike starts from the early figure, the window strikes each time once below the least charge found so far, and the kit-cell word runs outside signoff. In the clean-clone ``.ci/run`` of commit fcb2f93 the four runs of the two benches made 618 to 683 strike runs each, in 150 to 321 s side by side with the rest of the stage. The signoff stage took 806 s there, 869 s in the run of commit 3fa7394, and 837 s in the run of commit 79cb2a7, where the bench ran at a lower priority. Two later runs took 928 s (the lower priority again) and 1,148 s (a 20 ps time step), on a host on which every other stage also ran 20% to 50% slower. The lower priority made the spec check the stage's last check and was dropped. The 20 ps step moved the late figures at the slow corner by up to 5% and was dropped too. The first three runs are inside the stage's 900 s line and the last two are not, and the clean-clone runs of the previous changes took 373 to 625 s, so the two benches add more than the 4 minutes they were given and leave the stage at its line. The stage is bound by processor time: the logic check's long runs took 745 to 794 s beside the benches in the first three runs, against 490 to 523 s before, even where they held their cores at the lower priority. The window's 28 strike times at least once each, the kit latch's own search in each bench, and the 1% resolution are what remain of the benches' time, and none of them was cut.
      - The stage times that ``.ci/run`` prints.
    * - 43
      - The decks of the guard-delay, critical-charge and strike benches never set ngspice's thread count, so ngspice evaluated the devices in two threads. A run of the strike slice took 0.65 s alone and 0.67 s four at a time, but 10 to 21 s each eight at a time, in the process pool of one run per core.

@@ -101,7 +101,7 @@ An array is only as hard as its word periphery. The array strike bench (``python
 
 The slice is built from the extracted cells of one word row: sg13g2_nor4_1 as the decoder gate that gives EN, exl_wcgate_1, exl_wldrv_1, two bits, each with its exl_rdrv_1 held off, and the wiring of the routed array. For every word of the array's extraction, the bench takes the total capacitance of EN, GCLK, W, W_N and the two bits' Q_N nets and subtracts the capacitance that the extractions of the cells on each net already give their pins, and the word whose W and W_N carry the least wire is sliced. The six bits that are not simulated load W and W_N with six times the charge that one extracted bit draws on each line as the lines open, over the supply. In the run named below, this gives word 5 of the depth-2 array, with 25.2 fF of wire on W and 23.9 fF on W_N and 2.0 fF and 1.9 fF of pin load for each bit not simulated, and word 6 of the depth-4 array, with 26.6 fF and 24.3 fF of wire.
 
-CLK rises at 0.5 ns and falls at 1.5 ns. Bit 0 holds 0 and bit 1 holds 1, each with D at the opposite value, and the word is judged at the next rising edge, 2.5 ns. In the unaddressed word one address input of the decoder is high, so EN is low and the word must keep its data. In the addressed word all four are low, so EN is high and the word must take D, and a write that a strike blocks or cuts short counts as corruption, as does any bit that ends on the wrong side of half the supply. The strike pulls charge out of a node that is high at that moment in a run without a strike, and pushes it into one that is low. That run must end with the word's data, or the bench stops. Every inner net of the clock gate and the driver is struck, and GCLK, W, W_N and EN, in both words, early in the high phase (0.1 ns after W opens) and late (0.3 ns before CLK falls). EN and the clock gate's latch nodes are also struck at every 20 ps from 0.3 ns before CLK rises to W's opening, and the window's figure is the least over those times, printed with its time from the clock edge. The bits' own X is struck late in the high phase of the unaddressed word. The kit latch's weakest node comes from the critical-charge bench's search of sg13g2_dlhq_1 at the same corner.
+CLK rises at 0.5 ns and falls at 1.5 ns, and each run takes a time step of at most 10 ps, as the critical-charge bench does. Bit 0 holds 0 and bit 1 holds 1, each with D at the opposite value, and the word is judged at the next rising edge, 2.5 ns. In the unaddressed word one address input of the decoder is high, so EN is low and the word must keep its data. In the addressed word all four are low, so EN is high and the word must take D, and a write that a strike blocks or cuts short counts as corruption, as does any bit that ends on the wrong side of half the supply. The strike pulls charge out of a node that is high at that moment in a run without a strike, and pushes it into one that is low. That run must end with the word's data, or the bench stops. Every inner net of the clock gate and the driver is struck, and GCLK, W, W_N and EN, in both words, early in the high phase (0.1 ns after W opens) and late (0.3 ns before CLK falls). EN and the clock gate's latch nodes are also struck at every 20 ps from 0.3 ns before CLK rises to W's opening, and the window's figure is the least over those times, printed with its time from the clock edge. The bits' own X is struck late in the high phase of the unaddressed word. The kit latch's weakest node comes from the critical-charge bench's search of sg13g2_dlhq_1 at the same corner.
 
 Each node and word is one search in a process pool. The early strike gets the critical-charge bench's search from a bracket, and the late strike starts from the early figure, widening in steps of 1%, 2%, 4% and so on, so an equal figure costs two runs. In the window, the middle time gets the full search, and every other time, from the middle outwards, is struck once just below the least charge found so far: a time that holds there cannot undercut the figure by more than the 1% resolution, and one that corrupts is searched on down from there. A window figure can therefore sit up to 1% above the least over its times. The bench prints one figure per node, word and time, the window's time, the wiring and the pin loads, weakest_word_ratio (the least charge of any periphery search over the kit latch's weakest node) and word_over_bit (the same charge over the weakest X in the slice), and its count of runs and seconds.
 

@@ -25,9 +25,7 @@ HIGH_PHASE = 1.0 * NS
 PERIOD = 2.0 * NS
 CLOCK_EDGE = 50 * PS
 STOP = CLOCK_RISES + PERIOD
-# the bit bench takes 10 ps; on the depth-2 slice at the typical corner, 20 ps moved no charge by more
-# than 0.6% and one window time by one step
-MAX_STEP = 20 * PS
+MAX_STEP = 10 * PS
 
 # strike times: a sweep before the edge up to the opening of W, then early and late in the high phase
 WINDOW_BEFORE = 0.3 * NS
