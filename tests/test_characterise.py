@@ -618,3 +618,11 @@ def test_disable_delay_against_a_dc_sweep(tmp_path):
               f"DC sweep {swept_transition / NS * 1000:.2f} ps (OE from {ninetieth:.4f} V)")
         assert transient / PS == pytest.approx(swept / PS, rel=0.1, abs=0.01)
         assert transition / PS == pytest.approx(swept_transition / PS, rel=0.1, abs=0.01)
+
+
+def test_corner_by_name():
+    from exlatch.characterise.corners import corner_named
+    limits = Path("signoff/exlatch.limits.toml")
+    assert corner_named(limits, "slow_1p08V_125C").vdd == pytest.approx(1.08)
+    with pytest.raises(CornerError, match="has no corner typ_1p08V_25C"):
+        corner_named(limits, "typ_1p08V_25C")

@@ -12,7 +12,7 @@ from exlatch.array.register_file import PATTERNS
 from exlatch.array.skew import node
 from exlatch.array.timing import INPUT_SLEW_NS, Q_LOAD_PF
 from exlatch.characterise import measure
-from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
+from exlatch.characterise.corners import Corner, CornerError, corner_named, kit_root, model_lines, osdi_lines
 from exlatch.characterise.ngspice import RunError, run_text, subckt_ports
 
 # Q load and RA slew of the static timing. The slew is taken between 20% and 80% of the swing,
@@ -233,14 +233,12 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        corners = {corner.name: corner for corner in read_corners(arguments.limits)}
-        if arguments.corner not in corners:
-            raise CornerError(f"{arguments.limits} has no corner {arguments.corner}")
+        corner = corner_named(arguments.limits, arguments.corner)
         read = Read(arguments.bit, not arguments.fall)
         folder = arguments.work / arguments.array / arguments.corner
         print(f"read_edge: running {folder}", flush=True)
         found = run_edge(arguments.extracted / f"{arguments.array}.spice", arguments.array,
-                         corners[arguments.corner], folder, read, arguments.load, arguments.slew)
+                         corner, folder, read, arguments.load, arguments.slew)
     except (CornerError, RunError, ReadEdgeError, measure.MeasureError) as error:
         print(f"exlatch.array.read_edge: {error}", file=sys.stderr)
         return 1

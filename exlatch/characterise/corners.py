@@ -51,6 +51,14 @@ def read_corners(limits: Path) -> list[Corner]:
     return corners
 
 
+def corner_named(limits: Path, name: str) -> Corner:
+    """The corner of that name in the specification's limits."""
+    for corner in read_corners(limits):
+        if corner.name == name:
+            return corner
+    raise CornerError(f"{limits} has no corner {name}")
+
+
 def kit_root() -> Path:
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
     if not root.is_dir():

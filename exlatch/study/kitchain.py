@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.characterise import measure
-from exlatch.characterise.corners import Corner, CornerError, kit_root, read_corners
+from exlatch.characterise.corners import Corner, CornerError, corner_named, kit_root
 from exlatch.characterise.ngspice import RunError, subckt_ports
 from exlatch.liberty_tables import Liberty, LibertyError, word
 from exlatch.study import guard
@@ -126,10 +126,7 @@ def measure_chain(simulator: guard.Simulator, netlist: Path, folder: Path) -> gu
 
 
 def typical_corner(limits: Path = LIMITS) -> Corner:
-    for corner in read_corners(limits):
-        if corner.name == CORNER:
-            return corner
-    raise CornerError(f"{limits} has no corner {CORNER}")
+    return corner_named(limits, CORNER)
 
 
 def kit_liberty() -> Path:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from exlatch.array.skew import node
 from exlatch.characterise import measure
-from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
+from exlatch.characterise.corners import Corner, CornerError, corner_named, kit_root, model_lines, osdi_lines
 from exlatch.characterise.ngspice import RunError, run_text, subckt_ports
 from exlatch.study import qcrit, strike
 from exlatch.study.guard import Simulator, with_ports
@@ -148,10 +148,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        corners = {corner.name: corner for corner in read_corners(arguments.limits)}
-        if arguments.corner not in corners:
-            raise CornerError(f"{arguments.limits} has no corner {arguments.corner}")
-        corner = corners[arguments.corner]
+        corner = corner_named(arguments.limits, arguments.corner)
         kind = strike.kind_of(arguments.array)
         names = [*strike.cells_of(kind), arguments.array]
         netlists = {name: arguments.extracted / f"{name}.spice" for name in names}
