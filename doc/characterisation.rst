@@ -127,7 +127,11 @@ Related pin (ns)   Constrained pin (ns)  Stands for
 0.35               0.075                 a slow clock against fast data
 =================  ====================  ====================================================
 
-The pulse widths are tried near each of the three related-pin slews, once for writing 0 and once for writing 1. A point passes when the cell works there by the criterion above. A point that fails makes ``make test`` fail, unless it is listed in signoff/pending as ``between:CELL/CORNER/TIMING_TYPE/TABLE/PIN/near_SLEWS`` with its figures. A listed point that passes fails the check too, so that the list stays true. All 108 points passed in the ``.ci/run`` of commit 1c28097.
+The pulse widths are tried near each of the three related-pin slews, once for writing 0 and once for writing 1.
+
+Q_N of a bit is its storage node, so the load on Q_N is part of every capture. Each point of a bit is therefore tried a second time with Q_N at the largest load that the library allows on it, its max_capacitance, and never at less than the capacitance of the read driver's A pin plus 3 fF of wire. The extraction of the routed arrays puts 0.7 to 2.7 fF of wire between a bit and its read driver. With that load the check also tries each setup, hold and pulse-width table at its own entry for the fastest slews on both pins, where the write is shortest.
+
+A point passes when the cell works there by the criterion above. A point that fails makes ``make test`` fail, unless it is listed in signoff/pending as ``between:CELL/CORNER/TIMING_TYPE/TABLE/PIN/near_SLEWS`` (``at_SLEWS`` for a table entry) with its figures, and a loaded point's key ends in ``/Q_N_LOADpF``. A listed point that passes fails the check too, so that the list stays true.
 
 Known weaknesses
 ~~~~~~~~~~~~~~~~

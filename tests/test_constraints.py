@@ -399,10 +399,40 @@ PLANES = {
 PAIRS = [(0.035, 0.035), (0.075, 0.075), (0.075, 0.3), (0.3, 0.075)]
 
 
+# Q_N of the case library allows 7 fF, less than the read driver's A of 5.9 fF and 3 fF of wire
+CASE_LOAD = ("Q_N", 0.0089)
+
+
 def test_check_points_of_a_bit_by_hand():
-    points = between.constraint_points(Liberty(LIBRARY_CASE), "typ_1p20V_25C", "exl_gglatch_d2_1")
-    for point in points:
+    found = between.constraint_points(Liberty(LIBRARY_CASE), "typ_1p20V_25C", "exl_gglatch_d2_1")
+    for point in found:
         print(f"{point.where()}: {point.value * 1000:.2f} ps")
+    points = [point for point in found if not point.load]
+    loaded = [point for point in found if point.load and not point.fastest]
+    fastest = [point for point in found if point.fastest]
+    assert len(found) == len(points) + len(loaded) + len(fastest)
+
+    # the loaded points are the light ones again, with Q_N at the check load
+    assert [(point.timing_type, point.table, point.slews, point.value) for point in loaded] == \
+        [(point.timing_type, point.table, point.slews, point.value) for point in points]
+    assert all(point.load[0] == "Q_N" and point.load[1] == pytest.approx(CASE_LOAD[1]) for point in loaded)
+    assert all(point.load_farads == pytest.approx(CASE_LOAD[1] * 1e-12) for point in loaded)
+    assert all(point.load_farads == runs.LIGHT_LOAD for point in points)
+
+    # each table's own entry at its fastest slews, 0.02 ns in the case library
+    assert sorted((point.timing_type, point.table) for point in fastest) == sorted(
+        [(kind, table) for kind in ("setup_falling", "hold_falling") for table in ("rise_constraint", "fall_constraint")]
+        + [("min_pulse_width", "rise_constraint")])
+    for point in fastest:
+        assert point.load == loaded[0].load
+        if point.window is None:
+            assert point.slews == (0.02, 0.02) and point.value == pytest.approx(0.15 + 0.5 * 0.02, abs=1e-9)
+            continue
+        low, related, constrained = PLANES[(point.cell, point.timing_type, point.table)]
+        assert point.slews == (0.02, 0.02)
+        assert point.value == pytest.approx(low + (related + constrained) * 0.02, abs=1e-9)
+    assert fastest[0].key == ("between:exl_gglatch_d2_1/typ_1p20V_25C/setup_falling/rise_constraint/D/"
+                              "at_0.02_0.02/Q_N_0.0089pF")
 
     # setup and hold to W falling, for each data edge, at each pair of slews
     races = [point for point in points if point.window is not None]
@@ -423,6 +453,58 @@ def test_check_points_of_a_bit_by_hand():
     assert [point.value for point in widths] == pytest.approx([0.15 + 0.5 * 0.035, 0.15 + 0.5 * 0.075, 0.15 + 0.5 * 0.3],
                                                               abs=1e-9)
     assert all([pulse.name for pulse in point.pulses] == ["pulse_W_writes_0", "pulse_W_writes_1"] for point in widths)
+
+
+def case_with(tmp_path: Path, old: str, new: str) -> Liberty:
+    path = tmp_path / "case.lib"
+    text = LIBRARY_CASE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return Liberty(path)
+
+
+@pytest.mark.parametrize("most, load", [(0.007, 0.0089), (0.012, 0.012), (0.00889, 0.0089), (0.00891, 0.00891)])
+def test_check_load_is_the_larger_of_the_library_and_one_read_driver(tmp_path, most, load):
+    liberty = case_with(tmp_path, "max_capacitance : 0.007;", f"max_capacitance : {most};")
+    found = between.storage_load(liberty, "exl_gglatch_d2_1", "Q_N")
+    print(f"max_capacitance {most} pF, read driver and wire 0.0089 pF: check load {found:.6g} pF")
+    assert found == pytest.approx(load, abs=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      max_capacitance : 0.007;\n", "", "max_capacitance is missing"),
+    ("max_capacitance : 0.007;", "max_capacitance : big;", "max_capacitance is not a number"),
+    ("max_capacitance : 0.007;", "max_capacitance : 0;", "must both be positive"),
+    ("cell (exl_rdrv_1)", "cell (exl_rdrv_2)", "cell exl_rdrv_1: pin A: the cell is missing"),
+])
+def test_check_load_needs_both_figures(tmp_path, old, new, message):
+    liberty = case_with(tmp_path, old, new)
+    with pytest.raises(between.BetweenError, match=message) as error:
+        between.constraint_points(liberty, "typ_1p20V_25C", "exl_gglatch_d2_1")
+    print(error.value)
+
+
+def test_points_are_tried_at_their_load(monkeypatch):
+    tried = []
+
+    def race_at(setup, window, side, limit, related, constrained, name, load):
+        tried.append((name, load))
+        return checked(True, delay=101 * PS)
+
+    def pulse_at(setup, pulse, width, slew, name, load):
+        tried.append((name, load))
+        return checked(True, delay=101 * PS)
+
+    monkeypatch.setattr(runs, "race_at", race_at)
+    monkeypatch.setattr(runs, "pulse_at", pulse_at)
+    points = between.constraint_points(Liberty(LIBRARY_CASE), "typ_1p20V_25C", "exl_gglatch_d2_1")
+    for point in points:
+        between.try_point(point, None)
+    print("\n".join(f"{name}: {load * 1e15:.1f} fF" for name, load in tried))
+    assert len({name for name, _ in tried}) == len(tried)
+    loads = sorted({round(load * 1e15, 6) for _, load in tried})
+    assert loads == [round(runs.LIGHT_LOAD * 1e15, 6), 8.9]
+    assert ("window_D_rise_setup_at_0.02_0.02_0.0089pF", pytest.approx(8.9e-15)) in tried
 
 
 def test_check_points_of_the_clock_gate_close_at_clk_rising():
@@ -496,8 +578,9 @@ def test_check_runs_every_point_of_the_library(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert status == 0
-    assert len(tried) == 2 * (19 + 16)
-    assert "between: 70 of 70 points pass or are listed" in printed
+    # the bit's points at the light and the check load and at its fastest slews, and the clock gate's
+    assert len(tried) == 2 * (19 + 19 + 5 + 16)
+    assert "between: 118 of 118 points pass or are listed" in printed
     key = "between:exl_gglatch_d2_1/typ_1p20V_25C/setup_falling/rise_constraint/D/near_0.075_0.35"
     assert f"{key} is {(0.1 + 0.2 * 0.075 + 0.4 * 0.3) * 1000:.2f} ps in the library" in printed
 

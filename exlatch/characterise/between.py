@@ -17,12 +17,20 @@ from exlatch.liberty_tables import Liberty, LibertyError
 from exlatch.pending import PendingError, listed_keys
 
 NS = 1e-9
+PF = 1e-12
 
 # each axis is checked at the middle of the table interval that holds a slew of the arrays: clock and enable slews of
 # 30 to 100 ps, and the captured data, which one flip-flop drives into a column of bits at about 0.35 ns
 NEAR_NS = ((0.03, 0.03), (0.075, 0.075), (0.075, 0.35), (0.35, 0.075))
 CELLS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_wcgate_1")
 PENDING_PREFIX = "between:"
+
+# A storage output's load is part of every capture, so the points of a cell with one are tried again with the most
+# that the library lets that output drive, and never with less than one read driver's A and its wire in the arrays
+# (0.7 to 2.7 fF beyond the two cells' own in the extraction of the routed arrays), at the points above and at the
+# fastest slews of each table.
+READ_DRIVER = ("exl_rdrv_1", "A")
+READ_WIRE_PF = 0.003
 
 
 class BetweenError(RuntimeError):
@@ -31,7 +39,8 @@ class BetweenError(RuntimeError):
 
 @dataclass(frozen=True)
 class Point:
-    """One constraint or pulse width, read from the library between its points, to be tried in ngspice."""
+    """One constraint or pulse width, read from the library between its points or at its fastest slews, to be tried in
+    ngspice."""
 
     corner: str
     cell: str
@@ -46,16 +55,27 @@ class Point:
     window: cells.Window | None = None
     side: int = 0
     pulses: tuple = ()
+    # the storage output and its load in pF, where it is not the characteriser's light load
+    load: tuple = ()
+    # the point is the table's own entry at its fastest slews
+    fastest: bool = False
 
     @property
     def key(self) -> str:
         near = "_".join(f"{slew:g}" for slew in self.near)
-        return f"{PENDING_PREFIX}{self.cell}/{self.corner}/{self.timing_type}/{self.table}/{self.pin}/near_{near}"
+        place = f"{'at' if self.fastest else 'near'}_{near}"
+        loaded = f"/{self.load[0]}_{self.load[1]:g}pF" if self.load else ""
+        return f"{PENDING_PREFIX}{self.cell}/{self.corner}/{self.timing_type}/{self.table}/{self.pin}/{place}{loaded}"
 
     def where(self) -> str:
         pins = (self.related, self.pin) if self.window is not None else (self.pin,)
         slews = ", ".join(f"{pin} {slew:.4g} ns" for pin, slew in zip(pins, self.slews))
-        return f"{self.cell} {self.corner} {self.timing_type} {self.table} of {self.pin} at {slews}"
+        loaded = f", {self.load[0]} {self.load[1]:g} pF" if self.load else ""
+        return f"{self.cell} {self.corner} {self.timing_type} {self.table} of {self.pin} at {slews}{loaded}"
+
+    @property
+    def load_farads(self) -> float:
+        return self.load[1] * PF if self.load else runs.LIGHT_LOAD
 
 
 def middle_near(index: list[float], near: float, where: str) -> float:
@@ -66,8 +86,21 @@ def middle_near(index: list[float], near: float, where: str) -> float:
     raise BetweenError(f"{where}: {near:g} ns lies outside the index ({', '.join(f'{value:g}' for value in index)})")
 
 
-def constraint_points(liberty: Liberty, corner: str, cell: str) -> list[Point]:
-    """Every setup and hold table of a cell, and its pulse width, at each check slew."""
+def storage_load(liberty: Liberty, cell: str, pin: str) -> float:
+    """Load in pF of a storage output in the check: its max_capacitance, or one read driver and its wire if more."""
+    try:
+        most = liberty.attribute(cell, "max_capacitance", pin)
+        reader = liberty.attribute(READ_DRIVER[0], "capacitance", READ_DRIVER[1])
+    except LibertyError as error:
+        raise BetweenError(str(error)) from None
+    if most <= 0 or reader <= 0:
+        raise BetweenError(f"{liberty.path}: {cell} {pin} max_capacitance {most:g} pF and {READ_DRIVER[0]} "
+                           f"{READ_DRIVER[1]} capacitance {reader:g} pF must both be positive")
+    return max(most, reader + READ_WIRE_PF)
+
+
+def table_points(liberty: Liberty, corner: str, cell: str, load: tuple = (), fastest: bool = False) -> list[Point]:
+    """Every setup and hold table of a cell, and its pulse width, at each check slew or at the fastest slews."""
     kind = cells.kind_of(cell)
     points = []
     for window in cells.windows(kind):
@@ -77,24 +110,35 @@ def constraint_points(liberty: Liberty, corner: str, cell: str) -> list[Point]:
             table = "rise_constraint" if race.data_rising else "fall_constraint"
             try:
                 indices, _, where = liberty.grid(cell, race.data, race.clock, timing_type, table, 2)
-                for near in NEAR_NS:
-                    slews = tuple(middle_near(index, slew, where) for index, slew in zip(indices, near))
+                for near in ((indices[0][0], indices[1][0]),) if fastest else NEAR_NS:
+                    slews = near if fastest else tuple(middle_near(index, slew, where)
+                                                       for index, slew in zip(indices, near))
                     value = liberty.interpolated(cell, race.data, race.clock, timing_type, table, slews)
                     points.append(Point(corner, cell, timing_type, table, race.data, race.clock, near, slews, value,
-                                        window, side))
+                                        window, side, load=load, fastest=fastest))
             except LibertyError as error:
                 raise BetweenError(str(error)) from None
     for clock in dict.fromkeys(pulse.clock for pulse in kind.pulses):
         pulses = tuple(pulse for pulse in kind.pulses if pulse.clock == clock)
         try:
             indices, _, where = liberty.grid(cell, clock, clock, "min_pulse_width", "rise_constraint", 1)
-            for near in sorted({(related,) for related, _ in NEAR_NS}):
-                slews = (middle_near(indices[0], near[0], where),)
+            nears = [(indices[0][0],)] if fastest else sorted({(related,) for related, _ in NEAR_NS})
+            for near in nears:
+                slews = near if fastest else (middle_near(indices[0], near[0], where),)
                 value = liberty.interpolated(cell, clock, clock, "min_pulse_width", "rise_constraint", slews)
                 points.append(Point(corner, cell, "min_pulse_width", "rise_constraint", clock, clock, near,
-                                    slews * 2, value, pulses=pulses))
+                                    slews * 2, value, pulses=pulses, load=load, fastest=fastest))
         except LibertyError as error:
             raise BetweenError(str(error)) from None
+    return points
+
+
+def constraint_points(liberty: Liberty, corner: str, cell: str) -> list[Point]:
+    """The points of a cell at the light load, and those of each storage output at its check load."""
+    points = table_points(liberty, corner, cell)
+    for output in cells.kind_of(cell).storage_outputs:
+        load = (output.pin, storage_load(liberty, cell, output.pin))
+        points += table_points(liberty, corner, cell, load) + table_points(liberty, corner, cell, load, fastest=True)
     return points
 
 
@@ -102,12 +146,14 @@ def try_point(point: Point, setup: runs.Setup) -> list[tuple[str, runs.Checked]]
     """Simulate a point at exactly its interpolated value; a width is tried with each pulse that it covers."""
     related, constrained = (slew * NS for slew in point.slews)
     value = point.value * NS
-    near = "_".join(f"{slew:g}" for slew in point.near)
+    load = point.load_farads
+    place = f"{'at' if point.fastest else 'near'}_{'_'.join(f'{slew:g}' for slew in point.near)}"
+    place += runs.load_label(load)
     if point.window is not None:
         side = ("setup", "hold")[point.side]
-        name = f"{point.window.name}_{side}_near_{near}"
-        return [(side, runs.race_at(setup, point.window, point.side, value, related, constrained, name))]
-    return [(pulse.name, runs.pulse_at(setup, pulse, value, related, f"{pulse.name}_near_{near}"))
+        name = f"{point.window.name}_{side}_{place}"
+        return [(side, runs.race_at(setup, point.window, point.side, value, related, constrained, name, load))]
+    return [(pulse.name, runs.pulse_at(setup, pulse, value, related, f"{pulse.name}_{place}", load))
             for pulse in point.pulses]
 
 

@@ -7,6 +7,10 @@ from dataclasses import dataclass, field
 
 Vector = dict[str, int]
 
+PF = 1e-12
+
+# greatest load of an output in pF, the kit's own for single-drive cells
+MAX_LOAD_PF = 0.3
 
 @dataclass(frozen=True)
 class Output:
@@ -14,6 +18,9 @@ class Output:
     function: str
     # condition under which the pin floats, for a three-state output
     three_state: str = ""
+    max_load_pf: float = MAX_LOAD_PF
+    # the output is the storage node, so its load is part of every capture
+    storage: bool = False
 
 
 @dataclass(frozen=True)
@@ -160,6 +167,10 @@ class Kind:
     def output_pins(self) -> tuple:
         return tuple(output.pin for output in self.outputs)
 
+    @property
+    def storage_outputs(self) -> tuple:
+        return tuple(output for output in self.outputs if output.storage)
+
     def start(self, arc: Arc) -> int:
         return 0 if arc.output_rising else 1
 
@@ -212,7 +223,7 @@ def latch() -> Kind:
         State("!D&!W&W_N&!Q_N", store_one),
         State("D&!W&W_N&!Q_N", (vector(1, 1), vector(1, 0))),
     )
-    return Kind("latch", ("D", "W", "W_N"), (Output("Q_N", "IQN"),), arcs, races, pulses, charges, states,
+    return Kind("latch", ("D", "W", "W_N"), (Output("Q_N", "IQN", storage=True),), arcs, races, pulses, charges, states,
                 quiet=(Charge(("W", "W_N"), (True, False), False, (vector(0, 1), vector(0, 0)), opens),
                        Charge(("W", "W_N"), (False, True), False, (vector(0, 1),), closes)),
                 pairs={"W_N": "W"})

@@ -260,14 +260,14 @@ def race_trial(window: Window, offset: float, related_slew: float, constrained_s
 class Trials:
     """Trials of one search in one ngspice session, each simulated once and read for every expectation."""
 
-    def __init__(self, setup: Setup, name: str, title: str, make, expectations: tuple, pins: tuple, start: float):
+    def __init__(self, setup: Setup, name: str, title: str, make, expectations: tuple, pins: tuple, start: float,
+                 load: float = LIGHT_LOAD):
         self.setup, self.make, self.expectations = setup, make, expectations
         self.run = f"{setup.folder.name}/{name}"
         self.seen = {}
         stimulus, _, stop = make(start)
         saves = [f"v({pin})" for pin in dict.fromkeys(pins)]
-        self.deck = setup.deck(title, stimulus, stop, expectations[0].pin, [LIGHT_LOAD], saves,
-                               max_step=TRIAL_MAX_STEP)
+        self.deck = setup.deck(title, stimulus, stop, expectations[0].pin, [load], saves, max_step=TRIAL_MAX_STEP)
         self.folder = setup.folder / name
         self.session = None
 
@@ -288,7 +288,13 @@ class Trials:
         return self.seen[offset]
 
 
-def window_trials(setup: Setup, window: Window, related_slew: float, constrained_slew: float, name: str):
+def load_label(load: float) -> str:
+    """Run-name suffix of a search on an output load other than the light one."""
+    return "" if load == LIGHT_LOAD else f"_{load / PF:.4g}pF"
+
+
+def window_trials(setup: Setup, window: Window, related_slew: float, constrained_slew: float, name: str,
+                  load: float = LIGHT_LOAD):
     """Trials of one data edge against the clock, and the data offset that is well clear of the clock."""
     reach = 0.5 * (ramp_of(related_slew) + ramp_of(constrained_slew)) + CLEAR
 
@@ -296,15 +302,16 @@ def window_trials(setup: Setup, window: Window, related_slew: float, constrained
         return race_trial(window, offset, related_slew, constrained_slew)
 
     trials = Trials(setup, name, window.name, make, (Expected.of_race(window.setup), Expected.of_race(window.hold)),
-                    (window.setup.pin, window.setup.data, window.setup.clock), -reach)
+                    (window.setup.pin, window.setup.data, window.setup.clock), -reach, load)
     return trials, reach
 
 
-def window_limits(setup: Setup, window: Window, related_slew: float, constrained_slew: float) -> tuple[float, float]:
-    """Setup and hold of one data edge, from one search whose trials serve both."""
-    name = f"{window.name}_{related_slew / NS:.4g}ns_{constrained_slew / NS:.4g}ns"
+def window_limits(setup: Setup, window: Window, related_slew: float, constrained_slew: float,
+                  load: float = LIGHT_LOAD) -> tuple[float, float]:
+    """Setup and hold of one data edge with one load on the output, from one search whose trials serve both."""
+    name = f"{window.name}_{related_slew / NS:.4g}ns_{constrained_slew / NS:.4g}ns{load_label(load)}"
     try:
-        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name)
+        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name, load)
         with trials:
             # reference delays with the data well clear, before the clock for setup and after it for hold
             references = [trials.look(offset)[index].delay for index, offset in ((0, -reach), (1, reach))]
@@ -329,10 +336,10 @@ class Checked:
 
 
 def race_at(setup: Setup, window: Window, side: int, limit: float, related_slew: float, constrained_slew: float,
-            name: str) -> Checked:
+            name: str, load: float = LIGHT_LOAD) -> Checked:
     """The setup (side 0) or hold (side 1) race of a data edge tried at exactly a stated limit."""
     try:
-        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name)
+        trials, reach = window_trials(setup, window, related_slew, constrained_slew, name, load)
         offset = -limit if side == 0 else limit
         with trials:
             reference = trials.look(-reach if side == 0 else reach)[side]
@@ -354,21 +361,22 @@ def pulse_trial(pulse: Pulse, width: float, slew: float):
     return stimulus, rise - 0.5 * ramp_of(slew), rise + width + 0.5 * ramp_of(slew) + SETTLE
 
 
-def pulse_trials(setup: Setup, pulse: Pulse, slew: float, name: str):
+def pulse_trials(setup: Setup, pulse: Pulse, slew: float, name: str, load: float = LIGHT_LOAD):
     """Trials of one pulse, and the width that is well clear of the shortest."""
     widest = ramp_of(slew) + CLEAR
 
     def make(width):
         return pulse_trial(pulse, width, slew)
 
-    return Trials(setup, name, pulse.name, make, (Expected.of_pulse(pulse),), (pulse.pin, pulse.clock), widest), widest
+    return (Trials(setup, name, pulse.name, make, (Expected.of_pulse(pulse),), (pulse.pin, pulse.clock), widest, load),
+            widest)
 
 
-def pulse_limit(setup: Setup, pulse: Pulse, slew: float) -> float:
-    """Least high pulse that writes the new value no later than the push-out allows."""
-    name = f"{pulse.name}_{slew / NS:.4g}ns"
+def pulse_limit(setup: Setup, pulse: Pulse, slew: float, load: float = LIGHT_LOAD) -> float:
+    """Least high pulse that writes the new value, with one load on the output, no later than the push-out allows."""
+    name = f"{pulse.name}_{slew / NS:.4g}ns{load_label(load)}"
     try:
-        trials, widest = pulse_trials(setup, pulse, slew, name)
+        trials, widest = pulse_trials(setup, pulse, slew, name, load)
         with trials:
             reference = trials.look(widest)[0].delay
 
@@ -380,10 +388,10 @@ def pulse_limit(setup: Setup, pulse: Pulse, slew: float) -> float:
         raise CharacteriseError(f"{setup.folder.name}/{name}: {error}") from None
 
 
-def pulse_at(setup: Setup, pulse: Pulse, width: float, slew: float, name: str) -> Checked:
+def pulse_at(setup: Setup, pulse: Pulse, width: float, slew: float, name: str, load: float = LIGHT_LOAD) -> Checked:
     """A pulse tried at exactly a stated width."""
     try:
-        trials, widest = pulse_trials(setup, pulse, slew, name)
+        trials, widest = pulse_trials(setup, pulse, slew, name, load)
         with trials:
             reference = trials.look(widest)[0]
             seen = trials.look(width)[0]

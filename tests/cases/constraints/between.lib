@@ -1,5 +1,6 @@
 /* Hand-written test library. Every constraint table is a plane a + b * related slew + c * constrained slew,
-   so a value read between its points is known by hand. */
+   so a value read between its points is known by hand. The bit's Q_N allows less load than one read driver's A
+   and its wire. */
 library (exlatch_test_between) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -66,6 +67,14 @@ library (exlatch_test_between) {
     }
     pin (Q_N) {
       direction : output;
+      max_capacitance : 0.007;
+    }
+  }
+  cell (exl_rdrv_1) {
+    area : 11.0;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0059;
     }
   }
   cell (exl_wcgate_1) {
