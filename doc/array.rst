@@ -87,7 +87,7 @@ WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the ad
 
 ``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench. The bench also reads back every word of the kit-cell array, and a copy of that netlist whose read selects go through sg13g2_buf_2 reads x on every word.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.84 ns (depth 2) and 0.82 ns (depth 4) at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.64 ns at depth 2 and 0.70 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.84 ns (depth 2) and 0.82 ns (depth 4) at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.68 ns at depth 2 and 0.74 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
 
 Read timing
 -----------
@@ -127,17 +127,17 @@ Core area per bit (um2)                  51.257    51.257    58.514    58.514   
 Ratio to the kit-cell array              0.8014    0.8014    0.9149    0.9149    1         1
 Read access, RA to Q (ns)                0.661     1.036     0.662     1.037     0.788     1.257
 CLK to Q, written and read at once (ns)  0.793     1.252     0.828     1.312     0.718     1.092
-Setup of WE (ns)                         0.595     0.913     0.583     0.894     0.397     0.617
+Setup of WE (ns)                         0.595     0.912     0.583     0.893     0.397     0.617
 Setup of WA (ns)                         0.548     0.842     0.535     0.822     0.347     0.541
 Setup of D (ns)                          0.116     0.195     0.116     0.195     0.117     0.196
-Least CLK high phase (ns)                0.402     0.638     0.439     0.696     0.226     0.368
+Least CLK high phase (ns)                0.429     0.679     0.468     0.741     0.226     0.368
 Energy of a write (pJ)                   1.217     0.981     1.258     1.014     1.552     1.249
 Energy of a read (pJ)                    0.398     0.319     0.408     0.328     0.523     0.412
 ======================================== ========= ========= ========= ========= ========= =========
 
-The three arrays side by side, from the clean-clone ``.ci/run`` of commit 243bf6c. The area figures are those of the bench ``array_area``, and the rest come from ``make array-timing`` in the same run.
+The three arrays side by side. The area figures are those of the bench ``array_area`` in the clean-clone ``.ci/run`` of commit af15d0c, and the rest come from ``make array-timing`` on the routed arrays of that run with the libraries in ``views/lib``.
 
-The exlatch arrays read about 0.13 ns (typical) to 0.22 ns (slow) sooner than the kit-cell array, and take 21% to 24% less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.7 to 1.9 times the kit-cell array's, because it contains the guard delay. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+The exlatch arrays read about 0.13 ns (typical) to 0.22 ns (slow) sooner than the kit-cell array, and take 21% to 24% less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.8 to 2.1 times the kit-cell array's, because it contains the guard delay and the bit's setup is stated for a loaded Q_N. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
 The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit 243bf6c, ngspice gave 590 to 687 ps on the eight Q edges and static timing came within 3.8% of each (600 to 661 ps). Static timing puts the rising Q edges 51.6 ps after the falling ones, where ngspice puts them 86.8 ps after, more than the 30 ps that the test allows, so that case is a listed miss (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 

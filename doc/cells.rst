@@ -6,7 +6,7 @@ Every cell is 3.78 um high on the kit's CoreSite (0.48 um by 3.78 um), so it abu
 Sizes
 -----
 
-The sizes below come from ``make test`` on commit fb3b00e, with the areas taken from the cell boundary as signoff's lvs check reports them. The drawn layouts that replaced the lclayout ones on commit bcb8e58 have the same sizes, as ``python -m exlatch.layout --all`` and signoff's lvs check reported on that commit. The clock gate and the two drivers were measured by signoff's lvs check in ``signoff run signoff/exlatch.toml --only drc,lvs,pex,lef,abutment,original`` on commit 508bb64. The read driver's row is that of its lclayout layout in the clean-clone ``.ci/run`` of commit 243bf6c, whose lvs check gave every other cell the size in the table. The last column names the kit cell that you would otherwise pick, with its area.
+The areas below are taken from the cell boundary, as signoff's lvs check reported them in the clean-clone ``.ci/run`` of commit af15d0c. The last column names the kit cell that you would otherwise pick, with its area.
 
 ================  ==============  ===========  ==========  ============  ==========================
 Cell              Size (um)       Area (um2)   Devices     Layout path   Kit cell beside it (um2)
@@ -104,13 +104,15 @@ W and W_N must be driven as a complementary pair. While W is high the bit follow
 Timing
 ------
 
-The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
+The bits are latches, transparent while W is high, and they store on the falling edge of W. Q_N is the complement of the stored value. Q_N is also the storage node, which the C-element reads when W falls, so its load is part of the capture. Q_N may therefore drive at most 0.01 pF (one read driver and its wire), and setup, hold and pulse width hold at any load up to that figure. The C-element has its own state table. The clock gate is an integrated clock gate, whose EN is checked against the rising edge of CLK. The read driver's Z floats while OE is low, and its enable and disable arcs run from OE. ``doc/characterisation.rst`` describes how every figure is measured. The Liberty libraries for both corners are committed in ``views/lib``, and the Verilog models in ``views/verilog`` take their path delays, setup, hold and pulse width from the typical library.
 
-The tables below were written by ``make datasheet`` from the libraries that ``exlatch characterise`` built from the extracted cells of commit 508bb64, which are equal to the ones in ``views/lib``. Their delay, capacitance, leakage and energy figures of the bits and the C-element are byte-equal to those of the libraries that ``.ci/run`` built in a clean clone of commit 0a992c2. The setup, hold and pulse-width rows were written again from the libraries that ``exlatch characterise`` built from the extracted cells of commit 5151665 with the push-out criterion of doc/characterisation.rst, which signoff's rebuilt check found equal to those that ``.ci/run`` built on commit 1c28097. Every other row came out unchanged. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Those rows were added later from the libraries in ``views/lib``, with no other row changed. The word-line driver's rows were written again after its redesign, from the libraries that ``exlatch characterise`` built from its new extracted layout on the working copy that became commit 480965e, in which every other cell's tables came out equal to the committed ones. signoff's rebuilt check found them equal to those that the clean-clone ``.ci/run`` of commit 480965e built. The read driver's rows were written again when it moved to its lclayout layout, from the libraries that ``exlatch characterise`` built on the working copy that became commit 243bf6c, in which every other cell's tables came out equal to the committed ones. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
+The tables below were written by ``make datasheet`` from the libraries in ``views/lib``, which signoff's rebuilt check compares with the libraries of every build. Delays are read at 0.0966 ns input slew and 0.0234 pF load, and those of the two drivers at the load that each is sized for, between the table points, as a timer reads them. A bit's delays at 0.0234 pF lie beyond the 0.01 pF that Q_N may drive and are given to set it beside the kit latch. The read driver's A to Z delay is also given at 0.055 pF, the bit line of the 8x8 array, which carries seven disabled read drivers, about 30 um of Metal2 and the Q port. Setup, hold and pulse width are read at 0.0186 ns on both pins, and setup and hold give the larger of a rising and a falling D. The same figures of sg13g2_dlhq_1 come from the kit's Liberty of the same corner, where GATE takes the place of W and Q that of Q_N, so its D to output delay does not invert. The kit latch has no W_N pin. The clock gate stands beside sg13g2_lgcp_1, whose GATE takes the place of EN. The word-line driver stands beside sg13g2_buf_2, which has one output. The read driver stands beside sg13g2_ebufn_2, which does not invert and whose TE_B is active low. The kit's inverting sg13g2_einvn_2 would be the closer cell, but its library states only the rising output of its enable and disable arcs.
 
 .. include:: timing.rst
 
 The bits switch Q_N in 53% to 67% of the kit latch's delay at both corners. D reaches Q_N through the write transmission gate and one inverter, where the kit latch's schematic passes an input inverter, a clocked inverter and two more inverters. The price is the load on D. While W is high, D of a bit drives the storage node through the transmission gate and loads its driver with about 10 fF, four times the kit latch's buffered input. While W is low it draws 1.8 fF. In an array only one word is written at a time, so a column's data line sees one transparent bit and the others at their low figure.
+
+The bits need two thirds of the kit latch's setup and nearly its least pulse on the enable, both stated for 0.01 pF on Q_N. With less load on Q_N a bit captures sooner than these figures say (doc/characterisation.rst).
 
 The clock gate switches GCLK in about 90% of sg13g2_lgcp_1's delay and needs half its setup, with the same hold, in 80% of its area. Its EN and CLK load their drivers more, because they drive the latch's transmission gate and the NAND directly where the kit cell buffers them.
 

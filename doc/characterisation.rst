@@ -63,6 +63,8 @@ Setup, hold and pulse width
 
 Setup and hold of D are taken against the falling edge of W (with W_N rising), and those of the clock gate's EN against the rising edge of CLK. The bits also have a least high pulse of W. Each of these figures is the time at which the output's delay has grown by 10% over its value with the data well clear of the clock edge, or at which the output fails, whichever comes first, as library characterisers customarily define them. On the legal side of a stated figure, the output therefore comes at most 10% later than it does with the data well clear, at the table points and at the points of the check below.
 
+Q_N of a bit is its storage node Y. When W falls, the C-element restores X from Y and YD, so Y must have followed the new data by then, and a heavier load on Q_N needs the data earlier. The library therefore lets Q_N drive at most 0.01 pF (its max_capacitance), one read driver and its wire with room to spare, and every search of a bit runs twice, with 1 fF and with 0.01 pF on Q_N. The later of the two figures is stated. In the libraries in ``views/lib`` the loaded search gives the later setup and pulse width, which it lengthens by 16% to 25% at the fastest slews (the depth-2 bit's setup of a rising D from 57.9 ps to 69.2 ps at the typical corner and from 85.8 ps to 107.0 ps at the slow one), and the light search gives the later hold. The other cells drive no storage node from an output, so their searches run with 1 fF alone.
+
 =========================  ======  =============================================================  ==================
 Figure                     Output  The output must                                                Delay timed from
 =========================  ======  =============================================================  ==================
@@ -77,20 +79,18 @@ Least W high pulse (bits)  Q_N     take the new value                           
 
 An output that must move fails when it ends more than 10% of the swing from its rail, or when it crosses back through half the supply after its edge. Its reference delay is taken with the data 1.5 ns clear of the clock, counted from the end of one ramp to the start of the other, and that of the pulse width with a pulse 1.5 ns longer than its ramp. Each figure is stated for a rising and a falling D or EN, and the pulse width for writing 0 and writing 1, of which the larger is stated.
 
-The criterion was changed because the earlier one put each figure at the very edge of capture. It asked only that the output end at the right level, and let a standing output move up to half the swing. A second simulation of the extracted clock gate, with 30 ps slews on CLK and EN, found these cases on the legal side of the earlier library:
+A criterion that asks only for the right final level puts each figure at the very edge of capture. A second simulation of the extracted clock gate, with 30 ps slews on CLK and EN, gives cases that such a criterion passes, and the libraries put all four on the illegal side, which ``tests/test_constraints.py`` checks on the committed libraries at the same slews:
 
-============================================  ========================================  ====================================================
-Case                                          Earlier library                           Simulation
-============================================  ========================================  ====================================================
-EN rising 45 ps before CLK, typical corner    setup 42.3 ps (interpolated), in time     GCLK stays low for that cycle
-EN rising 50 ps before CLK, typical corner    in time                                   GCLK rises 185 ps after CLK instead of 79 ps
-EN falling 20 ps before CLK, typical corner   hold -22.6 ps, in time                    GCLK is 109 ps late
-EN falling 30 ps before CLK, slow corner      hold -34.0 ps, in time                    GCLK is 216 ps late and its pulse 843 ps, not 1048 ps
-============================================  ========================================  ====================================================
+============================================  ====================================================
+Case                                          Simulation
+============================================  ====================================================
+EN rising 45 ps before CLK, typical corner    GCLK stays low for that cycle
+EN rising 50 ps before CLK, typical corner    GCLK rises 185 ps after CLK instead of 79 ps
+EN falling 20 ps before CLK, typical corner   GCLK is 109 ps late
+EN falling 30 ps before CLK, slow corner      GCLK is 216 ps late and its pulse 843 ps, not 1048 ps
+============================================  ====================================================
 
-The libraries now put all four cases on the illegal side, which ``tests/test_constraints.py`` checks on the committed libraries at the same slews. The tables then had no point between 0.0186 and 0.51636 ns, where the arrays' own slews lie.
-
-Each stated figure is the search's limit plus a guard of 2 ps and 1% of the limit. A timer reads these tables between their points, and at a capture boundary the cell turns from working to failing within a fraction of a ps. Without the guard, the check between points (below) failed at 21 of its 108 points, where a window search at the same slews put the limit up to 2.8 ps beyond the interpolated value. At four of them the clock gate let GCLK rise where it had to stay low.
+Each stated figure is the search's limit plus a guard of 2 ps and 1% of the limit. A timer reads these tables between their points, and at a capture boundary the cell turns from working to failing within a fraction of a ps. A window search between two points can put the limit up to 2.8 ps beyond the interpolated value, which the guard covers.
 
 Search
 ~~~~~~
@@ -102,7 +102,7 @@ Every search runs in one ngspice process that is fed through its pipe, so the mo
 Grid
 ~~~~
 
-Constraint and pulse-width tables start from the slews 0.0186, 0.05, 0.1, 0.51636, 1.263 and 2.5074 ns on both axes, the kit's constraint grid with two points added where the arrays' clock and enable slews lie. As for the delays, a middle point that lies more than 10% of its value off the line through its neighbours is a bend, but for a constraint it must also lie more than 2 ps off, because a share of a value near zero means nothing. On each axis the sharpest bend over a cell's constraint tables adds the midpoints on either side of it, and every constraint of the cell is then searched at the new rows and columns. The pulse-width table takes its own bends. In the ``.ci/run`` of commit 1c28097 every table became 8 by 8:
+Constraint and pulse-width tables start from the slews 0.0186, 0.05, 0.1, 0.51636, 1.263 and 2.5074 ns on both axes, the kit's constraint grid with two points added where the arrays' clock and enable slews lie. As for the delays, a middle point that lies more than 10% of its value off the line through its neighbours is a bend, but for a constraint it must also lie more than 2 ps off, because a share of a value near zero means nothing. On each axis the sharpest bend over a cell's constraint tables adds the midpoints on either side of it, and every constraint of the cell is then searched at the new rows and columns. The pulse-width table takes its own bends. In the libraries in ``views/lib`` every table is 8 by 8:
 
 ================  ===============  =====================================  =====================================  ====================
 Cell              Corner           Slews added, related pin               Slews added, constrained pin           Pulse slews added
@@ -150,4 +150,4 @@ Switching energy is the energy drawn from VDD from the start of the input edge t
 Run time
 --------
 
-Both corners of the three earlier cells take 776 measurements. The characterise stage took 380 s and 451 s on 8 cores in the ``.ci/run`` of commits 56d2195 and 0a992c2, and 729 s with the clock gate and the two drivers in that of commit 5151665, most of it in the setup and hold searches. With the shared searches, the short trials in one ngspice process each and the 8 by 8 constraint tables, all six cells at both corners take 1688 measurements. They took 557 s on 8 cores from the extracted cells of commit 5151665 with nothing else running, and 617 s in the ``.ci/run`` of commit 1c28097 on a clean clone, where the check between points took 11 s.
+All six cells at both corners take 2264 measurements, most of them setup and hold searches, of which the bits run twice as many as the clock gate because each is searched at two loads. They took 364 s on 8 cores from the extracted cells of the clean-clone ``.ci/run`` of commit af15d0c with nothing else running, and the check between points took 9 s on its 204 points.

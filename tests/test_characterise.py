@@ -450,11 +450,11 @@ def made_up(task, bigger):
                 if what == "delay" else (0.004e-12,) for load in loads]
     if what == "window":
         # one sharp bend in the setup at a related slew of 0.1 ns
-        found, related, constrained = rest
+        found, related, constrained, load = rest
         bent = 0.04 * NS if abs(related - 0.1 * NS) < 1e-15 else 0.0
         return 0.08 * NS + 0.3 * related + bent, -0.03 * NS - 0.2 * constrained
     if what == "pulse":
-        pulse, slew = rest
+        pulse, slew, load = rest
         return 0.06 * NS + slew
     if what == "disable":
         disable, slew = rest
@@ -568,6 +568,68 @@ def test_constraint_bend_adds_rows(monkeypatch, tmp_path):
     assert values[3][0] == pytest.approx(library.guarded(0.08 + 0.03 + 0.04))
     hold = Liberty(path).grid("exl_wcgate_1", "EN", "CLK", "hold_rising", "fall_constraint", 2)[1]
     assert hold[0][1] == pytest.approx(library.guarded(-0.03 - 0.2 * 0.05))
+
+
+def test_constraint_loads_of_each_kind():
+    assert library.constraint_loads(cells.latch()) == (runs.LIGHT_LOAD, pytest.approx(cells.BIT_MAX_LOAD_PF * 1e-12))
+    for kind in (cells.wcgate(), cells.celem(), cells.rdrv(), cells.wldrv()):
+        assert library.constraint_loads(kind) == (runs.LIGHT_LOAD,)
+
+
+def by_load(task, heavy_later: bool):
+    """Made-up results in which the bit's setup, hold and pulse width are 5 ps later at one of its two loads."""
+    what, setup, *rest = task
+    if what not in ("window", "pulse"):
+        return made_up(task, "A0")
+    later = (rest[-1] > runs.LIGHT_LOAD) == heavy_later
+    extra = 0.005 * NS if later else 0.0
+    if what == "window":
+        # the search gives setup as the data time before the clock, so a later setup is a larger figure
+        return 0.05 * NS + extra, -0.02 * NS + extra
+    return 0.06 * NS + extra
+
+
+def heavy_later(task):
+    return by_load(task, True)
+
+
+def light_later(task):
+    return by_load(task, False)
+
+
+@pytest.mark.parametrize("fake", [heavy_later, light_later], ids=["loaded later", "light later"])
+def test_bit_states_the_later_of_its_two_loads(monkeypatch, tmp_path, fake):
+    from exlatch.liberty_tables import Liberty
+
+    path = tmp_path / "bit.lib"
+    path.write_text(made_up_library(monkeypatch, tmp_path, fake, ["exl_gglatch_d2_1"]))
+    liberty = Liberty(path)
+    point = (0.0186, 0.0186)
+    setup = liberty.entry("exl_gglatch_d2_1", "D", "W", "setup_falling", "rise_constraint", point)
+    hold = liberty.entry("exl_gglatch_d2_1", "D", "W", "hold_falling", "fall_constraint", point)
+    width = liberty.entry("exl_gglatch_d2_1", "W", "W", "min_pulse_width", "rise_constraint", point[:1])
+    print(f"setup {setup * 1000:.3f} ps, hold {hold * 1000:.3f} ps, width {width * 1000:.3f} ps")
+    assert setup == pytest.approx(library.guarded(0.055))
+    assert hold == pytest.approx(library.guarded(-0.015))
+    assert width == pytest.approx(library.guarded(0.065))
+    assert liberty.attribute("exl_gglatch_d2_1", "max_capacitance", "Q_N") == cells.BIT_MAX_LOAD_PF
+
+
+def test_searches_of_the_bit_run_at_both_loads(monkeypatch, tmp_path):
+    monkeypatch.setattr(library, "run_task", made_up_a0)
+    characteriser = library.Characteriser(["exl_gglatch_d2_1", "exl_wcgate_1"], [CORNER], tmp_path,
+                                          tmp_path / "work", tmp_path, 1, log=lambda text: None)
+    characteriser.run()
+    for cell in ("exl_gglatch_d2_1", "exl_wcgate_1"):
+        for what in ("window", "pulse"):
+            loads = sorted({key[-1] for key in characteriser.results if key[0][1] == cell and key[1] == what})
+            count = sum(1 for key in characteriser.results if key[0][1] == cell and key[1] == what)
+            print(f"{cell} {what}: {count} searches at {[load * 1e15 for load in loads]} fF")
+    bit = [key for key in characteriser.results if key[0][1] == "exl_gglatch_d2_1" and key[1] in ("window", "pulse")]
+    gate = [key for key in characteriser.results if key[0][1] == "exl_wcgate_1" and key[1] == "window"]
+    assert sorted({key[-1] for key in bit}) == [runs.LIGHT_LOAD, pytest.approx(cells.BIT_MAX_LOAD_PF * 1e-12)]
+    assert sum(1 for key in bit if key[-1] == runs.LIGHT_LOAD) * 2 == len(bit)
+    assert {key[-1] for key in gate} == {runs.LIGHT_LOAD}
 
 
 def test_old_cells_leave_the_header_alone(monkeypatch, tmp_path):

@@ -87,11 +87,11 @@ def run_task(task: tuple):
         arc, slew, loads = rest
         return runs.arc_row(setup, arc, slew, loads, energy=True)
     if what == "window":
-        window, related, constrained = rest
-        return runs.window_limits(setup, window, related, constrained)
+        window, related, constrained, load = rest
+        return runs.window_limits(setup, window, related, constrained, load)
     if what == "pulse":
-        pulse, slew = rest
-        return runs.pulse_limit(setup, pulse, slew)
+        pulse, slew, load = rest
+        return runs.pulse_limit(setup, pulse, slew, load)
     if what == "charge":
         (charge,) = rest
         return runs.pin_charge(setup, charge)
@@ -121,6 +121,14 @@ def slowest(values: list[float]) -> float:
     if not values:
         raise ValueError("no measurement to pick from")
     return max(values)
+
+
+def constraint_loads(kind: cells.Kind) -> tuple[float, ...]:
+    """Output loads in farads at which a kind's constraints and pulse widths are searched.
+
+    The light load serves every kind; a storage output's load is part of the capture, so it is also searched at the
+    most that the library lets that output drive."""
+    return (runs.LIGHT_LOAD,) + tuple(sorted({output.max_load_pf * PF for output in kind.storage_outputs}))
 
 
 class Characteriser:
@@ -153,13 +161,14 @@ class Characteriser:
                     yield key, ("energy", setup, arc, slew, list(self.base_loads))
             self.constraint_axes[key] = (self.constraint_slews, self.constraint_slews)
             self.pulse_axes[key] = self.constraint_slews
-            for window in cells.windows(kind):
-                for related in self.constraint_slews:
-                    for constrained in self.constraint_slews:
-                        yield key, ("window", setup, window, related, constrained)
-            for pulse in kind.pulses:
-                for slew in self.constraint_slews:
-                    yield key, ("pulse", setup, pulse, slew)
+            for load in constraint_loads(kind):
+                for window in cells.windows(kind):
+                    for related in self.constraint_slews:
+                        for constrained in self.constraint_slews:
+                            yield key, ("window", setup, window, related, constrained, load)
+                for pulse in kind.pulses:
+                    for slew in self.constraint_slews:
+                        yield key, ("pulse", setup, pulse, slew, load)
             for charge in kind.charges:
                 yield key, ("charge", setup, charge)
             for state in kind.states:
@@ -193,13 +202,13 @@ class Characteriser:
         """Rows and columns that the bends of the first round's constraints and pulse widths ask for."""
         setup = self.setups[key]
         related_axis, constrained_axis = self.constraint_axes[key]
-        found = [[[self.results[key, "window", window, related, constrained][side] / NS
+        found = [[[self.limit(key, window, related, constrained, side) / NS
                    for constrained in constrained_axis] for related in related_axis]
                  for window in cells.windows(setup.kind) for side in (0, 1)]
         added_related, added_constrained = tables.added_points(
             found, tuple(s / NS for s in related_axis), tuple(s / NS for s in constrained_axis), tables.CONSTRAINT_BEND_NS)
         pulse_slews = self.pulse_axes[key]
-        widths = [[[self.results[key, "pulse", pulse, slew] / NS] for slew in pulse_slews] for pulse in setup.kind.pulses]
+        widths = [[[self.width(key, pulse, slew) / NS] for slew in pulse_slews] for pulse in setup.kind.pulses]
         added_pulses, _ = tables.added_points(widths, tuple(s / NS for s in pulse_slews), (0.0,),
                                               tables.CONSTRAINT_BEND_NS)
         if added_related or added_constrained or added_pulses:
@@ -208,17 +217,18 @@ class Characteriser:
         new_related = tuple(sorted(set(related_axis) | {slew * NS for slew in added_related}))
         new_constrained = tuple(sorted(set(constrained_axis) | {slew * NS for slew in added_constrained}))
         self.constraint_axes[key] = (new_related, new_constrained)
-        for window in cells.windows(setup.kind):
-            for related in new_related:
-                for constrained in new_constrained:
-                    if related not in related_axis or constrained not in constrained_axis:
-                        yield key, ("window", setup, window, related, constrained)
         new_pulses = tuple(sorted(set(pulse_slews) | {slew * NS for slew in added_pulses}))
         self.pulse_axes[key] = new_pulses
-        for pulse in setup.kind.pulses:
-            for slew in new_pulses:
-                if slew not in pulse_slews:
-                    yield key, ("pulse", setup, pulse, slew)
+        for load in constraint_loads(setup.kind):
+            for window in cells.windows(setup.kind):
+                for related in new_related:
+                    for constrained in new_constrained:
+                        if related not in related_axis or constrained not in constrained_axis:
+                            yield key, ("window", setup, window, related, constrained, load)
+            for pulse in setup.kind.pulses:
+                for slew in new_pulses:
+                    if slew not in pulse_slews:
+                        yield key, ("pulse", setup, pulse, slew, load)
 
     def run(self):
         start = time.monotonic()
@@ -253,6 +263,15 @@ class Characteriser:
                  f"{count} measurements in {time.monotonic() - start:.0f} s")
         return {key: self.figures(key) for key in self.setups}
 
+    def limit(self, key, window, related: float, constrained: float, side: int) -> float:
+        """Setup (side 0) or hold (side 1) of a data edge: the latest over the searched loads."""
+        return slowest([self.results[key, "window", window, related, constrained, load][side]
+                        for load in constraint_loads(self.setups[key].kind)])
+
+    def width(self, key, pulse, slew: float) -> float:
+        """Least pulse width: the widest over the searched loads."""
+        return slowest([self.results[key, "pulse", pulse, slew, load] for load in constraint_loads(self.setups[key].kind)])
+
     @staticmethod
     def follow_up(what: str) -> str:
         """The second round that a first-round task feeds, if any."""
@@ -266,9 +285,12 @@ class Characteriser:
             for load, values in zip(loads, result):
                 row[load] = values
         elif what == "window":
-            window, related, constrained = rest
-            self.results[key, what, window, related, constrained] = result
-        elif what in ("pulse", "disable"):
+            window, related, constrained, load = rest
+            self.results[key, what, window, related, constrained, load] = result
+        elif what == "pulse":
+            pulse, slew, load = rest
+            self.results[key, what, pulse, slew, load] = result
+        elif what == "disable":
             item, slew = rest
             self.results[key, what, item, slew] = result
         else:
@@ -320,14 +342,14 @@ class Characteriser:
 
             def constraint(window, side):
                 return Table(tuple(s / NS for s in related_axis), tuple(s / NS for s in constrained_axis),
-                             [[guarded(self.results[key, "window", window, related, constrained][side] / NS)
+                             [[guarded(self.limit(key, window, related, constrained, side) / NS)
                                for constrained in constrained_axis] for related in related_axis])
             figures.constraints.append(Constraint(f"{kind_name}_{closing}", data, clock,
                                                   constraint(*edges[True]), constraint(*edges[False])))
         pulse_slews = self.pulse_axes.get(key, ())
         for pulse in kind.pulses:
             figures.pulses.setdefault(pulse.clock, []).append(
-                [self.results[key, "pulse", pulse, slew] / NS for slew in pulse_slews])
+                [self.width(key, pulse, slew) / NS for slew in pulse_slews])
         for clock, rows in figures.pulses.items():
             figures.pulses[clock] = Table(tuple(s / NS for s in pulse_slews), None,
                                           [guarded(slowest([row[index] for row in rows]))

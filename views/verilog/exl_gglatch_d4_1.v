@@ -19,11 +19,11 @@ module exl_gglatch_d4_1 (D, W, W_N, Q_N);
   specify
     (D => Q_N) = (0.1531, 0.1513);
     (posedge W => (Q_N : D)) = (0.1612, 0.1681);
-    $setup(D, negedge W, 0.05787);
+    $setup(D, negedge W, 0.0692);
     $hold(negedge W, D, -0.02871);
     // Yosys refuses $width, so the check is left out where YOSYS is defined.
 `ifndef YOSYS
-    $width(posedge W, 0.06618);
+    $width(posedge W, 0.07826);
 `endif
   endspecify
 endmodule

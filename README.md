@@ -54,7 +54,7 @@ signoff also judges both register files and the kit-cell array as blocks: the ki
 
 The benches `array_strike_d2` and `array_strike_d4` strike the periphery of a word slice of each register file, built from the extracted cells with the wiring of the routed array, and hold the least charge that corrupts a word to the specification's rows against the kit latch and the bit. `make test` checks the slice at one point against the whole extracted depth-2 array (`make array-strike`), and fails unless the array keeps the word 3% below the slice's charge and loses it 3% above. `make kit-word` strikes the same slice of kit cells at the typical corner for the study guide, outside `make test`, and `make study-table` then writes the study guide's tables from the last signoff run.
 
-signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
+signoff simulates each setup, hold and pulse width at one table point only, while a timer reads them between points. `make test` therefore also runs `python -m exlatch.characterise.between`, which tries the bits and the clock gate in ngspice at the values that the new libraries give between their points, and the bits again with Q_N at its max_capacitance, and fails unless each one holds or is listed in `signoff/pending` (doc/characterisation.rst).
 
 `signoff/exlatch.limits.toml` holds the specification's limits and corners. It is a locked copy, and `signoff run` compares it with the locked original on every run, so you never edit it here.
 
