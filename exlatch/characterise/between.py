@@ -61,11 +61,14 @@ class Point:
     fastest: bool = False
 
     @property
+    def place(self) -> str:
+        return f"{'at' if self.fastest else 'near'}_{'_'.join(f'{slew:g}' for slew in self.near)}"
+
+    @property
     def key(self) -> str:
-        near = "_".join(f"{slew:g}" for slew in self.near)
-        place = f"{'at' if self.fastest else 'near'}_{near}"
         loaded = f"/{self.load[0]}_{self.load[1]:g}pF" if self.load else ""
-        return f"{PENDING_PREFIX}{self.cell}/{self.corner}/{self.timing_type}/{self.table}/{self.pin}/{place}{loaded}"
+        return (f"{PENDING_PREFIX}{self.cell}/{self.corner}/{self.timing_type}/{self.table}/{self.pin}/"
+                f"{self.place}{loaded}")
 
     def where(self) -> str:
         pins = (self.related, self.pin) if self.window is not None else (self.pin,)
@@ -147,8 +150,7 @@ def try_point(point: Point, setup: runs.Setup) -> list[tuple[str, runs.Checked]]
     related, constrained = (slew * NS for slew in point.slews)
     value = point.value * NS
     load = point.load_farads
-    place = f"{'at' if point.fastest else 'near'}_{'_'.join(f'{slew:g}' for slew in point.near)}"
-    place += runs.load_label(load)
+    place = point.place + runs.load_label(load)
     if point.window is not None:
         side = ("setup", "hold")[point.side]
         name = f"{point.window.name}_{side}_{place}"

@@ -7,13 +7,12 @@ from dataclasses import dataclass, field
 
 Vector = dict[str, int]
 
-PF = 1e-12
-
 # greatest load of an output in pF, the kit's own for single-drive cells
 MAX_LOAD_PF = 0.3
 # A bit's Q_N is its storage node, and every capture slows as its load grows, so Q_N may drive one read driver
 # (about 6 fF) and its wire, and no more.
 BIT_MAX_LOAD_PF = 0.01
+
 
 @dataclass(frozen=True)
 class Output:
@@ -226,7 +225,8 @@ def latch() -> Kind:
         State("!D&!W&W_N&!Q_N", store_one),
         State("D&!W&W_N&!Q_N", (vector(1, 1), vector(1, 0))),
     )
-    return Kind("latch", ("D", "W", "W_N"), (Output("Q_N", "IQN", max_load_pf=BIT_MAX_LOAD_PF, storage=True),), arcs, races, pulses, charges, states,
+    output = Output("Q_N", "IQN", max_load_pf=BIT_MAX_LOAD_PF, storage=True)
+    return Kind("latch", ("D", "W", "W_N"), (output,), arcs, races, pulses, charges, states,
                 quiet=(Charge(("W", "W_N"), (True, False), False, (vector(0, 1), vector(0, 0)), opens),
                        Charge(("W", "W_N"), (False, True), False, (vector(0, 1),), closes)),
                 pairs={"W_N": "W"})

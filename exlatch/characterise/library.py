@@ -270,7 +270,8 @@ class Characteriser:
 
     def width(self, key, pulse, slew: float) -> float:
         """Least pulse width: the widest over the searched loads."""
-        return slowest([self.results[key, "pulse", pulse, slew, load] for load in constraint_loads(self.setups[key].kind)])
+        return slowest([self.results[key, "pulse", pulse, slew, load]
+                        for load in constraint_loads(self.setups[key].kind)])
 
     @staticmethod
     def follow_up(what: str) -> str:
