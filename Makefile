@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block array-skew array-strike kit-word array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block array-skew array-guard array-strike kit-word array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -66,6 +66,11 @@ block: gds lef
 array-skew: $(VENV)/installed
 	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
 	@$(call timed,$(PYTHON) -m exlatch.array.read_edge exlatch_array_d2 & edge=$$!; $(PYTHON) -m exlatch.array.skew $(ARRAYS); status=$$?; wait $$edge || status=1; (exit $$status),word-line skew and read edge)
+
+# guard delay of the bits inside the extracted arrays, written through their own data columns
+array-guard: $(VENV)/installed
+	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
+	@$(call timed,$(PYTHON) -m exlatch.study.guard_array $(ARRAYS),guard delay in the arrays)
 
 # the word slice's least charge on the clock gate's latch node, tried on the whole extracted
 # depth-2 array at 3% below and above it
@@ -118,6 +123,7 @@ test:
 	$(MAKE) study-checks
 	$(MAKE) between
 	$(MAKE) array-skew
+	$(MAKE) array-guard
 	$(MAKE) array-strike
 	$(MAKE) array-timing
 	$(MAKE) unit
