@@ -258,7 +258,7 @@ def test_activities_of_both_cases():
 def test_netlist_names_ports_and_read_driver(tmp_path):
     netlist = timing.read_netlist(BLOCKS / ARRAY / f"{ARRAY}.v", ARRAY)
     assert netlist.read_driver == "exl_rdrv_1" and netlist.bits("RA") == ["RA[0]", "RA[1]", "RA[2]"]
-    assert len(netlist.nets) == 160
+    assert len(netlist.nets) == 168
     with pytest.raises(timing.TimingError, match="no netlist"):
         timing.read_netlist(tmp_path / "none.v", ARRAY)
     other = tmp_path / "other.v"

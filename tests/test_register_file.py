@@ -14,7 +14,7 @@ from exlatch.array.sampler import LibraryCell
 ROOT = Path(__file__).resolve().parent.parent
 OWN_CELLS = ("exl_gglatch_d2_1", "exl_gglatch_d4_1", "exl_tap_1", "exl_wcgate_1", "exl_wldrv_1",
              "exl_rdrv_1", "exl_fill_1", "exl_fill_2", "exl_fill_4")
-WORD_ROW = ["exl_tap_1", "exl_wcgate_1", "exl_wldrv_1", "exl_wldrv_1"] + ["bit", "exl_rdrv_1"] * 8 + ["exl_tap_1"]
+WORD_ROW = ["exl_tap_1", "exl_wcgate_1", "exl_wldrv_1", "exl_wldrv_1"] + ["exl_rdrv_1", "bit"] * 8 + ["exl_tap_1"]
 KIT_WORD_ROW = ["sg13g2_lgcp_1", "sg13g2_buf_2", "sg13g2_inv_2"] + ["sg13g2_dlhq_1", "sg13g2_ebufn_2"] * 8
 
 
@@ -45,7 +45,7 @@ def test_every_port_and_word_row_cell_in_the_netlist(depth):
     assert len(block.rows) == 8
     for row in block.rows:
         assert word_part(row) == WORD_ROW
-    for name in {*WORD_ROW[:4], "exl_rdrv_1", f"exl_gglatch_d{depth}_1", "sg13g2_dfrbpq_1", "sg13g2_nor4_1",
+    for name in {*WORD_ROW[:4], "exl_rdrv_1", f"exl_gglatch_d{depth}_1", "sg13g2_dfrbpq_1", "sg13g2_buf_4", "sg13g2_nor4_1",
                  "sg13g2_nor3_1", "sg13g2_inv_1", "sg13g2_tiehi"}:
         assert re.search(rf"^\s+{name} \w+ \(", text, re.M), f"{name} is not in the netlist"
 
@@ -58,13 +58,13 @@ def test_kit_array_has_the_same_heads_and_a_word_of_kit_cells():
     assert block.name == "exlatch_array_kit"
     assert [port.name for port in block.ports] == [port.name for port in mine.ports]
 
-    # heads equal to the released array's, then the kit word of 282 sites (135.36 um rows)
+    # heads equal to the released array's, then the kit word of 290 sites (139.20 um rows)
     for row, own_row in zip(block.rows, mine.rows):
         head = [(instance.name, instance.macro.name, instance.nets) for instance in row if instance.name.startswith("head")]
         assert head == [(instance.name, instance.macro.name, instance.nets) for instance in own_row
                         if instance.name.startswith("head")]
         assert [instance.macro.name for instance in row if instance.name.startswith("word")] == KIT_WORD_ROW
-    assert block.row_sites() == [282] * 8
+    assert block.row_sites() == [290] * 8
 
     # TE_B of each read driver is the inverted read select of its own word
     for word in range(8):
@@ -87,7 +87,7 @@ def test_bit_columns_line_up_and_rows_are_equal(depth):
           f"first bit columns {sorted(columns)[0][:3]}")
     assert len(set(widths)) == 1
     assert len(columns) == 1
-    assert {width - word for width, word in zip(widths, word_sites)} == {42}
+    assert {width - word for width, word in zip(widths, word_sites)} == {50}
 
 
 def test_rows_of_the_word_row_width_pass_and_one_site_more_fails():
@@ -124,6 +124,37 @@ def test_one_capture_flip_flop_for_each_bit(bits):
     assert len(flops) == bits
     assert sorted(instance.nets["D"] for instance in flops) == sorted(f"D[{bit}]" for bit in range(bits))
     register_file.require_rows_fit(block)
+
+
+@pytest.mark.parametrize("depth", [2, 4, "kit"])
+def test_each_data_column_is_driven_by_a_buffer_behind_its_flip_flop(depth):
+    block = register_file.register_file(cells(), depth)
+    drivers = {}
+    for instance in block.instances:
+        for pin, net in instance.nets.items():
+            if net.startswith("data") and pin in ("Q", "X", "Y"):
+                drivers.setdefault(net, []).append(instance)
+    print({net: [instance.name for instance in found] for net, found in sorted(drivers.items())})
+    assert sorted(drivers) == [f"data{bit}" for bit in range(8)]
+    for bit in range(8):
+        [buffer] = drivers[f"data{bit}"]
+        assert buffer.macro.name == "sg13g2_buf_4" and buffer.nets == {"A": f"captured{bit}", "X": f"data{bit}"}
+        loads = [instance for instance in block.instances if f"captured{bit}" in instance.nets.values()]
+        assert sorted(instance.macro.name for instance in loads) == ["sg13g2_buf_4", "sg13g2_dfrbpq_1"]
+        flop = next(instance for instance in loads if instance.macro.name == "sg13g2_dfrbpq_1")
+        assert flop.nets["D"] == f"D[{bit}]" and flop.nets["Q"] == f"captured{bit}"
+        row = next(row for row in block.rows if flop in row)
+        assert row.index(buffer) == row.index(flop) + 1
+
+
+@pytest.mark.parametrize("depth", [2, 4])
+def test_each_read_driver_sits_at_the_q_n_end_of_its_bit(depth):
+    block = register_file.register_file(cells(), depth)
+    for row in block.rows:
+        for index, instance in enumerate(row):
+            if instance.name.startswith("word") and "_bit" in instance.name:
+                driver = row[index - 1]
+                assert driver.macro.name == "exl_rdrv_1" and driver.nets["A"] == instance.nets["Q_N"]
 
 
 def test_decoders_select_each_word_once():
@@ -193,7 +224,8 @@ def test_spice_device_count_is_the_sum_of_its_cells(depth, tmp_path):
 def test_spice_refuses_an_open_pin():
     block = register_file.register_file(cells(), 2)
     pins = {cell.name: netlist.subcircuit_pins(cell.schematic, cell.name) for cell in cells()}
-    del block.rows[0][-2].nets["Z"]
+    driver = next(instance for instance in block.rows[0] if instance.name == "word0_read7")
+    del driver.nets["Z"]
     with pytest.raises(PlanError, match="pin Z of word0_read7 is left open") as error:
         netlist.spice(block, pins)
     print(error.value)

@@ -23,6 +23,7 @@ FILLS = ("exl_fill_4", "exl_fill_2", "exl_fill_1")
 # kit cells of the row heads, with the decoder gate for each number of inputs
 KIT_LIBRARY = "sg13g2_stdcell"
 FLOP = "sg13g2_dfrbpq_1"
+DATA_BUFFER = "sg13g2_buf_4"
 INVERTER = "sg13g2_inv_1"
 TIE_HIGH = "sg13g2_tiehi"
 DECODERS = {1: "sg13g2_inv_1", 2: "sg13g2_nor2_1", 3: "sg13g2_nor3_1", 4: "sg13g2_nor4_1"}
@@ -74,7 +75,7 @@ def kit_cells(root: Path | None = None) -> list[LibraryCell]:
     lef = library / "lef" / f"{KIT_LIBRARY}.lef"
     gds = library / "gds" / f"{KIT_LIBRARY}.gds"
     schematic = library / "spice" / f"{KIT_LIBRARY}.spice"
-    names = sorted({FLOP, INVERTER, TIE_HIGH, *DECODERS.values(), KIT_BIT, KIT_READ_DRIVER, KIT_CLOCK_GATE,
+    names = sorted({FLOP, DATA_BUFFER, INVERTER, TIE_HIGH, *DECODERS.values(), KIT_BIT, KIT_READ_DRIVER, KIT_CLOCK_GATE,
                     KIT_WRITE_LINE, KIT_READ_SELECT})
     return [LibraryCell(name, lef, gds, schematic) for name in names]
 
@@ -89,6 +90,7 @@ class Parts:
     read_line: Macro
     read_driver: Macro
     flop: Macro
+    data_buffer: Macro
     inverter: Macro
     tie_high: Macro
     decoders: dict[int, Macro]
@@ -111,7 +113,7 @@ def parts(cells: list[LibraryCell], depth: int | str) -> Parts:
     fills = sorted((read(name) for name in FILLS), key=lambda macro: -macro.sites)
     if fills[-1].sites != 1:
         raise PlanError(f"the narrowest fill {fills[-1].name} is not one site wide")
-    head = (read(FLOP), read(INVERTER), read(TIE_HIGH), {inputs: read(name) for inputs, name in DECODERS.items()},
+    head = (read(FLOP), read(DATA_BUFFER), read(INVERTER), read(TIE_HIGH), {inputs: read(name) for inputs, name in DECODERS.items()},
             fills)
     if depth == KIT:
         return Parts(read(KIT_BIT), None, read(KIT_CLOCK_GATE), read(KIT_WRITE_LINE), read(KIT_READ_SELECT),
@@ -146,12 +148,12 @@ def word_row(kit: Parts, word: int, bits: int) -> list[Instance]:
                  {"A": f"select{word}", "W": f"oe{word}", "W_N": f"oe_n{word}"}),
     ]
     for bit in range(bits):
-        row.append(Instance(f"word{word}_bit{bit}", kit.bit,
-                            {"D": f"data{bit}", "W": f"w{word}", "W_N": f"w_n{word}",
-                             "Q_N": f"stored_n{word}_{bit}"}))
         row.append(Instance(f"word{word}_read{bit}", kit.read_driver,
                             {"A": f"stored_n{word}_{bit}", "OE": f"oe{word}", "OE_N": f"oe_n{word}",
                              "Z": f"Q[{bit}]"}))
+        row.append(Instance(f"word{word}_bit{bit}", kit.bit,
+                            {"D": f"data{bit}", "W": f"w{word}", "W_N": f"w_n{word}",
+                             "Q_N": f"stored_n{word}_{bit}"}))
     row.append(Instance(f"word{word}_tap_right", kit.tap, {}))
     return row
 
@@ -198,11 +200,13 @@ def register_file(cells: list[LibraryCell], depth: int | str = 2, words: int = W
     tie_row = len(shared) % words
     heads[tie_row].append(Instance(f"head{tie_row}_tie", kit.tie_high, {"L_HI": "reset_off"}))
 
-    # capture flip-flop of each data column
+    # capture flip-flop of each data column, and a buffer that drives the column
     for bit in range(bits):
         heads[bit % words].append(Instance(
             f"head{bit % words}_capture{bit}", kit.flop,
-            {"CLK": "CLK", "D": f"D[{bit}]", "RESET_B": "reset_off", "Q": f"data{bit}"}))
+            {"CLK": "CLK", "D": f"D[{bit}]", "RESET_B": "reset_off", "Q": f"captured{bit}"}))
+        heads[bit % words].append(Instance(
+            f"head{bit % words}_column{bit}", kit.data_buffer, {"A": f"captured{bit}", "X": f"data{bit}"}))
 
     # write and read decoder gates of each word
     for word in range(words):

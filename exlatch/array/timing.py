@@ -380,6 +380,7 @@ def activities(case: str, nets: list[str], period: float, high: float) -> tuple[
             "ra_n": (0 if writing or index else 1, 0.5 if not writing and index == 0
                      else 1 - (read_address >> index & 1)),
             "D": (0.5 if writing else 0, 0.5),
+            "captured": (0.5 if writing else 0, 0.5),
             "data": (0.5 if writing else 0, 0.5),
             "en": (0, 1 if writing and index == WRITE_WORD else 0),
             "gclk": (2, clock) if writing and index == WRITE_WORD else (0, 0),
