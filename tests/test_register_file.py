@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from exlatch.array import netlist, register_file
+from exlatch.array import netlist, plan, register_file
 from exlatch.array.__main__ import main
 from exlatch.array.plan import Block, Instance, PlanError
 from exlatch.array.sampler import LibraryCell
@@ -148,13 +148,27 @@ def test_each_data_column_is_driven_by_a_buffer_behind_its_flip_flop(depth):
 
 
 @pytest.mark.parametrize("depth", [2, 4])
-def test_each_read_driver_sits_at_the_q_n_end_of_its_bit(depth):
+def test_each_read_driver_sits_mirrored_at_the_q_n_end_of_its_bit(depth):
     block = register_file.register_file(cells(), depth)
-    for row in block.rows:
-        for index, instance in enumerate(row):
-            if instance.name.startswith("word") and "_bit" in instance.name:
-                driver = row[index - 1]
-                assert driver.macro.name == "exl_rdrv_1" and driver.nets["A"] == instance.nets["Q_N"]
+    orientations = {}
+    for placement in block.placements():
+        instance = placement.instance
+        if instance.name.startswith("word") and "_bit" in instance.name:
+            driver = block.rows[placement.row][block.rows[placement.row].index(instance) - 1]
+            assert driver.macro.name == "exl_rdrv_1" and driver.nets["A"] == instance.nets["Q_N"]
+            assert driver.mirrored and not instance.mirrored
+        if instance.macro.name == "exl_rdrv_1":
+            orientations.setdefault(placement.row % 2, set()).add(placement.orientation)
+    print(orientations)
+    assert orientations == {0: {"MY"}, 1: {"R180"}}
+
+
+def test_orientations_of_plain_and_mirrored_instances():
+    block = register_file.register_file(cells(), "kit")
+    found = {(placement.flipped, placement.instance.mirrored, placement.orientation) for placement in block.placements()}
+    print(sorted(found))
+    assert found == {(False, False, "R0"), (True, False, "MX")}
+    assert plan.ORIENTATIONS == {(False, False): "R0", (True, False): "MX", (False, True): "MY", (True, True): "R180"}
 
 
 def test_decoders_select_each_word_once():

@@ -85,6 +85,10 @@ class Instance:
     name: str
     macro: Macro
     nets: dict[str, str]
+    mirrored: bool = False
+
+
+ORIENTATIONS = {(False, False): "R0", (True, False): "MX", (False, True): "MY", (True, True): "R180"}
 
 
 @dataclass(frozen=True)
@@ -100,7 +104,8 @@ class Placement:
 
     @property
     def orientation(self) -> str:
-        return "MX" if self.flipped else "R0"
+        """Odd rows mirrored about x, and a mirrored instance also about y."""
+        return ORIENTATIONS[(self.flipped, self.instance.mirrored)]
 
     @property
     def x_nm(self) -> int:

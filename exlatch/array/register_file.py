@@ -147,10 +147,12 @@ def word_row(kit: Parts, word: int, bits: int) -> list[Instance]:
         Instance(f"word{word}_read_line", kit.read_line,
                  {"A": f"select{word}", "W": f"oe{word}", "W_N": f"oe_n{word}"}),
     ]
+    # each read driver mirrored, so that its A, at the left end of the cell, meets the bit's
+    # Q_N at the bit's left end and the guarded node Y gets little wire
     for bit in range(bits):
         row.append(Instance(f"word{word}_read{bit}", kit.read_driver,
                             {"A": f"stored_n{word}_{bit}", "OE": f"oe{word}", "OE_N": f"oe_n{word}",
-                             "Z": f"Q[{bit}]"}))
+                             "Z": f"Q[{bit}]"}, mirrored=True))
         row.append(Instance(f"word{word}_bit{bit}", kit.bit,
                             {"D": f"data{bit}", "W": f"w{word}", "W_N": f"w_n{word}",
                              "Q_N": f"stored_n{word}_{bit}"}))
