@@ -144,7 +144,8 @@ def test_each_data_column_is_driven_by_a_buffer_behind_its_flip_flop(depth):
         flop = next(instance for instance in loads if instance.macro.name == "sg13g2_dfrbpq_1")
         assert flop.nets["D"] == f"D[{bit}]" and flop.nets["Q"] == f"captured{bit}"
         row = next(row for row in block.rows if flop in row)
-        assert row.index(buffer) == row.index(flop) + 1
+        head = [instance for instance in row if instance.name.startswith("head") and "_fill" not in instance.name]
+        assert head[-1] is buffer and row.index(flop) < row.index(buffer)
 
 
 @pytest.mark.parametrize("depth", [2, 4])

@@ -202,13 +202,11 @@ def register_file(cells: list[LibraryCell], depth: int | str = 2, words: int = W
     tie_row = len(shared) % words
     heads[tie_row].append(Instance(f"head{tie_row}_tie", kit.tie_high, {"L_HI": "reset_off"}))
 
-    # capture flip-flop of each data column, and a buffer that drives the column
+    # capture flip-flop of each data column
     for bit in range(bits):
         heads[bit % words].append(Instance(
             f"head{bit % words}_capture{bit}", kit.flop,
             {"CLK": "CLK", "D": f"D[{bit}]", "RESET_B": "reset_off", "Q": f"captured{bit}"}))
-        heads[bit % words].append(Instance(
-            f"head{bit % words}_column{bit}", kit.data_buffer, {"A": f"captured{bit}", "X": f"data{bit}"}))
 
     # write and read decoder gates of each word
     for word in range(words):
@@ -219,6 +217,11 @@ def register_file(cells: list[LibraryCell], depth: int | str = 2, words: int = W
             gate = kit.decoders[len(inputs)]
             pins = dict(zip(DECODER_PINS, inputs)) if len(inputs) > 1 else {"A": inputs[0]}
             heads[word].append(Instance(f"head{word}_{role}", gate, {**pins, "Y": output}))
+
+    # buffer of each data column, last in its head and so nearest the columns
+    for bit in range(bits):
+        heads[bit % words].append(Instance(
+            f"head{bit % words}_column{bit}", kit.data_buffer, {"A": f"captured{bit}", "X": f"data{bit}"}))
 
     # pad every head to the widest so that the bit columns line up
     head_sites = max(sum(instance.macro.sites for instance in head) for head in heads)
