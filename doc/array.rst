@@ -6,7 +6,7 @@ The register file stores eight words of eight bits in guard-gate latches. Each w
 Generating an array
 -------------------
 
-``make`` builds both arrays after the cells, beside the sampler block (doc/block.rst). To build one on its own from cells that are already built, you run:
+``make`` builds both arrays after the cells, beside the sampler block (the guide Blocks). To build one on its own from cells that are already built, you run:
 
 .. code-block:: sh
 
@@ -48,20 +48,23 @@ The block also has VDD and VSS pins on the Metal4 straps. ``exlatch/array/regist
 Rows
 ----
 
-================  ==========================================================================  =========  =========
-Part              Cells, left to right                                                        depth 2    depth 4
-================  ==========================================================================  =========  =========
-row head          sg13g2_dfrbpq_1, sg13g2_nor4_1, sg13g2_nor3_1, one sg13g2_inv_1 or the      20.16 um   20.16 um
-                  sg13g2_tiehi, fill to 42 sites
-word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (bit, exl_rdrv_1), exl_tap_1  88.32 um   103.68 um
-row               head and word                                                               108.48 um  123.84 um
-================  ==========================================================================  =========  =========
+================  ===========================================================================  =========  =========
+Part              Cells, left to right                                                         depth 2    depth 4
+================  ===========================================================================  =========  =========
+row head          sg13g2_dfrbpq_1, sg13g2_nor4_1, sg13g2_nor3_1, one sg13g2_inv_1 or the       24.00 um   24.00 um
+                  sg13g2_tiehi, sg13g2_buf_4, fill to 50 sites
+word              exl_tap_1, exl_wcgate_1, 2 x exl_wldrv_1, 8 x (exl_rdrv_1 mirrored, bit),    88.32 um   103.68 um
+                  exl_tap_1
+row               head and word                                                                112.32 um  127.68 um
+================  ===========================================================================  =========  =========
 
-In the kit-cell array every row has the same head, followed by a word of 115.20 um: sg13g2_lgcp_1 (the clock gate), sg13g2_buf_2 (the write word line), sg13g2_inv_2 (the read select) and eight pairs of sg13g2_dlhq_1 and sg13g2_ebufn_2. Its rows are 135.36 um long. The kit cells carry their own substrate and well ties, so the row has no tap.
+In the kit-cell array every row has the same head, followed by a word of 115.20 um: sg13g2_lgcp_1 (the clock gate), sg13g2_buf_2 (the write word line), sg13g2_inv_2 (the read select) and eight pairs of sg13g2_dlhq_1 and sg13g2_ebufn_2. Its rows are 139.20 um long. The kit cells carry their own substrate and well ties, so the row has no tap.
 
-The flip-flop of row n captures data column n. The NOR4 is the write decoder of the row's word and takes WE_N and the three write-address bits. The NOR3 is the read decoder and takes the three read-address bits. Each address input is taken true or inverted, so that it is low when it matches the word. The seven inverters (WE_N and both addresses inverted) sit one in each of rows 0 to 6, and row 7 holds the tie cell that holds the flip-flops' RESET_B high. Every head is filled to the widest, so that the bit columns line up in every row and no row is wider than a word row.
+The flip-flop of row n captures data column n, and the sg13g2_buf_4 at the end of the head drives the column, about 0.1 pF of wire and eight write gates. Driven by the flip-flop alone, the column of bit 7 of the depth-4 array rose in 366 ps (typical) and 574 ps (slow) in ``make array-guard`` on the arrays of the clean-clone ``.ci/run`` of commit b34338c, X followed it as slowly, and the guard delay of its bits grew with Y's slower edge (the guide Hardening study, section Guard delay in the register files). The NOR4 is the write decoder of the row's word and takes WE_N and the three write-address bits. The NOR3 is the read decoder and takes the three read-address bits. Each address input is taken true or inverted, so that it is low when it matches the word. The seven inverters (WE_N and both addresses inverted) sit one in each of rows 0 to 6, and row 7 holds the tie cell that holds the flip-flops' RESET_B high. Every head is filled to the widest, so that the bit columns line up in every row and no row is wider than a word row.
 
-The write word-line driver takes GCLK from the word's clock gate and drives W and W_N of the word's eight bits. The read word-line driver takes the read select from the NOR3 and drives OE and OE_N of the word's eight read drivers. Each data column has two vertical nets, the captured data from its flip-flop to the eight bits and the read bit line, on which the eight read drivers meet and which is the port Q.
+The write word-line driver takes GCLK from the word's clock gate and drives W and W_N of the word's eight bits. The read word-line driver takes the read select from the NOR3 and drives OE and OE_N of the word's eight read drivers. Each data column has two vertical nets, the captured data from its buffer to the eight bits and the read bit line, on which the eight read drivers meet and which is the port Q.
+
+Each read driver sits to the left of its bit and is mirrored (MY in even rows, R180 in odd ones). Its A pin is at the left end of the cell as drawn, and the bit's Q_N at the left end of the bit, so the mirror puts the two side by side. Q_N is the bit's guarded node Y, whose guard delay grows with every femtofarad on it, and without the mirror the route to A crosses the whole read driver.
 
 TE_B of sg13g2_ebufn_2 is active low, while the NOR3 gives an active-high read select. The kit-cell array therefore drives TE_B through sg13g2_inv_2. Through a buffer the selected word would be the one disabled, and the other seven would fight on every bit line (design review row A4).
 
@@ -71,9 +74,9 @@ Area
 =================  ===================  ===================  ==================  ===================
 Array              Core (rows)          Core area per bit    Ratio to kit cells  Block (LEF SIZE)
 =================  ===================  ===================  ==================  ===================
-exlatch_array_d2   108.48 x 30.24 um    51.257 um2           0.8014              118.08 x 45.36 um
-exlatch_array_d4   123.84 x 30.24 um    58.514 um2           0.9149              133.44 x 45.36 um
-exlatch_array_kit  135.36 x 30.24 um    63.958 um2           1                   144.96 x 45.36 um
+exlatch_array_d2   112.32 x 30.24 um    53.071 um2           0.8069              121.92 x 45.36 um
+exlatch_array_d4   127.68 x 30.24 um    60.329 um2           0.9172              137.28 x 45.36 um
+exlatch_array_kit  139.20 x 30.24 um    65.772 um2           1                   148.80 x 45.36 um
 =================  ===================  ===================  ==================  ===================
 
 The core is the eight placed rows, row heads included, and its area per bit is the core area divided by the 64 bits. The block adds 4.8 um and two rows of margin on each side for the ports and straps. The ratio to the kit-cell array is the specification's figure, at most 1.0 at depth 2 and 1.1 at depth 4, with stretch goals of 0.7 and 0.8 that neither array meets. Beside these figures, the kit's latch sg13g2_dlhq_1 alone takes 30.845 um2, without any decoder, clock gate, driver or capture flip-flop.
@@ -87,12 +90,12 @@ WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the ad
 
 ``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench. The bench also reads back every word of the kit-cell array, and a copy of that netlist whose read selects go through sg13g2_buf_2 reads x on every word.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.84 ns (depth 2) and 0.82 ns (depth 4) at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.68 ns at depth 2 and 0.74 ns at depth 4 at the slow corner). That is also above the 0.4 ns where W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.85 ns at both depths at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.38 ns at both depths at the slow corner) and no shorter than 0.4 ns, below which W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
 
 Read timing
 -----------
 
-Q follows RA through the NOR3 read decoder, the read word-line driver, the read driver and the bit line, with no clock. Each bit line carries seven disabled read drivers, its wire and the Q port, about 0.055 pF, and doc/timing.rst gives the read driver's delay at that load. When RA changes, the new word's OE rises before the old word's falls, so for about 0.1 ns (typical) to 0.15 ns (slow) two read drivers drive each bit line on which the two words differ (design review row 32, from the review's own ngspice runs). Q still settles within the logic check's step.
+Q follows RA through the NOR3 read decoder, the read word-line driver, the read driver and the bit line, with no clock. Each bit line carries seven disabled read drivers, its wire and the Q port, about 0.055 pF, and the cells' timing tables give the read driver's delay at that load. When RA changes, the new word's OE rises before the old word's falls, so for about 0.1 ns (typical) to 0.15 ns (slow) two read drivers drive each bit line on which the two words differ (design review row 32, from the review's own ngspice runs). Q still settles within the logic check's step.
 
 The words that are not read also move Q a little. Each disabled read driver joins the bit line to one of its inner nodes, whose level follows the bit that it stores. In ngspice runs of ``python -m exlatch.array.read_edge`` on the extracted depth-2 array at the typical corner, changing the contents of the unread words moved the rising edges of Q by up to about 45 ps (design review row 35). The read-edge bench therefore keeps every unread word at 0, and static timing does not see this effect.
 
@@ -123,23 +126,23 @@ Array                                    depth 2             depth 4            
 ---------------------------------------- ------------------- ------------------- -------------------
 Corner                                   typical   slow      typical   slow      typical   slow
 ======================================== ========= ========= ========= ========= ========= =========
-Core area per bit (um2)                  51.257    51.257    58.514    58.514    63.958    63.958
-Ratio to the kit-cell array              0.8014    0.8014    0.9149    0.9149    1         1
-Read access, RA to Q (ns)                0.661     1.036     0.662     1.037     0.788     1.257
-CLK to Q, written and read at once (ns)  0.793     1.252     0.828     1.312     0.718     1.092
-Setup of WE (ns)                         0.595     0.912     0.583     0.893     0.397     0.617
-Setup of WA (ns)                         0.548     0.842     0.535     0.822     0.347     0.541
+Core area per bit (um2)                  53.071    53.071    60.329    60.329    65.772    65.772
+Ratio to the kit-cell array              0.8069    0.8069    0.9172    0.9172    1         1
+Read access, RA to Q (ns)                0.649     1.015     0.654     1.025     0.802     1.276
+CLK to Q, written and read at once (ns)  0.634     0.995     0.632     0.992     0.703     1.074
+Setup of WE (ns)                         0.602     0.923     0.600     0.922     0.407     0.634
+Setup of WA (ns)                         0.553     0.851     0.555     0.853     0.360     0.562
 Setup of D (ns)                          0.116     0.195     0.116     0.195     0.117     0.196
-Least CLK high phase (ns)                0.429     0.679     0.468     0.741     0.226     0.368
-Energy of a write (pJ)                   1.217     0.981     1.258     1.014     1.552     1.249
-Energy of a read (pJ)                    0.398     0.319     0.408     0.328     0.523     0.412
+Least CLK high phase (ns)                0.240     0.378     0.243     0.383     0.231     0.370
+Energy of a write (pJ)                   1.314     1.058     1.355     1.090     1.655     1.331
+Energy of a read (pJ)                    0.387     0.311     0.395     0.317     0.524     0.412
 ======================================== ========= ========= ========= ========= ========= =========
 
-The three arrays side by side. The area figures are those of the bench ``array_area`` in the clean-clone ``.ci/run`` of commit af15d0c, and the rest come from ``make array-timing`` on the routed arrays of that run with the libraries in ``views/lib``.
+The three arrays side by side. The area figures are those of the bench ``array_area`` on the routed arrays of the clean-clone ``.ci/run`` of commit c4c7b26, and the rest come from ``make array-timing`` in that run with the libraries in ``views/lib``.
 
-The exlatch arrays read about 0.13 ns (typical) to 0.22 ns (slow) sooner than the kit-cell array, and take 21% to 24% less energy a read. They write more slowly. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.8 to 2.1 times the kit-cell array's, because it contains the guard delay and the bit's setup is stated for a loaded Q_N. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+The exlatch arrays read about 0.15 ns (typical) to 0.26 ns (slow) sooner than the kit-cell array, and take 23% to 26% less energy a read. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.02 to 1.05 times the kit-cell array's. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
-The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit 243bf6c, ngspice gave 590 to 687 ps on the eight Q edges and static timing came within 3.8% of each (600 to 661 ps). Static timing puts the rising Q edges 51.6 ps after the falling ones, where ngspice puts them 86.8 ps after, more than the 30 ps that the test allows, so that case is a listed miss (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
+The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit c4c7b26, ngspice gave 565 to 635 ps on the eight Q edges and static timing came within 4.1% of each (586 to 649 ps). Static timing puts the rising Q edges 51.2 ps after the falling ones, and ngspice 65.6 ps after, within the 30 ps that the test allows (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 
 Checks
 ------

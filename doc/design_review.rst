@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. Row A3 comes from the review of the plan's blocks, and rows H1, H4 and H5 from the review of the array strike bench in the plan; both carry the plan's numbers. Rows 43 and 44 were found while the array strike bench was built. Row 45 was found by a check of the bits' constraints with a read driver's load on Q_N. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. Row A3 comes from the review of the plan's blocks, and rows H1, H4 and H5 from the review of the array strike bench in the plan; both carry the plan's numbers. Rows 43 and 44 were found while the array strike bench was built. Row 45 was found by a check of the bits' constraints with a read driver's load on Q_N. Row 46 was found by an independent ngspice run of the extracted register files, and row 47 came from a review of its mend, given only the requirements, the plan and the change, which ran its own ngspice cases on the extracted cells and arrays. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The drop-inverter patch leaves 16 devices in exl_gglatch_d4_1 while a stored lclayout placement names 18. lclayout stops with exit(1), so both planted faults end in a crash, which signoff does not count as a catch. A fault build of the whole library would also take about 30 minutes.
      - high
      - The device order is computed from each device's role at every build and no placement file is committed. A fault entry builds only the depth-4 schematic, layout and extraction. The guard-delay bench prints 0 where YD does not follow Y.
-     - The placement is computed at every build (``tests/test_layout_placement.py``, including a netlist with one chain stage dropped). signoff's faults check in ``make test`` applies ``tests/faults/drop_delay_inverter.patch`` with the narrow build ``make bit-d4`` and requires spec:guard_low_d4 to fail, which it does with 0 ps on both edges (doc/study.rst). The second entry, on the critical-charge row, comes with that bench and is listed in signoff/pending until then.
+     - The placement is computed at every build (``tests/test_layout_placement.py``, including a netlist with one chain stage dropped). signoff's faults check in ``make test`` applies ``tests/faults/drop_delay_inverter.patch`` with the narrow build ``make bit-d4`` and requires spec:guard_low_d4 to fail, which it does with 0 ps on both edges (the guide Hardening study). The second entry, on the critical-charge row, comes with that bench and is listed in signoff/pending until then.
    * - 2
      - At the first sizing, X storing 1 flipped at 3.4 to 7.5 fC against 8.4 to 8.6 fC for the weaker node of sg13g2_dlhq_1 at the typical corner, and Y at depth 4 reached only 1.6 to 2.2 times the kit node.
      - high
      - The C-element uses 0.6 um nMOS and 1.2 um pMOS and the forward inverter is near sg13g2_inv_1 size (0.74 um and 1.12 um). The chain is tuned in the study for its heavier load.
-     - The rows qcrit_* of signoff's spec check in ``make test``, fed by the benches qcrit_d2 and qcrit_d4. X is the weakest node at 1.33 to 1.42 times the kit node at both corners and depths, and Y reaches 4.8 to 28 times (doc/study.rst gives every node and the run).
+     - The rows qcrit_* of signoff's spec check in ``make test``, fed by the benches qcrit_d2 and qcrit_d4. X is the weakest node at 1.33 to 1.42 times the kit node at both corners and depths, and Y reaches 4.8 to 28 times (the guide Hardening study gives every node and the run).
    * - 3
      - signoff's routed check needs one routed block that uses every row cell. A word row holds one bit depth only, and exl_celem2_1 and the fill cells appear in no array.
      - high
      - A sampler block holds a word row of each depth and a row with exl_celem2_1 and every fill cell, and [routed] points at it. The arrays are signed off as blocks.
-     - signoff's routed check on the sampler, run by ``make test`` (doc/block.rst gives the run on commit bcb8e58), and ``tests/test_array.py``.
+     - signoff's routed check on the sampler, run by ``make test`` (the guide Blocks gives the run on commit bcb8e58), and ``tests/test_array.py``.
    * - 4
      - The guard-delay figure was the smaller edge, but the upper bounds exist to limit the unguarded time after a write, which the slower edge sets.
      - medium
      - Both edges are printed. The faster edge is held to the lower bounds and the slower edge to the upper bounds (140 ps and 260 ps at the slow corner).
-     - The six guard rows of signoff's spec check in ``make test``, which the benches guard_d2 and guard_d4 feed with both edges (doc/study.rst gives the figures and the run), and ``tests/test_guard.py`` (the pick of the faster and slower edge both ways).
+     - The six guard rows of signoff's spec check in ``make test``, which the benches guard_d2 and guard_d4 feed with both edges (the guide Hardening study gives the figures and the run), and ``tests/test_guard.py`` (the pick of the faster and slower edge both ways).
    * - 5
      - One strike transient took 0.5 to 2 s, and a serial critical-charge search over every node overran the sign-off budget.
      - medium
@@ -46,7 +46,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The guard delay was to be checked against the sum of the chain inverters' Liberty delays, but the chain inverters have no Liberty of their own.
      - low
      - The stage delays on the extracted bit must sum to the end-to-end figure within 10%, and the bench's method must match the kit's Liberty within 10% on four sg13g2_inv_1.
-     - ``make study-checks`` in ``make test`` (``exlatch study stages`` at both corners and ``python -m exlatch.study.kitchain`` at the typical corner, each failing the run past 10%), with the figures and the run in doc/study.rst, and ``tests/test_guard.py`` and ``tests/test_kitchain.py``. The kit check passes by a thin margin, with a ratio of 0.903 on the rising edge.
+     - ``make study-checks`` in ``make test`` (``exlatch study stages`` at both corners and ``python -m exlatch.study.kitchain`` at the typical corner, each failing the run past 10%), with the figures and the run in the guide Hardening study, and ``tests/test_guard.py`` and ``tests/test_kitchain.py``. The kit check passes by a thin margin, with a ratio of 0.903 on the rising edge.
    * - 8
      - The user drives WE, WA and D from rising-edge flip-flops. At edge k the addressed word's clock gate has latched its enable and the bits stay transparent for the high phase. Just after the edge the flip-flops change D to the next word's data, which the bits follow, so the word holds the next cycle's data when CLK falls. The kit-cell array has the same fault. This case was found by reasoning on the plan and was not simulated.
      - high
@@ -71,16 +71,16 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - In the word-line driver, an always-on transmission gate of the input inverter's size (0.64 um nMOS, 1.00 um pMOS) brought W_N 14 to 18 ps ahead of W at the typical corner and 25 to 27 ps ahead at the slow corner, with 0.035 pF on each output of the extracted cell. W and W_N of a bit must switch together.
      - medium
      - The transmission gate is narrowed to 0.44 um and 0.66 um, which puts the two 50% crossings within 1 ps of each other at both corners on the extracted cell.
-     - ``tests/test_drivers.py``, which reads both edges of A to W and A to W_N from the committed libraries (held equal to the rebuilt ones by signoff's rebuilt check) and fails past 10 ps, and the row "W_N after W" of doc/timing.rst.
+     - ``tests/test_drivers.py``, which reads both edges of A to W and A to W_N from the committed libraries (held equal to the rebuilt ones by signoff's rebuilt check) and fails past 10 ps, and the row "W_N after W" of the cells' timing tables.
    * - 13
      - A hand estimate of the read driver's off-state Z capacitance from the wiring, junctions and overlap on Z came to 3.08 fF, against 6.02 fF in ngspice at the typical corner. While the driver is off, the input pair whose gate is on joins its inner node to Z over part of the swing.
      - low
-     - None in the circuit, because the Liberty figure is measured with the driver off as specified. The hand calculation counts the joined node over the part of the swing where its pair conducts, with the pair's threshold from one DC solution, and agrees within 20%. doc/cells.rst says that the figure is about twice that of Z alone.
+     - None in the circuit, because the Liberty figure is measured with the driver off as specified. The hand calculation counts the joined node over the part of the swing where its pair conducts, with the pair's threshold from one DC solution, and agrees within 20%. The guide Cells says that the figure is about twice that of Z alone.
      - ``tests/test_cells_extracted.py`` at both corners and both levels of A, with a case that leaves out the junctions and must fall outside 20%.
    * - 14
      - The read driver's three_state_disable group, written with delay tables alone, gives OpenSTA Warning STA-1210 (missing rise_transition and fall_transition), so signoff's liberty check would fail.
      - low
-     - The group also carries transition tables, the time the current through Z takes to fall from 90% to 10% of its enabled value, from the same runs as the delay. signoff does not simulate disable arcs, so both figures are checked by a second simulation (doc/characterisation.rst).
+     - The group also carries transition tables, the time the current through Z takes to fall from 90% to 10% of its enabled value, from the same runs as the delay. signoff does not simulate disable arcs, so both figures are checked by a second simulation (the guide Characterisation).
      - signoff's liberty check in ``make test``, and ``tests/test_characterise.py``.
    * - 15
      - The drawn path could not route the read driver or the word-line driver with 12 passes of its router on the first three device orders, and it stopped with "none of 6 device orders could be routed".
@@ -91,7 +91,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The search as the change first stated it, with trials as long as the earlier ones, took 15 to 69 s of ngspice time for one data edge at one point (22 to 29 trials). The 216 searches of each corner would need about 28 minutes on 8 cores, against the 12 minutes of the characterise stage.
      - high
      - Each trial starts its first edge 0.3 ns after the DC solution, stops 1 ns after its last ramp, may take 100 ps steps between edges, and runs in one ngspice process for the whole search, which reads the models once. The search has 12 steps. All six cells at both corners, with 8 by 8 constraint tables, took 557 s on 8 cores with nothing else running, and 617 s in the ``.ci/run`` of commit 1c28097.
-     - The characterise stage's time, which ``make test`` prints, and the run time in doc/characterisation.rst.
+     - The characterise stage's time, which ``make test`` prints, and the run time in the guide Characterisation.
    * - 17
      - The check points at 30 to 100 ps on both pins miss the arrays' D, which one flip-flop drives into eight bits at about 0.35 ns (typical) and 0.53 ns (slow). At W 0.1 ns, typical corner, the depth-2 bit needs 191.5 ps of setup at D 0.3 ns, and the 6 by 6 table interpolates 179.6 ps there.
      - medium
@@ -105,8 +105,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 19
      - With W at 2.5074 ns and D at 0.0186 ns, typical corner, D to Q_N reaches 10% push-out (72 ps against 66 ps) with D 1.9 ns before W's 50% point, while the data is lost only at 0.40 ns. The setup is 1.47 ns more pessimistic than the data loss.
      - medium
-     - None, because the push-out is real. A timer that reads the D to Q_N arc would not see a write slowed by a closing W. doc/characterisation.rst states the pessimism, and the arrays drive W at about 75 ps.
-     - doc/characterisation.rst, Known weaknesses.
+     - None, because the push-out is real. A timer that reads the D to Q_N arc would not see a write slowed by a closing W. The guide Characterisation states the pessimism, and the arrays drive W at about 75 ps.
+     - The guide Characterisation, section Known weaknesses.
    * - 20
      - The reference delay changes with slew (66.2 ps at 0.0186 ns and 98.4 ps at 0.1 ns on both pins of the depth-2 bit), so a check between points that took its reference from a grid point would judge the push-out wrongly in either direction.
      - low
@@ -146,7 +146,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - The enabled read driver sees about 0.055 pF on its bit line against the 0.040 pF it was sized for, and OE and OE_N carry about 0.043 pF against the word-line driver's 0.035 pF.
      - low
      - The cell guide gives the read driver's delay at 0.055 pF, and the word-line skew is held at 0.045 pF too.
-     - ``tests/test_drivers.py`` at both loads and both corners, the 0.055 pF rows of doc/timing.rst and ``tests/test_datasheet.py``, and ``make array-skew`` in the routed arrays.
+     - ``tests/test_drivers.py`` at both loads and both corners, the 0.055 pF rows of the cells' timing tables and ``tests/test_datasheet.py``, and ``make array-skew`` in the routed arrays.
    * - 23
      - The word-line driver's Verilog model lets W fall 2 ps after W_N rises. The bit's model stored x for any pair of W and W_N that was not complementary, so every word of the array read x in the gate-level capture test.
      - medium
@@ -230,8 +230,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 39
      - With the read driver on its lclayout layout, the static timing of the depth-2 array puts the rising Q edges 51.6 ps after the falling ones where ngspice on the extracted array puts them 86.8 ps after, while each edge stays within 3.8% of ngspice. The comparison allows 30 ps between the two splits.
      - low
-     - None yet. The cause was not traced, and the user guide gives the figures of both.
-     - ``tests/test_array_read_edge.py``, whose split case is a listed miss (xfail).
+     - None was made for it. On the arrays of commit c4c7b26, with buffered data columns and mirrored read drivers, the splits are 65.6 and 51.2 ps. The cause of the earlier gap was not traced.
+     - ``tests/test_array_read_edge.py``.
    * - 40
      - The skew bench set the bits' storage nodes low with .nodeset. In the rebuilt depth-4 array at the slow corner 36 of the 64 came out high at the operating point, and all 64 once rshunt was added. The stored bits load W and W_N, so such a run measures another state than the bench states. With the arrays rebuilt, the depth-2 array's operating point also stopped on a singular matrix at a gate node of a bit, and with a second nodeset on each bit's output at an inner node of a disabled read driver.
      - medium
@@ -240,7 +240,7 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 41
      - The critical-charge pulse repeated one time point (2.005 ns) once the strike time was added to its times. Every strike run of the bench and of its planted fault printed the ngspice warning "current source istrike has non-increasing PWL time points", 1002 times in one build, and the run simulated another current than the one stated. On X of the depth-2 bit holding 0 at the typical corner the search ended at 12.68 fC with the repeat and 12.75 fC without it, within the search's 1% resolution. On the extracted depth-2 bit of the ``.ci/run`` of commit bc92dd3 at the typical corner, the search on PD2 holding 0 ended at 34.54 fC with the repeat and 37.05 fC without it, and on PU1 holding 1 at 89.57 fC and 92.53 fC, the figures of the earlier table and of the new one. Across the table PD2 and PU1 rose by 3% to 15%, PU2 by at most 1%, and X, Y and the kit latch's nodes, which set the two ratios of the specification, moved by 2.2% or less. weakest_ratio moved by 0.7% or less and y_ratio by 2.7% or less.
      - medium
-     - A point that lands on the one before once the strike time is added is dropped. The qcrit figures of doc/study.rst come from the run of commit bc92dd3, which has the fix.
+     - A point that lands on the one before once the strike time is added is dropped. The qcrit figures of the guide Hardening study come from the run of commit bc92dd3, which has the fix.
      - ``tests/test_qcrit.py`` (the times of both pulses strictly increase, and the area is the charge to 1e-4 fC).
    * - 42
      - A mutation draw on the project's own measurements (seed 20261221) left changes that no test saw. In the check between points a slew was doubled, setup_rising and setup_falling were swapped, the pulse-width slews were halved or doubled, the report's ps figure was off by 10^6 and the test for an empty check was inverted. The skew deck's clock and address ramps ran backwards, its address change came after the second write, and its time step was doubled. The guard bench's stage sum subtracted a stage or took the wrong unit, and its deck had D high at 0.83 V or D rising as a step. The area bench refused rows that touch. Array timing passed over a missing capture value or module and listed the wrong lines as unannotated drivers. The critical-charge floor was doubled and the pulse's last point moved back. The pulse's area test also compared 10 fC under pytest's default absolute tolerance of 1e-12, which passes any charge.
@@ -277,3 +277,13 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - high
      - Also searched at 0.01 pF, now Q_N's max_capacitance.
      - The check between points, loaded.
+   * - 46
+     - Inside the extracted register files the bits' guard delay reached 79.5 ps (depth 2) and 149.9 ps (depth 4) at the typical corner, past 75 and 140 ps.
+     - medium
+     - Buffered data columns, and read drivers mirrored beside Q_N.
+     - ``make array-guard``.
+   * - 47
+     - Q_N's max_capacitance of 0.01 pF allows loads at which the lone bit's guard delay leaves its window at the typical corner: from about 8.3 fF at depth 2, and 77.6 ps (depth 2) and 140.5 ps (depth 4) at 10 fF.
+     - low
+     - None. The max_capacitance must cover the read driver's A and 3 fF of wire for the setup and pulse searches. The register files keep Y's wire short, and the guide Hardening study gives the lone bit's figures under load.
+     - ``make array-guard`` for the register files. A user's own load on Q_N is not checked.

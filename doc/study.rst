@@ -23,14 +23,14 @@ Each chain inverter has a 0.50 um nMOS and a 0.75 um pMOS. The first sizing, 0.3
 
 The figures below come from signoff's spec check in ``.ci/run`` on a clean clone of commit 0a992c2.
 
-==========  ===============  =======  =======  ================================
-Bit         Corner           Rise     Fall     Specification
-==========  ===============  =======  =======  ================================
-depth 2     typ_1p20V_25C    61.3 ps  62.5 ps  both edges from 55 ps to 75 ps
-depth 2     slow_1p08V_125C  99.4 ps  101.6 ps both edges from 55 ps to 140 ps
-depth 4     typ_1p20V_25C    123.7 ps 124.9 ps both edges from 110 ps to 140 ps
-depth 4     slow_1p08V_125C  201.0 ps 203.1 ps both edges from 110 ps to 260 ps
-==========  ===============  =======  =======  ================================
+==========  ===============  ========  ========  ================================
+Bit         Corner           Rise      Fall      Specification
+==========  ===============  ========  ========  ================================
+depth 2     typ_1p20V_25C    61.3 ps   62.5 ps   both edges from 55 ps to 75 ps
+depth 2     slow_1p08V_125C  99.4 ps   101.6 ps  both edges from 55 ps to 140 ps
+depth 4     typ_1p20V_25C    123.7 ps  124.9 ps  both edges from 110 ps to 140 ps
+depth 4     slow_1p08V_125C  201.0 ps  203.1 ps  both edges from 110 ps to 260 ps
+==========  ===============  ========  ========  ================================
 
 Checks of the method
 --------------------
@@ -59,6 +59,27 @@ four sg13g2_inv_1, kit's Liberty    typ_1p20V_25C    fall       90.7 ps   98.0 p
 ==================================  ===============  =========  ========  =============
 
 The stage sums agree within 1.2%, which shows that the bench takes each edge from the right crossing. The kit chain agrees within 9.7% on the rising edge, close to the limit. The bench's 20 ps edge has a 12 ps slew, and the inverters' fall transitions are near 16 ps, both below the kit table's first slew of 18.6 ps, so the Liberty sum extrapolates linearly from the table's first two points, as static timing does. The extracted inverters also carry less gate capacitance than the kit's Liberty states for them, because ``signoff extract`` writes the transistors with ``pre_layout=0``, which shortens the gate overlap in the kit's low-voltage models.
+
+Guard delay in the register files
+---------------------------------
+
+The guard-delay bench runs the bit alone, with nothing on Q_N and D from an ideal 20 ps edge. In a register file, Y also drives its read driver's A and the wire to it, and X follows a data column that eight bits share. A slower edge on Y lengthens the delay. In ngspice runs of the extracted bits of the clean-clone ``.ci/run`` of commit b34338c (the same cells as now) with a lumped capacitance on Q_N and the same D edge at the typical corner, 10 fF gave 77.6 ps at depth 2 and 140.5 ps at depth 4, past the window, and 8 fF gave 74.6 and 137.5 ps (design review row 47).
+
+``make array-guard`` (``python -m exlatch.study.guard_array``) therefore times the bits inside each whole extracted register file, one ngspice run per array and corner. CLK runs at 2 ns with a 1 ns high phase. A first write sets the data columns, and then words 0 and 7 are each written twice, with 0xaa and then 0x55, from 0x55. Every one of their sixteen bits moves in both writes, and neighbouring data columns move the opposite way. The delay from Y (the net on the bit's Q_N) to YD of every bit and edge is held to the specification's guard-delay rows of its depth, at each row's corners. The least faster edge of any bit is held to the lower bound and the greatest slower edge to the upper bound. A row that fails is a miss when ``signoff/pending`` lists it, and a listed row that holds, or is not measured, fails the bench. So do a bit whose Y or YD is not within 10% of the supply of its new level 50 ps before the next edge, a missing netlist or limit, and an unreadable waveform.
+
+The register files drive each data column through a buffer and place each read driver, mirrored, beside its bit's Q_N (the guide 8x8 register file, section Rows). The figures below come from the clean-clone ``.ci/run`` of commit c4c7b26.
+
+================  ===============  ==================  ==================  ==========================
+Array             Corner           Least faster edge   Greatest slower     Specification
+                                                       edge
+================  ===============  ==================  ==================  ==========================
+exlatch_array_d2  typ_1p20V_25C    68.2 ps             72.4 ps             from 55 ps to 75 ps
+exlatch_array_d2  slow_1p08V_125C  110.7 ps            117.3 ps            from 55 ps to 140 ps
+exlatch_array_d4  typ_1p20V_25C    131.4 ps            136.4 ps            from 110 ps to 140 ps
+exlatch_array_d4  slow_1p08V_125C  213.0 ps            220.8 ps            from 110 ps to 260 ps
+================  ===============  ==================  ==================  ==========================
+
+``tests/test_guard_array.py`` compares one bit of the typical depth-2 run with a second simulation. The lone extracted bit and read driver carry the routed wire on Y lumped (its capacitance in the array's extraction less the two cells' own), and D replays the bench's own data column. Word 7 bit 0 must agree within 8% on each edge, and in each write Y must cross half the supply in the high phase of that write and within 0.1 ns of the bench's own crossing. On the arrays of the same run the bench gave 70.0 ps (YD rising) and 70.6 ps (falling), and the lone bit 69.6 and 67.8 ps, with 0.32 fF of routed wire on Y.
 
 Planted fault
 -------------

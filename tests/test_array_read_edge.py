@@ -220,9 +220,6 @@ def test_second_simulation_against_static_timing(against_static_timing):
         f"an edge differs from the STA by more than {STA_TOLERANCE:.0%}"
 
 
-@pytest.mark.xfail(strict=True, reason="with the read driver laid out by lclayout, rising Q lags falling Q by "
-                   "86.8 ps in ngspice and 51.6 ps in the STA, 35.1 ps apart against 30 ps, while every edge "
-                   "stays within 3.8% (design review row 39)")
 def test_static_timing_splits_rise_from_fall_as_ngspice(against_static_timing):
     _, spice_split, sta_split = against_static_timing
     print(f"split {spice_split:.1f} ps in ngspice, {sta_split:.1f} ps in the STA")

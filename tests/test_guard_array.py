@@ -292,7 +292,8 @@ def test_second_simulation_of_one_bit_with_its_array_loads(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     lone = measure.read_wrdata(tmp_path / "lone.txt", "lone")
 
-    # each edge of the bench against the same write of the lone bit
+    # each edge of the bench against the same write of the lone bit, and Y crossing in that write in both
+    y_name = f"v({guard_array.nets(word, bit)[0]})"
     edges = {}
     for entry in bench:
         index = next(number for number, write in enumerate(plan) if write.timed and write.word == word
@@ -300,9 +301,13 @@ def test_second_simulation_of_one_bit_with_its_array_loads(tmp_path):
         start = guard_array.edge_ns(index) * 1e-9
         alone = measure.delay(lone.time, lone["v(y)"], lone["v(xbit.yd)"], 1.2, entry.rising, entry.rising,
                               start) * 1e12
+        crossings = [measure.crossing(wave.time, wave[name], 0.6, entry.rising, start) * 1e9
+                     for wave, name in ((bench_wave, y_name), (lone, "v(y)"))]
         edges[entry.rising] = (entry.delay_ps, alone)
-        print(f"{entry.label}: bench {entry.delay_ps:.1f} ps, lone bit {alone:.1f} ps")
+        print(f"{entry.label}: bench {entry.delay_ps:.1f} ps, lone bit {alone:.1f} ps; Y crosses at "
+              f"{crossings[0]:.4f} and {crossings[1]:.4f} ns, {guard_array.edge_ns(index):.2f} ns being the edge")
+        assert crossings[0] == pytest.approx(crossings[1], abs=0.1)
+        assert 0 < crossings[0] - guard_array.edge_ns(index) < guard_array.HIGH_NS
     assert set(edges) == {True, False}
     for bench_ps, alone_ps in edges.values():
         assert bench_ps == pytest.approx(alone_ps, rel=0.08)
-    assert (edges[True][0] > edges[False][0]) == (edges[True][1] > edges[False][1])

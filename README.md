@@ -50,7 +50,7 @@ Sign-off is the `signoff` command, installed on the machine. `make test` runs `s
 
 Where signoff itself cannot serve the design, the row in `signoff/pending` starts with `tool:` and says what was seen, and a small check of the project's own stands in. The specification's cell-area rows are such a case. signoff judges them on the bounding box of every layer, which takes in the rails and NWell that overhang the cell edge by design, so `make test` holds the area inside the cell boundary to the same limits with `exlatch area`.
 
-signoff also judges both register files and the kit-cell array as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. Its bench `array_area` gives the specification's ratio of each register file's area per bit to the kit-cell array's. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), where an edge past 10 ps fails unless it is listed in `signoff/pending`, and times the three routed arrays in OpenSTA at both corners (`make array-timing`).
+signoff also judges both register files and the kit-cell array as blocks: the kit's DRC and LVS, their LEF, and their logic after extraction against the behavioural model `exlatch/array/register_file.v`. Its bench `array_area` gives the specification's ratio of each register file's area per bit to the kit-cell array's. `make test` then measures the word-line skew in the extracted arrays (`make array-skew`), where an edge past 10 ps fails unless it is listed in `signoff/pending`, times the guard delay of the bits inside the extracted arrays against the specification's guard-delay rows (`make array-guard`), where a row that fails is a miss only if it is listed there too, and times the three routed arrays in OpenSTA at both corners (`make array-timing`).
 
 The benches `array_strike_d2` and `array_strike_d4` strike the periphery of a word slice of each register file, built from the extracted cells with the wiring of the routed array, and hold the least charge that corrupts a word to the specification's rows against the kit latch and the bit. `make test` checks the slice at one point against the whole extracted depth-2 array (`make array-strike`), and fails unless the array keeps the word 3% below the slice's charge and loses it 3% above. `make kit-word` strikes the same slice of kit cells at the typical corner for the study guide, outside `make test`, and `make study-table` then writes the study guide's tables from the last signoff run.
 
