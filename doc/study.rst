@@ -126,7 +126,7 @@ CLK rises at 0.5 ns and falls at 1.5 ns, and each run takes a time step of at mo
 
 Each node and word is one search in a process pool. The early strike gets the critical-charge bench's search from a bracket, and the late strike starts from the early figure, widening in steps of 1%, 2%, 4% and so on, so an equal figure costs two runs. In the window, the middle time gets the full search, and every other time, from the middle outwards, is struck once just below the least charge found so far: a time that holds there cannot undercut the figure by more than the 1% resolution, and one that corrupts is searched on down from there. A window figure can therefore sit up to 1% above the least over its times. The bench prints one figure per node, word and time, the window's time, the wiring and the pin loads, weakest_word_ratio (the least charge of any periphery search over the kit latch's weakest node) and word_over_bit (the same charge over the weakest X in the slice), and its count of runs and seconds.
 
-The tables below were written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit fcb2f93, and the kit-cell word from ``make kit-word`` on the same build. The kit-cell word is the same slice of sg13g2_lgcp_1, sg13g2_buf_2 as the driver of W, sg13g2_dlhq_1 with its storage nodes qint and qint_b set at the start, and sg13g2_ebufn_2, wired as the kit-cell array routes word 7, struck at the typical corner outside signoff. A blank cell is a time at which that node is not struck, and 200 fC is the search limit, where the word held.
+The tables below were written by ``make study-table`` from signoff's bench logs of ``.ci/run`` on a clean clone of commit 82e5eea, and the kit-cell word from ``make kit-word`` on the same build. The kit-cell word is the same slice of sg13g2_lgcp_1, sg13g2_buf_2 as the driver of W, sg13g2_dlhq_1 with its storage nodes qint and qint_b set at the start, and sg13g2_ebufn_2, wired as the kit-cell array routes word 7, struck at the typical corner outside signoff. A blank cell is a time at which that node is not struck, and 200 fC is the search limit, where the word held.
 
 .. include:: strike.rst
 
