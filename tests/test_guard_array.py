@@ -125,7 +125,8 @@ def waveform(folder: Path, plan, bits: int, delay_ps: dict, vdd: float = 1.2, fo
             columns[y_name] = [level(time, entries, start_level, None) for time in times]
             yd = [level(time, entries, start_level, lambda target: delay_ps.get(bool(target), 70) * 1e-12)
                   for time in times]
-            columns[yd_name] = yd if follow or (word, bit) != (words[-1], bits - 1) else [start_level * vdd] * len(times)
+            stuck = not follow and (word, bit) == (words[-1], bits - 1)
+            columns[yd_name] = [start_level * vdd] * len(times) if stuck else yd
     path = folder / "guard.txt"
     lines = [" ".join(["time", *columns])]
     lines += [" ".join(f"{value:.6e}" for value in [time, *(column[index] for column in columns.values())])
@@ -154,15 +155,26 @@ def test_a_bit_that_never_takes_the_write_fails(tmp_path):
     print(error.value)
 
 
-def test_garbled_or_missing_waveform_fails(tmp_path):
+def test_a_waveform_without_a_bit_or_cut_short_fails(tmp_path):
     plan = guard_array.writes(8)
     path = waveform(tmp_path, plan, 2, {})
-    path.write_text(path.read_text().replace("e-", "x-", 1))
-    with pytest.raises(measure.MeasureError, match="is not numbers") as error:
-        measure.read_wrdata(path, "made-up")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    dropped = header.index(f"v({guard_array.nets(7, 1)[1]})")
+    path.write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != dropped)
+                              for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="no vector v\\(xarray.xword7_bit1_yd\\)") as error:
+        guard_array.bit_delays(measure.read_wrdata(path, "made-up"), plan, 2, 1.2)
     print(error.value)
-    with pytest.raises(measure.MeasureError, match="wrote no"):
-        measure.read_wrdata(tmp_path / "none.txt", "made-up")
+
+    # a run that ends before the last write has settled
+    lines = waveform(tmp_path, plan, 2, {}).read_text().splitlines()
+    stop = guard_array.settled_ns(len(plan) - 1) * 1e-9
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < stop]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="no value at") as error:
+        guard_array.bit_delays(measure.read_wrdata(path, "made-up"), plan, 2, 1.2)
+    print(error.value)
 
 
 def test_every_timed_bit_moves_in_both_of_its_writes():

@@ -45,8 +45,8 @@ def test_every_port_and_word_row_cell_in_the_netlist(depth):
     assert len(block.rows) == 8
     for row in block.rows:
         assert word_part(row) == WORD_ROW
-    for name in {*WORD_ROW[:4], "exl_rdrv_1", f"exl_gglatch_d{depth}_1", "sg13g2_dfrbpq_1", "sg13g2_buf_4", "sg13g2_nor4_1",
-                 "sg13g2_nor3_1", "sg13g2_inv_1", "sg13g2_tiehi"}:
+    for name in {*WORD_ROW[:4], "exl_rdrv_1", f"exl_gglatch_d{depth}_1", "sg13g2_dfrbpq_1", "sg13g2_buf_4",
+                 "sg13g2_nor4_1", "sg13g2_nor3_1", "sg13g2_inv_1", "sg13g2_tiehi"}:
         assert re.search(rf"^\s+{name} \w+ \(", text, re.M), f"{name} is not in the netlist"
 
 
@@ -166,7 +166,8 @@ def test_each_read_driver_sits_mirrored_at_the_q_n_end_of_its_bit(depth):
 
 def test_orientations_of_plain_and_mirrored_instances():
     block = register_file.register_file(cells(), "kit")
-    found = {(placement.flipped, placement.instance.mirrored, placement.orientation) for placement in block.placements()}
+    found = {(placement.flipped, placement.instance.mirrored, placement.orientation)
+             for placement in block.placements()}
     print(sorted(found))
     assert found == {(False, False, "R0"), (True, False, "MX")}
     assert plan.ORIENTATIONS == {(False, False): "R0", (True, False): "MX", (False, True): "MY", (True, True): "R180"}

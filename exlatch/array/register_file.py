@@ -113,8 +113,8 @@ def parts(cells: list[LibraryCell], depth: int | str) -> Parts:
     fills = sorted((read(name) for name in FILLS), key=lambda macro: -macro.sites)
     if fills[-1].sites != 1:
         raise PlanError(f"the narrowest fill {fills[-1].name} is not one site wide")
-    head = (read(FLOP), read(DATA_BUFFER), read(INVERTER), read(TIE_HIGH), {inputs: read(name) for inputs, name in DECODERS.items()},
-            fills)
+    head = (read(FLOP), read(DATA_BUFFER), read(INVERTER), read(TIE_HIGH),
+            {inputs: read(name) for inputs, name in DECODERS.items()}, fills)
     if depth == KIT:
         return Parts(read(KIT_BIT), None, read(KIT_CLOCK_GATE), read(KIT_WRITE_LINE), read(KIT_READ_SELECT),
                      read(KIT_READ_DRIVER), *head)

@@ -12,7 +12,7 @@ from pathlib import Path
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
 from exlatch.characterise.ngspice import RunError, run_text, subckt_ports
-from exlatch.pending import PendingError, listed_keys
+from exlatch.pending import PendingError, judged, listed_keys
 
 # the same limit as the word-line driver's own tables
 SKEW_LIMIT_PS = 10.0
@@ -159,23 +159,9 @@ def main(argv=None) -> int:
 
 
 def verdicts(results: list[Skew], listed: set[str]) -> tuple[list[str], int]:
-    lines, failed = [], 0
-    for skew in results:
-        text = f"{skew.key}: W at {skew.w_ns:.4f} ns, W_N {skew.after_ps:+.1f} ps after it"
-        if skew.late and skew.key in listed:
-            lines.append(f"skew: miss {text} (listed in signoff/pending)")
-        elif skew.late:
-            lines.append(f"skew: FAIL {text}")
-            failed += 1
-        elif skew.key in listed:
-            lines.append(f"skew: FAIL {text}, within {SKEW_LIMIT_PS:g} ps but listed in signoff/pending")
-            failed += 1
-        else:
-            lines.append(f"skew: pass {text}")
-    for key in sorted(listed - {skew.key for skew in results}):
-        lines.append(f"skew: FAIL {key} is listed in signoff/pending but was not measured")
-        failed += 1
-    return lines, failed
+    items = [(skew.key, not skew.late, f"{skew.key}: W at {skew.w_ns:.4f} ns, W_N {skew.after_ps:+.1f} ps after it")
+             for skew in results]
+    return judged("skew", items, listed, f", within {SKEW_LIMIT_PS:g} ps but listed in signoff/pending")
 
 
 if __name__ == "__main__":

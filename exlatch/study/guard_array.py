@@ -14,7 +14,7 @@ from exlatch.array.skew import node
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
 from exlatch.characterise.ngspice import RunError, run_text, subckt_ports
-from exlatch.pending import PendingError, listed_keys
+from exlatch.pending import PendingError, judged, listed_keys
 
 PENDING_PREFIX = "guard:"
 FIGURES = ("fast_edge_ps", "slow_edge_ps")
@@ -118,7 +118,8 @@ def guard_rows(limits: Path, depth: int) -> list[Row]:
         if prefix != f"guard_d{depth}" or entry.get("stretch"):
             continue
         if figure not in FIGURES:
-            raise GuardArrayError(f"{limits}: row {entry.get('name')} takes {entry['figure']}, which the bench does not give")
+            raise GuardArrayError(f"{limits}: row {entry.get('name')} takes {entry['figure']}, "
+                                  "which the bench does not give")
         if "min" not in entry and "max" not in entry:
             raise GuardArrayError(f"{limits}: row {entry.get('name')} has no limit")
         corners = entry.get("corners")
@@ -265,15 +266,10 @@ def figure(delays: list[BitDelay], name: str) -> tuple[float, BitDelay]:
     """The array's figure: the least faster edge or the greatest slower edge of any bit, and where it is."""
     if not delays:
         raise GuardArrayError("no bit delay to judge")
-    by_bit: dict[tuple[int, int], list[BitDelay]] = {}
-    for delay in delays:
-        by_bit.setdefault((delay.word, delay.bit), []).append(delay)
     if name == "fast_edge_ps":
-        worst = min((min(edges, key=lambda entry: entry.delay_ps) for edges in by_bit.values()),
-                    key=lambda entry: entry.delay_ps)
+        worst = min(delays, key=lambda entry: entry.delay_ps)
     elif name == "slow_edge_ps":
-        worst = max((max(edges, key=lambda entry: entry.delay_ps) for edges in by_bit.values()),
-                    key=lambda entry: entry.delay_ps)
+        worst = max(delays, key=lambda entry: entry.delay_ps)
     else:
         raise GuardArrayError(f"no figure {name}")
     return worst.delay_ps, worst
@@ -289,25 +285,9 @@ def judge(array: str, corner: str, rows: list[Row], delays: list[BitDelay]) -> l
 
 
 def verdicts(results: list[Verdict], listed: set[str]) -> tuple[list[str], int]:
-    """A row that fails is a miss when listed; a listed row that holds, or is not measured, fails."""
-    lines, failed = [], 0
-    for result in results:
-        text = (f"{result.key}: {result.value:.1f} ps at {result.worst.label} ({result.row.figure} "
-                f"{result.row.bounds})")
-        if not result.holds and result.key in listed:
-            lines.append(f"guard: miss {text} (listed in signoff/pending)")
-        elif not result.holds:
-            lines.append(f"guard: FAIL {text}")
-            failed += 1
-        elif result.key in listed:
-            lines.append(f"guard: FAIL {text} holds but is listed in signoff/pending")
-            failed += 1
-        else:
-            lines.append(f"guard: pass {text}")
-    for key in sorted(listed - {result.key for result in results}):
-        lines.append(f"guard: FAIL {key} is listed in signoff/pending but was not measured")
-        failed += 1
-    return lines, failed
+    items = [(result.key, result.holds, f"{result.key}: {result.value:.1f} ps at {result.worst.label} "
+                                        f"({result.row.figure} {result.row.bounds})") for result in results]
+    return judged("guard", items, listed, " holds but is listed in signoff/pending")
 
 
 def run_one(task: tuple) -> list[BitDelay]:
