@@ -140,7 +140,23 @@ Energy of a read (pJ)                    0.387     0.311     0.395     0.317    
 
 The three arrays side by side. The area figures are those of the bench ``array_area`` on the routed arrays of the clean-clone ``.ci/run`` of commit c4c7b26, and the rest come from ``make array-timing`` in that run with the libraries in ``views/lib``.
 
-The exlatch arrays read about 0.15 ns (typical) to 0.26 ns (slow) sooner than the kit-cell array, and take 23% to 26% less energy a read. WE and WA need about 0.2 to 0.3 ns more setup, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.02 to 1.05 times the kit-cell array's. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+The kit-cell column is timed with the kit's own ``sg13g2_stdcell`` libraries, and the exlatch columns with the project's libraries, which are characterised from the extracted cells, so the columns do not compare like for like. The energies are static-timing estimates, and the ngspice runs of the extracted arrays below do not bear them out: there a write takes 32% to 37% less than its row's figure in each array, and a read 10% to 15% less in the exlatch arrays and a third less in the kit-cell array. In the same runs the read access of the exlatch arrays comes within 4% of static timing, while static timing gives the kit-cell array's 17% longer than ngspice does. Static timing puts the exlatch arrays 0.15 ns (typical) to 0.26 ns (slow) ahead of the kit-cell array in a read, and 23% to 26% below it in the energy of a read; ngspice puts them 19 to 53 ps ahead, and between 3% below and 4% above it in the energy of a read.
+
+These ngspice runs are not part of ``make test``, and no bench repeats them. They ran the deck of the read-access comparison below (``exlatch.array.read_edge``) with the times of its writes, its address change and its RA edge doubled, so that WA is set up 1 ns before each write at the slow corner too, and run to 2.4 ns after the edge, on the extracted arrays of the clean-clone ``.ci/run`` of commit 4d2d755 (the same arrays as commit c4c7b26) and on the kit-cell array as ``signoff extract`` writes it, at both corners, with the 50 ps input slew and 5 fF on each Q of the static timing. For read access each RA bit rose and fell between two words that hold 0x5a and 0xa5, and the figure is the latest 50% crossing of any Q over the six edges. For energy, RA[0] rose from word 0 to word 1, which hold 0x5a and 0x3c and differ in half their bits. The write is that of word 1, from 0.05 ns before CLK rises to 0.05 ns before RA moves, from the array's supply with the energy of the CLK source added; its window also holds WE falling, which the table's write case does not have. The read runs from there to 2.4 ns after RA moves, from the array's supply alone. The exlatch bits start with X held low, and the kit-cell latches from the operating point.
+
+======================================== ========= ========= ========= ========= ========= =========
+Array                                    depth 2             depth 4             kit cells
+---------------------------------------- ------------------- ------------------- -------------------
+Corner                                   typical   slow      typical   slow      typical   slow
+======================================== ========= ========= ========= ========= ========= =========
+Read access, RA to Q (ns)                0.652     1.041     0.668     1.068     0.688     1.094
+Energy of a write (pJ)                   0.826     0.671     0.862     0.701     1.120     0.902
+Energy of a read (pJ)                    0.331     0.268     0.353     0.286     0.341     0.275
+======================================== ========= ========= ========= ========= ========= =========
+
+The three extracted arrays in ngspice, in the runs just described.
+
+In static timing, WE and WA need about 0.2 to 0.3 ns more setup in the exlatch arrays, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.02 to 1.05 times the kit-cell array's. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
 The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit c4c7b26, ngspice gave 565 to 635 ps on the eight Q edges and static timing came within 4.1% of each (586 to 649 ps). Static timing puts the rising Q edges 51.2 ps after the falling ones, and ngspice 65.6 ps after, within the 30 ps that the test allows (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 

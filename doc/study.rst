@@ -6,7 +6,7 @@ The bit filters a single-event transient because its clocked C-element sees the 
 Guard delay
 -----------
 
-The guard-delay bench simulates the extracted bit in ngspice during a write. W is high and W_N low, and D rises at 1 ns and falls at 3 ns with 20 ps edges, so Y falls and then rises. The bench measures the delay from Y to YD at 50% of VDD for each edge of YD, with the chain loaded by the C-element as drawn. It prints four figures:
+The guard-delay bench simulates the extracted bit in ngspice during a write. W is high and W_N low, and D rises at 1 ns and falls at 3 ns with 20 ps edges, so Y falls and then rises. The bench measures the delay from Y to YD at 50% of VDD for each edge of YD, with the chain loaded by the C-element as drawn. The bit runs alone: nothing is connected to Q_N, and D comes from an ideal source. Any use loads Q_N, and a load there or a slower write edge lengthens the guard delay. In ngspice runs of this bench on the extracted bits of the clean-clone ``.ci/run`` of commit 4d2d755, with one exl_rdrv_1 held off on Q_N, each edge grew by 3.5 to 5.4 ps at the typical corner and by 6.4 to 9.0 ps at the slow corner, to 66.4 ps (depth 2) and 129.1 ps (depth 4) on the slower edge at the typical corner. The same load lowers Y's critical charge at depth 4 (section Critical charge). The section Guard delay in the register files gives the delay inside the register files. The bench prints four figures:
 
 ============  ======================================================
 Figure        Meaning
@@ -63,7 +63,7 @@ The stage sums agree within 1.2%, which shows that the bench takes each edge fro
 Guard delay in the register files
 ---------------------------------
 
-The guard-delay bench runs the bit alone, with nothing on Q_N and D from an ideal 20 ps edge. In a register file, Y also drives its read driver's A and the wire to it, and X follows a data column that eight bits share. A slower edge on Y lengthens the delay. In ngspice runs of the extracted bits of the clean-clone ``.ci/run`` of commit b34338c (the same cells as now) with a lumped capacitance on Q_N and the same D edge at the typical corner, 10 fF gave 77.6 ps at depth 2 and 140.5 ps at depth 4, past the window, and 8 fF gave 74.6 and 137.5 ps (design review row 47).
+In a register file, Y also drives its read driver's A and the wire to it, and X follows a data column that eight bits share. A slower edge on Y lengthens the delay. In ngspice runs of the extracted bits of the clean-clone ``.ci/run`` of commit b34338c (the same cells as now) with a lumped capacitance on Q_N and the same D edge at the typical corner, 10 fF gave 77.6 ps at depth 2 and 140.5 ps at depth 4, past the window, and 8 fF gave 74.6 and 137.5 ps (design review row 47).
 
 ``make array-guard`` (``python -m exlatch.study.guard_array``) therefore times the bits inside each whole extracted register file, one ngspice run per array and corner. CLK runs at 2 ns with a 1 ns high phase. A first write sets the data columns, and then words 0 and 7 are each written twice, with 0xaa and then 0x55, from 0x55. Every one of their sixteen bits moves in both writes, and neighbouring data columns move the opposite way. The delay from Y (the net on the bit's Q_N) to YD of every bit and edge is held to the specification's guard-delay rows of its depth, at each row's corners. The least faster edge of any bit is held to the lower bound and the greatest slower edge to the upper bound. A row that fails is a miss when ``signoff/pending`` lists it, and a listed row that holds, or is not measured, fails the bench. So do a bit whose Y or YD is not within 10% of the supply of its new level 50 ps before the next edge, a missing netlist or limit, and an unreadable waveform.
 
@@ -89,7 +89,7 @@ Planted fault
 Critical charge
 ---------------
 
-The critical-charge bench strikes one node of the extracted bit at a time with a double-exponential current pulse, a 5 ps rise and a 50 ps fall time constant. The bit is written through W from 0.2 ns to 1 ns, struck at 2 ns while it holds, and read on Y 4 ns after the strike. The pulse pulls charge out of a node that holds a high level and pushes it into a node that holds a low level, as read at the moment of the strike in a run with no strike. That run must keep the stored value, or the bench stops without a figure. Every net of the extraction is struck: Y, X, YD, each chain node and the inner nodes of both C-element stacks, for both stored values.
+The critical-charge bench strikes one node of the extracted bit at a time with a double-exponential current pulse, a 5 ps rise and a 50 ps fall time constant. The bit is written through W from 0.2 ns to 1 ns, struck at 2 ns while it holds, and read on Y 4 ns after the strike. The bit runs alone, with nothing on Q_N. A load on Q_N lowers Y's critical charge at depth 4, and a load or a slower write edge lengthens the guard delay (section Guard delay). In runs of this bench's search on the extracted bits of the clean-clone ``.ci/run`` of commit 4d2d755, with one exl_rdrv_1 held off on Q_N, Y's least charge at depth 4 fell from 99.3 and 143.0 fC to 86.2 and 124.9 fC at the typical corner (stored 0 and 1), and at the slow corner with 0 stored from above 200 fC to 156.2 fC, while with 1 stored Y still held at 200 fC. At depth 2 it rose by up to 2.4 fC. With that load y_ratio at depth 4 is 9.8 at the typical corner, still above its 2.5. The pulse pulls charge out of a node that holds a high level and pushes it into a node that holds a low level, as read at the moment of the strike in a run with no strike. That run must keep the stored value, or the bench stops without a figure. Every net of the extraction is struck: Y, X, YD, each chain node and the inner nodes of both C-element stacks, for both stored values.
 
 The least charge that flips the bit is found in three steps. A strike of 200 fC comes first, and a node that does not flip there is printed at 200 fC after that one run. A bracket of 7.5 fC to 30 fC is then widened by halving or doubling until its low end holds and its high end flips, and the bracket is halved on a log scale until its ends lie within 1%. The high end is printed. The pulse is written as straight pieces, with times that strictly increase, whose area is the charge. A last point 1 ps after ten fall time constants returns the current to zero and adds less than 10 ppm. The searches run in a process pool, one ngspice thread each.
 
