@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 # time each stage and keep its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all spice gds lef extract lib verilog block array-skew array-guard array-strike kit-word array-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
+.PHONY: all spice gds lef extract lib verilog block array-skew array-guard array-strike kit-word array-timing array-writes write-timing views datasheet study-table bit-d4 study-checks between unit area signoff test clean
 
 all: spice gds lef extract lib verilog block
 
@@ -88,6 +88,20 @@ kit-word: $(VENV)/installed
 array-timing: $(VENV)/installed
 	@$(call timed,$(PYTHON) -m exlatch.array.timing $(ARRAYS) $(KIT_ARRAY),array timing)
 
+# every word of the extracted arrays written in back-to-back cycles at the write timing of the
+# guide, on the arrays as signoff extract last wrote them, extracted when missing
+array-writes: $(VENV)/installed $(ARRAYS:%=build/extracted/%.spice)
+	@$(call timed,$(PYTHON) -m exlatch.array.writes $(ARRAYS),back-to-back writes)
+
+build/extracted/exlatch_array_%.spice:
+	$(SIGNOFF) extract $(CONFIG) exlatch_array_$*
+
+# the least CLK high phase of each array searched at the setups of make array-timing, written as
+# the guide's write-timing table, with RUN naming the run; not part of make test
+write-timing: $(VENV)/installed
+	$(SIGNOFF) extract $(CONFIG) $(ARRAYS)
+	$(PYTHON) -m exlatch.array.writes --search --run "$(RUN)" $(ARRAYS)
+
 # copy the built views over the committed ones
 views: all
 	cp build/spice/*.spice views/spice/
@@ -126,7 +140,7 @@ test:
 	$(MAKE) array-guard
 	$(MAKE) array-strike
 	$(MAKE) array-timing
-	$(MAKE) unit
+	$(MAKE) -j2 unit array-writes
 	$(MAKE) area
 	@$(call timed,$(SIGNOFF) run $(CONFIG); verdict=$$?; echo "--- signoff/pending"; cat signoff/pending; (exit $$verdict),signoff)
 

@@ -90,7 +90,17 @@ WE, WA and D are all sampled at the rising edge of CLK. The clock gate of the ad
 
 ``tests/test_array_capture.py`` holds this rule in a gate-level simulation of the depth-2 netlist in Icarus, with the cells' Verilog models and their specify delays. D, WA and WE change 50 ps after a rising edge of CLK, and the written word must hold the data of that edge while the word at the new address keeps its own. A copy of the netlist in which the bits take D straight from the port fails the same bench. The bench also reads back every word of the kit-cell array, and a copy of that netlist whose read selects go through sg13g2_buf_2 reads x on every word.
 
-The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. In a run of the skew bench below on the working copy before commit 480965e, WA changed 0.5 ns before CLK rose, and at the slow corner word 7 was not written. The bench now changes WA 0.9 ns before the edge. The static timing below gives this setup at 0.85 ns at both depths at the slow corner. Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), and the high phase at least the least high phase below (0.38 ns at both depths at the slow corner) and no shorter than 0.4 ns, below which W and W_N part by more than 10 ps because they have not settled before W falls (row 29).
+Clock the register file with at least the setups and the CLK high phase of this table. At these figures every write of the bench below holds in ngspice on the extracted arrays at both corners.
+
+.. include:: write_timing.rst
+
+The setups are those of static timing (section Timing and energy) with 20 ps added, rounded up to 1 ps. The margin is there because in ngspice the extracted capture flip-flop lost a falling D at the setup that the kit's library gives at the typical corner. The high phase is the shortest one on a 10 ps grid at which every write of the bench held with each input at its setup, with 50 ps added, and never under 0.4 ns, below which W and W_N part by more than 10 ps because they have not settled before W falls (design review row 29). Keep the low phase of CLK long enough for the clock gate to pass its enable (design review row 33), as the 1.1 ns of the bench below is.
+
+The write address goes through an inverter and a NOR4 whose output rises through four pMOS in series. At the slow corner that edge takes about 0.5 ns, so WA must settle well ahead of the rising edge of CLK. The later the enable reaches the clock gate, the later GCLK rises, and W then rises through the word-line driver into the row's eight bits and its wire, whose load differs from row to row. A high phase that is too short lets W fall again before it has reached the rail, and no bit of the word takes the new data. Static timing gives a much shorter high phase (section Timing and energy), because it counts only the transfer from the capture flip-flop into the bit, and it sees W rise faster than the extracted rows do, with the lighter wiring of OpenRCX.
+
+``make array-writes`` (``python -m exlatch.array.writes``) holds the extracted arrays to the table in ngspice at both corners. CLK is high for the table's phase and low for 1.1 ns, each input ramps with the 50 ps slew of the static timing and crosses half the supply its setup before CLK does, and each Q carries 5 fF. Two runs side by side for each array and corner write every word once, four words each, and each word right after a cycle at its complement address, so that every write moves every address bit. The data flips between 0xff and 0x00 with each write. Each run writes two such pairs with a cycle of WE low between them, so that WE rises at its setup before each pair. Every word starts at the opposite of what it is written with. A word fails when one of its bits does not end within 10% of the swing at the written value, unless it is listed in ``signoff/pending``. Each run also reports when GCLK crosses half the supply after CLK and the 20-80% rise of W. On the extracted arrays of the clean-clone ``.ci/run`` of commit ba4339a, every write held at the table's figures. At the slow corner GCLK rose 129 to 153 ps after CLK, and W rose from 20% to 80% in 156 to 280 ps (depth 2) and 171 to 346 ps (depth 4), while the capture path of that run's static timing gives 0.12 ns for W of word 0.
+
+``make write-timing RUN=...`` searches the table again on the arrays that ``make array-timing`` has timed, and rewrites it with RUN as the run it names. Each round tries two high phases of each array and corner side by side between the last one that lost a write and the last one that held, from 50 ps under the floor up to 0.8 ns. In the search that wrote the table, every write held from 0.35 ns, the lowest phase tried, at the typical corner, and at the slow corner from 0.45 ns (depth 2) and 0.53 ns (depth 4).
 
 Read timing
 -----------
@@ -113,13 +123,14 @@ CLK to Q            a write that is read at once (RA equal to WA), the later of 
                     the write word line and the bit, and the path of the new data through the capture flip-flop
                     and the open bit
 setup               of WE, WA and D to the rising edge of CLK, the period less the slack with zero input delay
-least high phase    the shortest high phase of CLK for which the bit still closes on the new data, from the
-                    flip-flop's clock-to-output delay, the bit's setup and the latency of W falling
+capture high phase  the shortest high phase of CLK for which the transfer from a capture flip-flop into the bit
+                    closes in time, from the flip-flop's clock-to-output delay, the bit's setup and the latency
+                    of W falling, without the W pulse that the bit needs (section Write timing)
 energy of a write   one cycle of 4 ns with WE high, word 0 written, RA held on word 7, half the data bits toggling
 energy of a read    one RA change a cycle between words 0 and 1, which differ in half their bits, CLK and WE held low
 ==================  ===========================================================================================
 
-Each energy is OpenSTA's internal and switching power over the period, plus the switching energy of the input nets, which OpenSTA leaves out. Leakage is not included. Every run checks the setup figure against arrival plus library setup less clock latency, moves the inputs by 0.1 ns to see each slack move by as much, and sweeps the high phase 20 ps on either side of the least one.
+Each energy is OpenSTA's internal and switching power over the period, plus the switching energy of the input nets, which OpenSTA leaves out. Leakage is not included. Every run checks the setup figure against arrival plus library setup less clock latency, moves the inputs by 0.1 ns to see each slack move by as much, and sweeps the high phase 20 ps on either side of the capture high phase.
 
 ======================================== ========= ========= ========= ========= ========= =========
 Array                                    depth 2             depth 4             kit cells
@@ -133,7 +144,7 @@ CLK to Q, written and read at once (ns)  0.634     0.995     0.632     0.992    
 Setup of WE (ns)                         0.602     0.923     0.600     0.922     0.407     0.634
 Setup of WA (ns)                         0.553     0.851     0.555     0.853     0.360     0.562
 Setup of D (ns)                          0.116     0.195     0.116     0.195     0.117     0.196
-Least CLK high phase (ns)                0.240     0.378     0.243     0.383     0.231     0.370
+CLK high phase of the capture (ns)       0.240     0.378     0.243     0.383     0.231     0.370
 Energy of a write (pJ)                   1.314     1.058     1.355     1.090     1.655     1.331
 Energy of a read (pJ)                    0.387     0.311     0.395     0.317     0.524     0.412
 ======================================== ========= ========= ========= ========= ========= =========
@@ -156,7 +167,7 @@ Energy of a read (pJ)                    0.331     0.268     0.353     0.286    
 
 The three extracted arrays in ngspice, in the runs just described.
 
-In static timing, WE and WA need about 0.2 to 0.3 ns more setup in the exlatch arrays, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the least high phase is 1.02 to 1.05 times the kit-cell array's. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
+In static timing, WE and WA need about 0.2 to 0.3 ns more setup in the exlatch arrays, because the project's clock gate needs its enable longer before the edge than sg13g2_lgcp_1 does, the more so behind the slow rising edge of the NOR4, and the capture high phase is 1.02 to 1.05 times the kit-cell array's. The write energy of the exlatch arrays is low by the internal power of inputs whose output stays put (the CLK of an idle clock gate, W, W_N and D of a bit that keeps its value), which the project's libraries do not yet hold and the kit's do. In the kit-cell array this comes to about 0.3 pJ a write (design review row 34, listed in ``signoff/pending``).
 
 The read access of static timing is compared with an ngspice run of the extracted depth-2 array at the typical corner. ``make array-skew`` runs ``python -m exlatch.array.read_edge exlatch_array_d2`` beside the skew bench (about 80 s of one core), and ``tests/test_array_read_edge.py`` holds each Q edge of that run to the static timing of the same edge within 10%, and checks which of the rising and falling Q edges is later. Word 0 holds 0x5a and word 1 holds 0xa5, and RA[0] rises with the same 50 ps slew and 5 fF on each Q. In the clean-clone ``.ci/run`` of commit c4c7b26, ngspice gave 565 to 635 ps on the eight Q edges and static timing came within 4.1% of each (586 to 649 ps). Static timing puts the rising Q edges 51.2 ps after the falling ones, and ngspice 65.6 ps after, within the 30 ps that the test allows (design review row 39). OpenRCX gives the routed nets less capacitance than signoff's extraction (17.5 against 26.9 fF on W of word 0). The latter also takes in wiring inside the cells, which the libraries' pin capacitances already hold, and how much of the difference that explains was not worked out. Read the figures of static timing as a few percent optimistic.
 

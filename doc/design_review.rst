@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. Row A3 comes from the review of the plan's blocks, and rows H1, H4 and H5 from the review of the array strike bench in the plan; both carry the plan's numbers. Rows 43 and 44 were found while the array strike bench was built. Row 45 was found by a check of the bits' constraints with a read driver's load on Q_N. Row 46 was found by an independent ngspice run of the extracted register files, and row 47 came from a review of its mend, given only the requirements, the plan and the change, which ran its own ngspice cases on the extracted cells and arrays. Row 48 was found by ngspice runs of the three extracted arrays beside their static timing. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
+Each row is a case that failed under the plan, with its fix and what covers it now. Rows 1 to 7 were found before any design work by working concrete cases through the requirements and the plan alone. Row 8 was found later from the plan and the specification, by reasoning and without simulation. Row 9 came from a review of the change to the C-element keeper and the area stand-in, given only the requirements, the plan and the change. That review ran schematic-level ngspice cases of the new keeper at the typical and slow corners (hold with leakage, charge sharing on the stack nodes, both inputs swapping at once, one input pulsing, power-up) and found no failing case in the circuit. Row 10 was found when the sampler block was first routed, and row 11 when the first libraries were read. Rows 12 to 15 were found while the clock gate and the two drivers were sized, drawn, characterised and checked by hand. Rows 16 to 21 came from a review of the change to setup, hold and pulse width (the push-out criterion, the shared search, the finer grid and the check between points), given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners. Row 22 was found when the check between points first ran on the new libraries. Rows A1, A2, A4 and A5 come from the review of the plan's blocks and carry its numbers. Rows 23 to 26 were found while the arrays were built and measured, and rows 27 to 33 came from a review of the arrays, the driver change and the bit model change, given only the requirements, the plan and the change. That review ran its own ngspice cases on the extracted cells at both corners and its own Icarus runs of the vectors against the behavioural model. Rows 34 to 36 were found while the three arrays were timed and one read edge was run in ngspice. Rows 37 to 40 were found while lclayout was brought back into service with pin landings and the views and arrays were rebuilt with its read driver. Row 41 was found while tests were written for the survivors of a mutation draw on the project's own measurements, and row 42 lists those survivors. Row A3 comes from the review of the plan's blocks, and rows H1, H4 and H5 from the review of the array strike bench in the plan; both carry the plan's numbers. Rows 43 and 44 were found while the array strike bench was built. Row 45 was found by a check of the bits' constraints with a read driver's load on Q_N. Row 46 was found by an independent ngspice run of the extracted register files, and row 47 came from a review of its mend, given only the requirements, the plan and the change, which ran its own ngspice cases on the extracted cells and arrays. Row 48 was found by ngspice runs of the three extracted arrays beside their static timing, and row 49 by an ngspice run of the extracted register files at the guide's write timing. A row whose cover belongs to a part that is not built yet says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
    * - 29
      - With a short CLK high phase W has not settled before it falls, and the closing skew grows: at the slow corner 4.5 ps at 1.0 ns, 16.3 ps at 0.40 ns and 39.1 ps at 0.30 ns, and 0.25 ns fails to write.
      - medium
-     - None yet. The user guide gives the least high phase of static timing, 0.66 ns (depth 2) and 0.71 ns (depth 4) at the slow corner, which is above the 0.40 ns where the skew grows.
-     - ``make array-timing`` (least high phase, swept 20 ps on either side in every run), with ``tests/test_array_timing.py``.
+     - None yet. The user guide's least high phase is never under 0.40 ns.
+     - Not covered. ``make array-writes`` checks at that phase only that every write holds, and ``make array-skew`` runs a 1 ns high phase.
    * - 30
      - After the driver changed, the committed views of exl_wldrv_1 were still the old driver's, so the rebuilt check would fail and the Verilog delays were stale.
      - medium
@@ -292,3 +292,8 @@ Each row is a case that failed under the plan, with its fix and what covers it n
      - low
      - The guide says that the columns do not compare like for like, that the energies are static-timing estimates, and gives the ngspice figures beside them. The arrays are not changed.
      - The ngspice runs that the guide names, outside ``make test``. No test compares the energies of static timing with a second simulation.
+   * - 49
+     - At the guide's setups and 0.4 ns high phase, ngspice lost words where W fell short of the rail (slow) or a falling D missed its flip-flop (typical).
+     - high
+     - Setups with 20 ps added, high phase searched in ngspice.
+     - ``make array-writes``, ``tests/test_array_writes.py``.
