@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.array.register_file import PATTERNS
-from exlatch.array.skew import node
+from exlatch.array.skew import node, stored_nodes
 from exlatch.array.timing import INPUT_SLEW_NS, Q_LOAD_PF
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, CornerError, corner_named, kit_root, model_lines, osdi_lines
@@ -146,7 +146,7 @@ def deck(netlist: Path, array: str, corner: Corner, root: Path, read: Read = Rea
     # hold every bit's storage node low through the operating point. A .nodeset left a third of
     # them high in some runs, and the words not read move Q's edges by tens of ps, because the
     # stored bit of each disabled read driver connects Q to one of the driver's inner nodes.
-    stored = sorted(set(re.findall(r"\b(xword\d+_bit\d+_x)\b", netlist.read_text(errors="replace"))))
+    stored = stored_nodes(netlist)
     lines += [f".ic v(xarray.{name})=0" for name in stored]
 
     lines += [".control", *osdi_lines(root), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -57,6 +57,11 @@ def node(port: str) -> str:
     return re.sub(r"\W", "_", port).lower().strip("_")
 
 
+def stored_nodes(netlist: Path) -> list[str]:
+    """The storage node X of every bit of an extracted array."""
+    return sorted(set(re.findall(r"\b(xword\d+_bit\d+_x)\b", netlist.read_text(errors="replace"))))
+
+
 def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path) -> str:
     """One transient that writes the first and then the last word."""
     ports = subckt_ports(netlist, array)
@@ -89,7 +94,7 @@ def deck(netlist: Path, array: str, corner: Corner, words: list[int], root: Path
     # inner nodes of the disabled read drivers float at DC, so every node also gets 1 TOhm
     # to ground (rshunt); without it the operating point of the depth-2 array stopped on a
     # singular matrix at a node that moved with every change of the starting guesses.
-    stored = sorted(set(re.findall(r"\b(xword\d+_bit\d+_x)\b", netlist.read_text(errors="replace"))))
+    stored = stored_nodes(netlist)
     lines += [f".ic v(xarray.{name})=0" for name in stored]
 
     saves = " ".join(f"v(xarray.{net}{word})" for word in words for net in ("w", "w_n"))

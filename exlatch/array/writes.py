@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch.array.read_edge import SLEW_SHARE, bus_width
-from exlatch.array.skew import node
+from exlatch.array.skew import node, stored_nodes
 from exlatch.array.timing import INPUT_SLEW_NS, Q_LOAD_PF, array_table
 from exlatch.characterise import measure
 from exlatch.characterise.corners import Corner, CornerError, kit_root, model_lines, osdi_lines, read_corners
@@ -131,10 +131,6 @@ def levels(times: list[tuple[float, float]], vdd: float) -> str:
         if before != after:
             points += [f"{moment - ramp / 2:.7g}n {before * vdd:g}", f"{moment + ramp / 2:.7g}n {after * vdd:g}"]
     return f"pwl({' '.join(points)})"
-
-
-def stored_nodes(netlist: Path) -> list[str]:
-    return sorted(set(re.findall(r"\b(xword\d+_bit\d+_x)\b", netlist.read_text(errors="replace"))))
 
 
 def stop_ns(timing: Timing, order: list[Cycle]) -> float:
@@ -323,12 +319,12 @@ def read_table(path: Path) -> dict[tuple[str, str], Timing]:
     """The stated write timing of each array and corner, from the guide's table."""
     if not path.is_file():
         raise WritesError(f"no stated write timing {path}")
+    labels = {"Array", "Corner"} | {text for _, text in ROWS}
     rows = {}
     for line in path.read_text().splitlines():
-        words = line.split("  ")
-        label = words[0].strip()
-        if label in ("Array", "Corner") or label in dict((text, name) for name, text in ROWS):
-            rows[label] = line[len(words[0]):].split()
+        label = line.split("  ")[0]
+        if label in labels:
+            rows[label] = line[len(label):].split()
     arrays, corners = rows.get("Array", []), rows.get("Corner", [])
     if not arrays or not corners or len(corners) % len(arrays):
         raise WritesError(f"{path}: no Array and Corner rows that match")
@@ -486,7 +482,7 @@ def main(argv=None) -> int:
             print(f"writes: wrote {arguments.stated}")
             return 0
 
-        # one run of each array and corner at the stated figures
+        # both runs of each array and corner at the stated figures
         with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             runs = [run for task in tasks for run in split(task)]
             results = [write for found in pool.map(run_one, runs) for write in found]
